@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CONFIG := signoff/keyram.toml
+BENCH ?= function
+CORNER ?= tt
+SAMPLES ?= 2
+SWEEP_SAMPLES ?= 8
+
+.PHONY: all build test sim check sweep step-check clean
+
+all: build test
+
+# generated netlists must match their generator
+build: build-dir
+	python3 scripts/gen_array.py build/keyram_array.spice
+	cmp build/keyram_array.spice cells/keyram_array.spice || \
+	  { echo "cells/keyram_array.spice is stale: run python3 scripts/gen_array.py cells/keyram_array.spice"; exit 1; }
+
+build/keyram_array.spice: | build-dir
+build-dir:
+	mkdir -p build
+
+test:
+	python3 -m unittest discover -s tests -v
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+check: build test
+	status=0; signoff run $(CONFIG) | tee build/signoff.log || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	exit $$status
+
+# more seeds than CI, results recorded in doc/runs, failures too
+sweep:
+	mkdir -p doc/runs
+	for bench in powerup uniqueness reproducibility; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples $(SWEEP_SAMPLES) 2>&1 | tee doc/runs/sweep_$$bench.txt || true; \
+	done
+
+# the charge-tolerance check: halving the maximum step must change no start-up bit
+step-check:
+	mkdir -p doc/runs
+	KEYRAM_STEP_CHECK=1 signoff sim $(CONFIG) uniqueness --corner tt --samples 2 2>&1 | tee doc/runs/step_check.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+* keyram_margin
+.subckt keyram_margin VDD VDDA VSS MARGIN_EN MARGIN_POL WLTAP
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
+
+* tap gate decode
+xpol_b_p POL_B MARGIN_POL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpol_b_n POL_B MARGIN_POL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xtap_true_pa TAP_TRUE_B MARGIN_EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_true_pb TAP_TRUE_B MARGIN_POL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_true_na TAP_TRUE_B MARGIN_EN TRUE_STACK VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_true_nb TRUE_STACK MARGIN_POL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_comp_pa TAP_COMP_B MARGIN_EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_comp_pb TAP_COMP_B POL_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_comp_na TAP_COMP_B MARGIN_EN COMP_STACK VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_comp_nb COMP_STACK POL_B VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_true_ip TAP_TRUE TAP_TRUE_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_true_in TAP_TRUE TAP_TRUE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xtap_comp_ip TAP_COMP TAP_COMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* divider
+* Segment ratio top : middle : bottom with the enable stack is 0.07 : 0.48 : 0.45
+* at 8.0 kohm total. Retune by length only, so width and heads stay equal.
+xdiv_top VDDA BLTAP VSS rppd w=2u l=4u b=0  $ 0.07
+xdiv_mid BLTAP WLTAP VSS rppd w=2u l=29.3u b=0  $ 0.48
+xdiv_bottom WLTAP DIV_FOOT VSS rppd w=2u l=22.2u b=0  $ 0.45 with the stack
+
+* enable stack
+* Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
+* Longer channels leak more here because of the halo implant.
+xdiv_en_a DIV_FOOT MARGIN_EN DIV_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 0.7 kohm on
+xdiv_en_b DIV_STACK MARGIN_EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* bitline taps
+* Each tap is a transmission gate. The NMOS half carries the tap while VDDA is
+* still below a PMOS threshold, which is where the cells decide.
+
+* true side, polarity 1
+xtap_bl0_p BL0 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl0_n BL0 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl1_p BL1 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl1_n BL1 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl2_p BL2 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl2_n BL2 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl3_p BL3 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl3_n BL3 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl4_p BL4 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl4_n BL4 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl5_p BL5 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl5_n BL5 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl6_p BL6 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl6_n BL6 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl7_p BL7 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl7_n BL7 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl8_p BL8 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl8_n BL8 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl9_p BL9 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl9_n BL9 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl10_p BL10 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl10_n BL10 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl11_p BL11 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl11_n BL11 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl12_p BL12 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl12_n BL12 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl13_p BL13 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl13_n BL13 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl14_p BL14 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl14_n BL14 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl15_p BL15 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl15_n BL15 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* complement side, polarity 0
+xtap_blb0_p BLB0 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb0_n BLB0 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb1_p BLB1 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb1_n BLB1 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb2_p BLB2 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb2_n BLB2 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb3_p BLB3 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb3_n BLB3 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb4_p BLB4 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb4_n BLB4 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb5_p BLB5 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb5_n BLB5 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb6_p BLB6 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb6_n BLB6 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb7_p BLB7 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb7_n BLB7 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb8_p BLB8 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb8_n BLB8 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb9_p BLB9 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb9_n BLB9 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb10_p BLB10 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb10_n BLB10 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb11_p BLB11 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb11_n BLB11 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb12_p BLB12 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb12_n BLB12 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb13_p BLB13 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb13_n BLB13 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb14_p BLB14 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb14_n BLB14 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb15_p BLB15 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb15_n BLB15 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+.ends keyram_margin

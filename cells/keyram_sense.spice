@@ -1,0 +1,44 @@
+* keyram_sense
+.subckt keyram_sense VDD VSS SAE BL BLB Q
+
+* enable phases
+xenb_p SAEB SAE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xenb_n SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* input stage, starved tail keeps the pair near saturation for gain
+xtail_in TAIL SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xin_bl  DIL BL  TAIL VSS sg13_lv_nmos w=1.25u l=0.4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xin_blb DIR BLB TAIL VSS sg13_lv_nmos w=1.25u l=0.4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
+xrst_dil DIL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xrst_dir DIR SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* latch stage, released by whichever of DIL and DIR falls first
+* the latch and release devices are long because their mismatch is only partly divided by the input gain
+xtail_latch TOP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xlatch_pl OUTL OUTR TOP TOP sg13_lv_pmos w=1u l=0.2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlatch_pr OUTR OUTL TOP TOP sg13_lv_pmos w=1u l=0.2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlatch_nl OUTL OUTR VSS VSS sg13_lv_nmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlatch_nr OUTR OUTL VSS VSS sg13_lv_nmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhold_l OUTL DIL VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhold_r OUTR DIR VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* isolation inverters, so the output latch cannot load one side more than the other
+xsetinv_p  SETN   OUTL VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xsetinv_n  SETN   OUTL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xresinv_p  RESETN OUTR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xresinv_n  RESETN OUTR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+* output latch of two NAND gates
+xhold_pa  HOLD   SETN   VDD    VDD sg13_lv_pmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xhold_pb  HOLD   HOLDB  VDD    VDD sg13_lv_pmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xhold_na  HOLD   SETN   HOLDN  VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xhold_nb  HOLDN  HOLDB  VSS    VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xholdb_pa HOLDB  RESETN VDD    VDD sg13_lv_pmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xholdb_pb HOLDB  HOLD   VDD    VDD sg13_lv_pmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xholdb_na HOLDB  RESETN HOLDBN VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xholdb_nb HOLDBN HOLD   VSS    VSS sg13_lv_nmos w=0.4u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+
+* output driver
+xout_p Q HOLDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xout_n Q HOLDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+.ends keyram_sense
