@@ -1,5 +1,7 @@
 keyram read power: pattern written, then 16 reads at 50 MHz, array supply settled
+.options method=trap reltol=1e-3
 .include ../cells/keyram.spice
+.include benches/array_nodeset.inc
 
 vsupply vdd 0 {vdd}
 
@@ -83,7 +85,7 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) i(vsupply)
-tran 10p 650n 0 50p
+tran 10p 650n 0 1n
 meas tran supply_current avg i(vsupply) from=330n to=650n
 let read_uw = -1e6 * supply_current * v(vdd)[0]
 echo "read_uw = $&read_uw"

@@ -1,4 +1,6 @@
 keyram power-up: array supply ramp, start-up values, divider current with the mode off
+* power-up controls shared by every start-up bench
+.options method=gear reltol=1e-4 chgtol=1e-18
 .include ../cells/keyram.spice
 
 vsupply vdd 0 {vdd}

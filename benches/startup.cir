@@ -1,6 +1,9 @@
 * start-up body of the command benches: one power-up, cell nodes printed at the end
 * the control block's outputs come from the bench; the read and write columns are left out
 
+* power-up controls shared by every start-up bench
+.options method=gear reltol=1e-4 chgtol=1e-18
+
 vsupply vdd 0 {vdd}
 
 * clear, then power-up

@@ -19,9 +19,9 @@ CORNERS = [(1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125)]
 # partner seed of the uniqueness bench, far from the seeds of the samples
 PARTNER_SEED = 99991
 
-# skewed power-up: wordlines released after MID (about 0.6 us at tt), then the divider
-WL_ALL_RELEASE = 0.75e-6
-MARGIN_RELEASE = 0.80e-6
+# skewed power-up: wordlines released after MID (about 0.8 us at tt), then the divider
+WL_ALL_RELEASE = 0.85e-6
+MARGIN_RELEASE = 0.90e-6
 
 
 class BenchError(RuntimeError):

@@ -1,24 +1,25 @@
-keyram margining function: clear, skewed power-up, 16 reads against the cell nodes
-.include ../cells/keyram.spice
+* accesses of the margining function bench: 16 reads against the cell nodes
+* it starts from the state that the skewed power-up body leaves
+
+.options method=trap reltol=1e-3
 
 vsupply vdd 0 {vdd}
 
-* clear, then a skewed power-up with BL held high and BLB on the tap
-* WL_ALL is released after MID, then the divider, before the bitlines are restored and read
-vmargin_en margin_en_in 0 pwl(0 {vdd} 800n {vdd} 800.1n 0)
-vwl_all wl_all_in 0 pwl(0 0 40n 0 40.1n {vdd} 750n {vdd} 750.1n 0)
-vclear clear_in 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vpwr pwr_en_in 0 pwl(0 0 50n 0 50.1n {vdd})
+* array supply up, WL_ALL and the divider released, from the state at the end of the skewed power-up
+vmargin_en margin_en_in 0 0
+vwl_all wl_all_in 0 0
+vclear clear_in 0 0
+vpwr pwr_en_in 0 {vdd}
 
-* clock starts at 2.21 us, after READY at the slowest ramp
-vclk clk_in 0 pulse(0 {vdd} 2210n 100p 100p 9.9n 20n)
+* clock from 10 ns
+vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * accesses from cycle 4; A and D change 0.5 ns after the rising edge
-vcs cs_in 0 pwl(0 0 2270n 0 2270.1n {vdd} 2590n {vdd} 2590.1n 0)
-va0 a0_in 0 pulse(0 {vdd} 2290n 100p 100p 19.9n 40n)
-va1 a1_in 0 pulse(0 {vdd} 2310n 100p 100p 39.9n 80n)
-va2 a2_in 0 pulse(0 {vdd} 2350n 100p 100p 79.9n 160n)
-va3 a3_in 0 pulse(0 {vdd} 2430n 100p 100p 159.9n 320n)
+vcs cs_in 0 pwl(0 0 70n 0 70.1n {vdd} 390n {vdd} 390.1n 0)
+va0 a0_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
+va1 a1_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
+va2 a2_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
+va3 a3_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
 
 
 * source impedance of the driving logic
@@ -91,19 +92,18 @@ while r lt 16
   let r = r + 1
 end
 
-* power-up controls shared by every start-up bench
-tran 1n 2610n 0 2n
+tran 1n 410n 0 2n
 linearize
 
-* sample indices in ns: first edge 2210, a cycle 20
+* sample indices in ns: first edge 10, a cycle 20
 let half = v(vdd)[0] / 2
-let settled = 2210 + 3 * 20
-let first_read = 2210 + 4 * 20
+let settled = 10 + 3 * 20
+let first_read = 10 + 4 * 20
 let startup_errors = 0
 let ones = 0
 let r = 0
 while r lt 16
-  let read = 2210 + (4 + r) * 20 + 19
+  let read = 10 + (4 + r) * 20 + 19
   let c = 0
   while c lt 16
     let cell = v(xdut.xarray.xc{$&r}_{$&c}.q)[settled] gt half

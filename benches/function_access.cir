@@ -1,40 +1,42 @@
-keyram function: clear, power-up, 16 reads against the cell nodes, 16 writes, 16 reads
-.include ../cells/keyram.spice
+* accesses of the function bench: 16 reads against the cell nodes, 16 writes, 16 reads
+* it starts from the state that the power-up body leaves
+
+.options method=trap reltol=1e-3
 
 vsupply vdd 0 {vdd}
 
-* clear, then power-up
-vclear clear_in 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vpwr pwr_en_in 0 pwl(0 0 50n 0 50.1n {vdd})
+* array supply up and READY high, from the state at the end of the power-up
+vclear clear_in 0 0
+vpwr pwr_en_in 0 {vdd}
 
-* clock starts at 2.21 us, after READY at the slowest ramp
-vclk clk_in 0 pulse(0 {vdd} 2210n 100p 100p 9.9n 20n)
+* clock from 10 ns
+vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * accesses from cycle 4; A and D change 0.5 ns after the rising edge
-vcs cs_in 0 pwl(0 0 2270n 0 2270.1n {vdd} 3230n {vdd} 3230.1n 0)
-vwe we_in 0 pwl(0 0 2590n 0 2590.1n {vdd} 2910n {vdd} 2910.1n 0)
-va0 a0_in 0 pulse(0 {vdd} 2290n 100p 100p 19.9n 40n)
-va1 a1_in 0 pulse(0 {vdd} 2310n 100p 100p 39.9n 80n)
-va2 a2_in 0 pulse(0 {vdd} 2350n 100p 100p 79.9n 160n)
-va3 a3_in 0 pulse(0 {vdd} 2430n 100p 100p 159.9n 320n)
+vcs cs_in 0 pwl(0 0 70n 0 70.1n {vdd} 1030n {vdd} 1030.1n 0)
+vwe we_in 0 pwl(0 0 390n 0 390.1n {vdd} 710n {vdd} 710.1n 0)
+va0 a0_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
+va1 a1_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
+va2 a2_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
+va3 a3_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
 
 * write pattern: row bits in columns 0-3 and 8-11, inverted in 4-7 and 12-15
-vd0 d0_in 0 pulse(0 {vdd} 2290n 100p 100p 19.9n 40n)
-vd1 d1_in 0 pulse(0 {vdd} 2310n 100p 100p 39.9n 80n)
-vd2 d2_in 0 pulse(0 {vdd} 2350n 100p 100p 79.9n 160n)
-vd3 d3_in 0 pulse(0 {vdd} 2430n 100p 100p 159.9n 320n)
-vd4 d4_in 0 pulse({vdd} 0 2290n 100p 100p 19.9n 40n)
-vd5 d5_in 0 pulse({vdd} 0 2310n 100p 100p 39.9n 80n)
-vd6 d6_in 0 pulse({vdd} 0 2350n 100p 100p 79.9n 160n)
-vd7 d7_in 0 pulse({vdd} 0 2430n 100p 100p 159.9n 320n)
-vd8 d8_in 0 pulse(0 {vdd} 2290n 100p 100p 19.9n 40n)
-vd9 d9_in 0 pulse(0 {vdd} 2310n 100p 100p 39.9n 80n)
-vd10 d10_in 0 pulse(0 {vdd} 2350n 100p 100p 79.9n 160n)
-vd11 d11_in 0 pulse(0 {vdd} 2430n 100p 100p 159.9n 320n)
-vd12 d12_in 0 pulse({vdd} 0 2290n 100p 100p 19.9n 40n)
-vd13 d13_in 0 pulse({vdd} 0 2310n 100p 100p 39.9n 80n)
-vd14 d14_in 0 pulse({vdd} 0 2350n 100p 100p 79.9n 160n)
-vd15 d15_in 0 pulse({vdd} 0 2430n 100p 100p 159.9n 320n)
+vd0 d0_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
+vd1 d1_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
+vd2 d2_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
+vd3 d3_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
+vd4 d4_in 0 pulse({vdd} 0 90n 100p 100p 19.9n 40n)
+vd5 d5_in 0 pulse({vdd} 0 110n 100p 100p 39.9n 80n)
+vd6 d6_in 0 pulse({vdd} 0 150n 100p 100p 79.9n 160n)
+vd7 d7_in 0 pulse({vdd} 0 230n 100p 100p 159.9n 320n)
+vd8 d8_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
+vd9 d9_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
+vd10 d10_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
+vd11 d11_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
+vd12 d12_in 0 pulse({vdd} 0 90n 100p 100p 19.9n 40n)
+vd13 d13_in 0 pulse({vdd} 0 110n 100p 100p 39.9n 80n)
+vd14 d14_in 0 pulse({vdd} 0 150n 100p 100p 79.9n 160n)
+vd15 d15_in 0 pulse({vdd} 0 230n 100p 100p 159.9n 320n)
 
 * source impedance of the driving logic
 rclear clear_in clear 500
@@ -106,22 +108,21 @@ while r lt 16
   let r = r + 1
 end
 
-* power-up controls shared by every start-up bench
-tran 1n 3250n 0 2n
+tran 1n 1050n 0 2n
 linearize
 
-* sample indices in ns: first edge 2210, a cycle 20
+* sample indices in ns: first edge 10, a cycle 20
 let half = v(vdd)[0] / 2
-let settled = 2210 + 3 * 20
-let first_read = 2210 + 4 * 20
+let settled = 10 + 3 * 20
+let first_read = 10 + 4 * 20
 let startup_errors = 0
 let pattern_errors = 0
 let ones = 0
 let r = 0
 while r lt 16
-  let read = 2210 + (4 + r) * 20 + 19
-  let write = 2210 + (20 + r) * 20 - 1
-  let readback = 2210 + (36 + r) * 20 + 19
+  let read = 10 + (4 + r) * 20 + 19
+  let write = 10 + (20 + r) * 20 - 1
+  let readback = 10 + (36 + r) * 20 + 19
   let c = 0
   while c lt 16
     let cell = v(xdut.xarray.xc{$&r}_{$&c}.q)[settled] gt half
