@@ -13,30 +13,30 @@ vpwr pwr_en_in 0 {vdd}
 vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * accesses from cycle 4; A and D change 0.5 ns after the rising edge
-vcs cs_in 0 pwl(0 0 70n 0 70.1n {vdd} 1030n {vdd} 1030.1n 0)
-vwe we_in 0 pwl(0 0 390n 0 390.1n {vdd} 710n {vdd} 710.1n 0)
-va0 a0_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
-va1 a1_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
-va2 a2_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
-va3 a3_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
+vcs cs_in 0 pwl(0 0 70.5n 0 70.6n {vdd} 1030.5n {vdd} 1030.6n 0)
+vwe we_in 0 pwl(0 0 390.5n 0 390.6n {vdd} 710.5n {vdd} 710.6n 0)
+va0 a0_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
+va1 a1_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
+va2 a2_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
+va3 a3_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
 
 * write pattern: row bits in columns 0-3 and 8-11, inverted in 4-7 and 12-15
-vd0 d0_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
-vd1 d1_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
-vd2 d2_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
-vd3 d3_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
-vd4 d4_in 0 pulse({vdd} 0 90n 100p 100p 19.9n 40n)
-vd5 d5_in 0 pulse({vdd} 0 110n 100p 100p 39.9n 80n)
-vd6 d6_in 0 pulse({vdd} 0 150n 100p 100p 79.9n 160n)
-vd7 d7_in 0 pulse({vdd} 0 230n 100p 100p 159.9n 320n)
-vd8 d8_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
-vd9 d9_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
-vd10 d10_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
-vd11 d11_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
-vd12 d12_in 0 pulse({vdd} 0 90n 100p 100p 19.9n 40n)
-vd13 d13_in 0 pulse({vdd} 0 110n 100p 100p 39.9n 80n)
-vd14 d14_in 0 pulse({vdd} 0 150n 100p 100p 79.9n 160n)
-vd15 d15_in 0 pulse({vdd} 0 230n 100p 100p 159.9n 320n)
+vd0 d0_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
+vd1 d1_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
+vd2 d2_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
+vd3 d3_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
+vd4 d4_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
+vd5 d5_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
+vd6 d6_in 0 pulse({vdd} 0 150.5n 100p 100p 79.9n 160n)
+vd7 d7_in 0 pulse({vdd} 0 230.5n 100p 100p 159.9n 320n)
+vd8 d8_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
+vd9 d9_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
+vd10 d10_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
+vd11 d11_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
+vd12 d12_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
+vd13 d13_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
+vd14 d14_in 0 pulse({vdd} 0 150.5n 100p 100p 79.9n 160n)
+vd15 d15_in 0 pulse({vdd} 0 230.5n 100p 100p 159.9n 320n)
 
 * source impedance of the driving logic
 rclear clear_in clear 500

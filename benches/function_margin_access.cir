@@ -15,11 +15,11 @@ vpwr pwr_en_in 0 {vdd}
 vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * accesses from cycle 4; A and D change 0.5 ns after the rising edge
-vcs cs_in 0 pwl(0 0 70n 0 70.1n {vdd} 390n {vdd} 390.1n 0)
-va0 a0_in 0 pulse(0 {vdd} 90n 100p 100p 19.9n 40n)
-va1 a1_in 0 pulse(0 {vdd} 110n 100p 100p 39.9n 80n)
-va2 a2_in 0 pulse(0 {vdd} 150n 100p 100p 79.9n 160n)
-va3 a3_in 0 pulse(0 {vdd} 230n 100p 100p 159.9n 320n)
+vcs cs_in 0 pwl(0 0 70.5n 0 70.6n {vdd} 390.5n {vdd} 390.6n 0)
+va0 a0_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
+va1 a1_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
+va2 a2_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
+va3 a3_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
 
 
 * source impedance of the driving logic

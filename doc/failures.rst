@@ -34,3 +34,27 @@ With every wordline held at the wordline tap, the access devices conduct once VD
 0.7 V at tt (0.4 V at ff), and the decided cells draw hundreds of microamperes from the tapped
 bitlines, far beyond the divider's current. The skewed power-up therefore releases WL_ALL at
 MID and only then turns the divider off, so the taps carry no read current.
+
+Sense amplifier offset and memory
+---------------------------------
+
+The first sense amplifier was a conventional latch with its inputs in series. Its offset sigma
+was about 22 mV, and its decision depended on the previous read, because the output latch loaded
+one side of the regenerating pair more than the other. The bitlines now drive only the gates of
+an input stage, and isolation inverters stand between the regenerating pair and the output latch.
+The offset sigma is about 12 mV at tt from eight seeds, still above the 10 mV budget (see the
+README's list of figures not met).
+
+Address hold at the slow corner
+-------------------------------
+
+With A changing 0.2 ns after the rising edge, the address latches at ss took the next address,
+because CK lags the CLK pin by about 0.15 ns there. A slow stage of about 0.2 ns now sits in front
+of every address, CS and WE latch, and the address latches open only while both CK and WLEN are
+low, so the next address cannot reach the predecoders before the wordline falls.
+
+Wordline driver at the wordline tap
+-----------------------------------
+
+A PMOS-only wordline driver passed the wordline tap level poorly, and the wordlines reached only
+0.08 V at ss in margining. An NMOS in parallel with the driver PMOS now carries the tap level.

@@ -12,7 +12,7 @@ import re
 import subprocess
 import sys
 
-from startup_bench import BenchError, environment, read, spiceinit
+from startup_bench import BenchError, environment, failed, read, spiceinit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POWER_UP = os.path.join(ROOT, "benches", "function_powerup.cir")
@@ -100,6 +100,7 @@ def figures(log, wanted, name):
 
 
 def ngspice(folder, deck, name):
+    """Run one deck in FOLDER; any ngspice error fails the bench."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     path = os.path.join(folder, f"{name}.sp")
@@ -109,8 +110,7 @@ def ngspice(folder, deck, name):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, flags=re.MULTILINE | re.IGNORECASE) \
-            or "simulation(s) aborted" in log:
+    if result.returncode != 0 or failed(log):
         raise BenchError(f"{name}: ngspice failed, see {folder}/{name}.log")
     return log
 

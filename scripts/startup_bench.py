@@ -131,6 +131,20 @@ def parse_cells(log, name="ngspice"):
     return [bits[r, c] for r in range(stats.ROWS) for c in range(stats.COLUMNS)]
 
 
+def failed(log):
+    """An ngspice error or an aborted analysis in a log.
+
+    Batch mode ends every control-only deck with a note that the netlist holds no analysis of its
+    own; that line is not a failure.
+    """
+    for line in log.splitlines():
+        if line.startswith("Error: incomplete or empty netlist"):
+            continue
+        if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or "simulation(s) aborted" in line:
+            return True
+    return False
+
+
 def spiceinit():
     """ngspice start-up lines: one thread, and the kit's compiled device models."""
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
@@ -173,7 +187,7 @@ def power_up(folder, name, header, netlist, margin_en=0, margin_pol=0, maximum_s
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
-    if re.search(r"^\s*error", result.stdout + result.stderr, flags=re.MULTILINE | re.IGNORECASE):
+    if failed(result.stdout + result.stderr):
         raise BenchError(f"{name}: ngspice reported an error, see {path}/run.log")
     bits = parse_cells(result.stdout, name)
     with open(os.path.join(path, f"{name}.bits"), "w") as handle:

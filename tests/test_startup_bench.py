@@ -32,6 +32,15 @@ class Cells(unittest.TestCase):
             bench.parse_cells("")
 
 
+class Log(unittest.TestCase):
+    def test_figures_and_batch_note_pass(self):
+        self.assertFalse(bench.failed("errors = 3\nError: incomplete or empty netlist\n"))
+
+    def test_errors_fail(self):
+        self.assertTrue(bench.failed("Error: measure  t90  when(WHEN) : out of interval\n"))
+        self.assertTrue(bench.failed("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"))
+
+
 class Header(unittest.TestCase):
     def test_supply_temperature_and_seed(self):
         header = bench.header_at(case("header_small.spice"), vdd=1.08, temp=-40, seed=99991)
