@@ -1,7 +1,7 @@
 * accesses of the function bench: 16 reads against the cell nodes, 16 writes, 16 reads
 * it starts from the state that the power-up body leaves
 
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 

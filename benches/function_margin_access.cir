@@ -1,7 +1,7 @@
 * accesses of the margining function bench: 16 reads against the cell nodes
 * it starts from the state that the skewed power-up body leaves
 
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
 

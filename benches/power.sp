@@ -1,5 +1,5 @@
 keyram read power: pattern written, then 16 reads at 50 MHz, array supply settled
-.options method=trap reltol=1e-3
+.options method=gear reltol=1e-4
 .include ../cells/keyram.spice
 .include benches/array_nodeset.inc
 

@@ -14,8 +14,8 @@ vpwr pwr_en_in 0 pwl(0 0 50n 0 50.1n {vdd})
 vmargin_en margin_en_in 0 pwl(0 {margin_en*vdd} {margin_off} {margin_en*vdd} {margin_off+1e-10} 0)
 vmargin_pol margin_pol_in 0 {margin_pol*vdd}
 vwl_all wl_all_in 0 pwl(0 0 40n 0 40.1n {wl_all*vdd} {wl_all_off} {wl_all*vdd} {wl_all_off+1e-10} 0)
-vpcbl pcbl_in 0 pwl(0 {margin_en*margin_pol*vdd} {margin_off} {margin_en*margin_pol*vdd} {margin_off+1e-10} 0)
-vpcblb pcblb_in 0 pwl(0 {margin_en*(1-margin_pol)*vdd} {margin_off} {margin_en*(1-margin_pol)*vdd} {margin_off+1e-10} 0)
+vpcbl pcbl_in 0 pwl(0 {margin_en*vdd} {margin_off} {margin_en*vdd} {margin_off+1e-10} 0)
+vpcblb pcblb_in 0 pwl(0 {margin_en*vdd} {margin_off} {margin_en*vdd} {margin_off+1e-10} 0)
 veq_n eq_n_in 0 pwl(0 {margin_en*vdd} {margin_off} {margin_en*vdd} {margin_off+1e-10} 0)
 
 rclear clear_in clear 500
@@ -38,22 +38,22 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 keyram_array
 xswitch vdd 0 pwr_en vdda mid rdy_raw keyram_switch
-xprecharge0 vdda pcbl pcblb eq_n bl0 blb0 keyram_precharge
-xprecharge1 vdda pcbl pcblb eq_n bl1 blb1 keyram_precharge
-xprecharge2 vdda pcbl pcblb eq_n bl2 blb2 keyram_precharge
-xprecharge3 vdda pcbl pcblb eq_n bl3 blb3 keyram_precharge
-xprecharge4 vdda pcbl pcblb eq_n bl4 blb4 keyram_precharge
-xprecharge5 vdda pcbl pcblb eq_n bl5 blb5 keyram_precharge
-xprecharge6 vdda pcbl pcblb eq_n bl6 blb6 keyram_precharge
-xprecharge7 vdda pcbl pcblb eq_n bl7 blb7 keyram_precharge
-xprecharge8 vdda pcbl pcblb eq_n bl8 blb8 keyram_precharge
-xprecharge9 vdda pcbl pcblb eq_n bl9 blb9 keyram_precharge
-xprecharge10 vdda pcbl pcblb eq_n bl10 blb10 keyram_precharge
-xprecharge11 vdda pcbl pcblb eq_n bl11 blb11 keyram_precharge
-xprecharge12 vdda pcbl pcblb eq_n bl12 blb12 keyram_precharge
-xprecharge13 vdda pcbl pcblb eq_n bl13 blb13 keyram_precharge
-xprecharge14 vdda pcbl pcblb eq_n bl14 blb14 keyram_precharge
-xprecharge15 vdda pcbl pcblb eq_n bl15 blb15 keyram_precharge
+xprecharge0 vdd 0 vdda pcbl pcblb eq_n bl0 blb0 keyram_precharge
+xprecharge1 vdd 0 vdda pcbl pcblb eq_n bl1 blb1 keyram_precharge
+xprecharge2 vdd 0 vdda pcbl pcblb eq_n bl2 blb2 keyram_precharge
+xprecharge3 vdd 0 vdda pcbl pcblb eq_n bl3 blb3 keyram_precharge
+xprecharge4 vdd 0 vdda pcbl pcblb eq_n bl4 blb4 keyram_precharge
+xprecharge5 vdd 0 vdda pcbl pcblb eq_n bl5 blb5 keyram_precharge
+xprecharge6 vdd 0 vdda pcbl pcblb eq_n bl6 blb6 keyram_precharge
+xprecharge7 vdd 0 vdda pcbl pcblb eq_n bl7 blb7 keyram_precharge
+xprecharge8 vdd 0 vdda pcbl pcblb eq_n bl8 blb8 keyram_precharge
+xprecharge9 vdd 0 vdda pcbl pcblb eq_n bl9 blb9 keyram_precharge
+xprecharge10 vdd 0 vdda pcbl pcblb eq_n bl10 blb10 keyram_precharge
+xprecharge11 vdd 0 vdda pcbl pcblb eq_n bl11 blb11 keyram_precharge
+xprecharge12 vdd 0 vdda pcbl pcblb eq_n bl12 blb12 keyram_precharge
+xprecharge13 vdd 0 vdda pcbl pcblb eq_n bl13 blb13 keyram_precharge
+xprecharge14 vdd 0 vdda pcbl pcblb eq_n bl14 blb14 keyram_precharge
+xprecharge15 vdd 0 vdda pcbl pcblb eq_n bl15 blb15 keyram_precharge
 xdecoder vdd 0 ck a0 a1 a2 a3 wlen wl_all clear margin_en wltap
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 keyram_decoder
 xmargin vdd vdda 0 margin_en margin_pol wltap

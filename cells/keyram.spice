@@ -11,27 +11,27 @@ xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 xswitch VDD VSS PWR_EN VDDA MID RDY_RAW keyram_switch
 
 * bitline precharge and equalise
-xprecharge0 VDDA PCBL PCBLB EQ_N BL0 BLB0 keyram_precharge
-xprecharge1 VDDA PCBL PCBLB EQ_N BL1 BLB1 keyram_precharge
-xprecharge2 VDDA PCBL PCBLB EQ_N BL2 BLB2 keyram_precharge
-xprecharge3 VDDA PCBL PCBLB EQ_N BL3 BLB3 keyram_precharge
-xprecharge4 VDDA PCBL PCBLB EQ_N BL4 BLB4 keyram_precharge
-xprecharge5 VDDA PCBL PCBLB EQ_N BL5 BLB5 keyram_precharge
-xprecharge6 VDDA PCBL PCBLB EQ_N BL6 BLB6 keyram_precharge
-xprecharge7 VDDA PCBL PCBLB EQ_N BL7 BLB7 keyram_precharge
-xprecharge8 VDDA PCBL PCBLB EQ_N BL8 BLB8 keyram_precharge
-xprecharge9 VDDA PCBL PCBLB EQ_N BL9 BLB9 keyram_precharge
-xprecharge10 VDDA PCBL PCBLB EQ_N BL10 BLB10 keyram_precharge
-xprecharge11 VDDA PCBL PCBLB EQ_N BL11 BLB11 keyram_precharge
-xprecharge12 VDDA PCBL PCBLB EQ_N BL12 BLB12 keyram_precharge
-xprecharge13 VDDA PCBL PCBLB EQ_N BL13 BLB13 keyram_precharge
-xprecharge14 VDDA PCBL PCBLB EQ_N BL14 BLB14 keyram_precharge
-xprecharge15 VDDA PCBL PCBLB EQ_N BL15 BLB15 keyram_precharge
+xprecharge0 VDD VSS VDDA PCBL PCBLB EQ_N BL0 BLB0 keyram_precharge
+xprecharge1 VDD VSS VDDA PCBL PCBLB EQ_N BL1 BLB1 keyram_precharge
+xprecharge2 VDD VSS VDDA PCBL PCBLB EQ_N BL2 BLB2 keyram_precharge
+xprecharge3 VDD VSS VDDA PCBL PCBLB EQ_N BL3 BLB3 keyram_precharge
+xprecharge4 VDD VSS VDDA PCBL PCBLB EQ_N BL4 BLB4 keyram_precharge
+xprecharge5 VDD VSS VDDA PCBL PCBLB EQ_N BL5 BLB5 keyram_precharge
+xprecharge6 VDD VSS VDDA PCBL PCBLB EQ_N BL6 BLB6 keyram_precharge
+xprecharge7 VDD VSS VDDA PCBL PCBLB EQ_N BL7 BLB7 keyram_precharge
+xprecharge8 VDD VSS VDDA PCBL PCBLB EQ_N BL8 BLB8 keyram_precharge
+xprecharge9 VDD VSS VDDA PCBL PCBLB EQ_N BL9 BLB9 keyram_precharge
+xprecharge10 VDD VSS VDDA PCBL PCBLB EQ_N BL10 BLB10 keyram_precharge
+xprecharge11 VDD VSS VDDA PCBL PCBLB EQ_N BL11 BLB11 keyram_precharge
+xprecharge12 VDD VSS VDDA PCBL PCBLB EQ_N BL12 BLB12 keyram_precharge
+xprecharge13 VDD VSS VDDA PCBL PCBLB EQ_N BL13 BLB13 keyram_precharge
+xprecharge14 VDD VSS VDDA PCBL PCBLB EQ_N BL14 BLB14 keyram_precharge
+xprecharge15 VDD VSS VDDA PCBL PCBLB EQ_N BL15 BLB15 keyram_precharge
 
 xdecoder VDD VSS CK A0 A1 A2 A3 WLEN WL_ALL CLEAR MARGIN_EN WLTAP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 keyram_decoder
 
-xcontrol VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN MARGIN_POL
+xcontrol VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN
 + CK PCBL PCBLB EQ_N WLEN SAE WEN READY keyram_control
 
 * sense amplifiers

@@ -26,16 +26,6 @@ xna y a vss vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*
 xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
 .ends keyram_control_nor2
 
-* y = not ((a and b) or c)
-.subckt keyram_control_aoi21 a b c y vdd vss wn=0.4u wp=0.8u
-xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
-xpb mid b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
-xpc y c mid vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
-xna y a stack vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
-xnb stack b vss vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
-xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
-.ends keyram_control_aoi21
-
 * clocked inverter, drives only while on is high
 .subckt keyram_control_tinv a y on on_b vdd vss
 xp1 top a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as={0.3u*0.3u} ad={0.3u*0.3u} ps={2*(0.3u+0.3u)} pd={2*(0.3u+0.3u)}
@@ -84,7 +74,7 @@ xsharp_p y slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as={0.6u*0.3u} ad={0.6u*0.3u
 xsharp_n y slow vss vss sg13_lv_nmos w=0.3u l=0.13u as={0.3u*0.3u} ad={0.3u*0.3u} ps={2*(0.3u+0.3u)} pd={2*(0.3u+0.3u)}
 .ends keyram_control_delay
 
-.subckt keyram_control VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN MARGIN_POL CK PCBL PCBLB EQ_N WLEN SAE WEN READY
+.subckt keyram_control VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN CK PCBL PCBLB EQ_N WLEN SAE WEN READY
 
 * clock to the address and data latches, about 36 latch inputs
 xck_b CLK ck_b VDD VSS keyram_control_inv wn=2u wp=4u
@@ -113,9 +103,9 @@ xwlen act_b WLEN VDD VSS keyram_control_inv wn=1u wp=2.5u
 xact act_b act VDD VSS keyram_control_inv wn=0.8u wp=1.6u
 
 * precharge and equalize hold-off, static inputs at minimum size
-xmargin_pol_b MARGIN_POL margin_pol_b VDD VSS keyram_control_inv wn=0.3u wp=0.6u
-xhold_bl_b MARGIN_EN MARGIN_POL CLEAR hold_bl_b VDD VSS keyram_control_aoi21
-xhold_blb_b MARGIN_EN margin_pol_b CLEAR hold_blb_b VDD VSS keyram_control_aoi21
+* Margining turns both precharge devices off; the margin block then drives both bitlines.
+xhold_bl_b MARGIN_EN CLEAR hold_bl_b VDD VSS keyram_control_nor2 wn=0.3u wp=0.6u
+xhold_blb_b MARGIN_EN CLEAR hold_blb_b VDD VSS keyram_control_nor2 wn=0.3u wp=0.6u
 xhold_eq_b MARGIN_EN CLEAR hold_eq_b VDD VSS keyram_control_nor2 wn=0.3u wp=0.6u
 xhold_bl hold_bl_b hold_bl VDD VSS keyram_control_inv wn=0.3u wp=0.6u
 xhold_blb hold_blb_b hold_blb VDD VSS keyram_control_inv wn=0.3u wp=0.6u

@@ -4,6 +4,10 @@
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 
 * tap gate decode
+xenable_b_p ENABLE_B MARGIN_EN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xenable_b_n ENABLE_B MARGIN_EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xenable_p ENABLE ENABLE_B VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 16 column gates
+xenable_n ENABLE ENABLE_B VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xpol_b_p POL_B MARGIN_POL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpol_b_n POL_B MARGIN_POL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xtap_true_pa TAP_TRUE_B MARGIN_EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -32,75 +36,89 @@ xdiv_bottom WLTAP DIV_FOOT VSS rppd w=2u l=22.2u b=0  $ 0.45 with the stack
 xdiv_en_a DIV_FOOT MARGIN_EN DIV_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 0.7 kohm on
 xdiv_en_b DIV_STACK MARGIN_EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* bitline taps
-* Each tap is a transmission gate. The NMOS half carries the tap while VDDA is
-* still below a PMOS threshold, which is where the cells decide.
+* rails
+* Both bitlines of a column are driven through equal gates in margining, one from
+* VDDA and one from the bitline tap. A precharge PMOS on the high side would lag
+* VDDA by a threshold while the cells decide and swamp the skew. Outside the mode
+* each rail rests on VDDA, so the column gates see no voltage across them.
+xrail_bl_tap_p RAIL_BL TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ 16 columns
+xrail_bl_tap_n RAIL_BL TAP_TRUE BLTAP VSS sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrail_bl_high_p RAIL_BL TAP_TRUE VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrail_bl_high_n RAIL_BL TAP_TRUE_B VDDA VSS sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrail_blb_tap_p RAIL_BLB TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrail_blb_tap_n RAIL_BLB TAP_COMP BLTAP VSS sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrail_blb_high_p RAIL_BLB TAP_COMP VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xrail_blb_high_n RAIL_BLB TAP_COMP_B VDDA VSS sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
-* true side, polarity 1
-xtap_bl0_p BL0 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl0_n BL0 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl1_p BL1 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl1_n BL1 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl2_p BL2 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl2_n BL2 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl3_p BL3 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl3_n BL3 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl4_p BL4 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl4_n BL4 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl5_p BL5 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl5_n BL5 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl6_p BL6 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl6_n BL6 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl7_p BL7 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl7_n BL7 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl8_p BL8 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl8_n BL8 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl9_p BL9 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl9_n BL9 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl10_p BL10 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl10_n BL10 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl11_p BL11 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl11_n BL11 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl12_p BL12 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl12_n BL12 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl13_p BL13 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl13_n BL13 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl14_p BL14 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl14_n BL14 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl15_p BL15 TAP_TRUE_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_bl15_n BL15 TAP_TRUE BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* column gates
+* Each is a transmission gate. The NMOS half conducts while VDDA is still below a
+* PMOS threshold, which is where the cells decide.
 
-* complement side, polarity 0
-xtap_blb0_p BLB0 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb0_n BLB0 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb1_p BLB1 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb1_n BLB1 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb2_p BLB2 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb2_n BLB2 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb3_p BLB3 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb3_n BLB3 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb4_p BLB4 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb4_n BLB4 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb5_p BLB5 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb5_n BLB5 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb6_p BLB6 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb6_n BLB6 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb7_p BLB7 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb7_n BLB7 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb8_p BLB8 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb8_n BLB8 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb9_p BLB9 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb9_n BLB9 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb10_p BLB10 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb10_n BLB10 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb11_p BLB11 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb11_n BLB11 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb12_p BLB12 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb12_n BLB12 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb13_p BLB13 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb13_n BLB13 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb14_p BLB14 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb14_n BLB14 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb15_p BLB15 TAP_COMP_B BLTAP VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xtap_blb15_n BLB15 TAP_COMP BLTAP VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* true side
+xtap_bl0_p BL0 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl0_n BL0 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl1_p BL1 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl1_n BL1 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl2_p BL2 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl2_n BL2 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl3_p BL3 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl3_n BL3 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl4_p BL4 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl4_n BL4 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl5_p BL5 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl5_n BL5 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl6_p BL6 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl6_n BL6 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl7_p BL7 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl7_n BL7 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl8_p BL8 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl8_n BL8 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl9_p BL9 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl9_n BL9 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl10_p BL10 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl10_n BL10 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl11_p BL11 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl11_n BL11 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl12_p BL12 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl12_n BL12 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl13_p BL13 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl13_n BL13 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl14_p BL14 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl14_n BL14 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl15_p BL15 ENABLE_B RAIL_BL VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_bl15_n BL15 ENABLE RAIL_BL VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* complement side
+xtap_blb0_p BLB0 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb0_n BLB0 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb1_p BLB1 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb1_n BLB1 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb2_p BLB2 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb2_n BLB2 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb3_p BLB3 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb3_n BLB3 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb4_p BLB4 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb4_n BLB4 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb5_p BLB5 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb5_n BLB5 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb6_p BLB6 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb6_n BLB6 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb7_p BLB7 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb7_n BLB7 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb8_p BLB8 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb8_n BLB8 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb9_p BLB9 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb9_n BLB9 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb10_p BLB10 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb10_n BLB10 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb11_p BLB11 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb11_n BLB11 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb12_p BLB12 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb12_n BLB12 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb13_p BLB13 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb13_n BLB13 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb14_p BLB14 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb14_n BLB14 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb15_p BLB15 ENABLE_B RAIL_BLB VDDA sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xtap_blb15_n BLB15 ENABLE RAIL_BLB VSS sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends keyram_margin

@@ -17,7 +17,7 @@ xsink GATE BIAS VSS VSS sg13_lv_nmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u  
 * Diode and sink are built from equal 4u/4u units. Unequal finger widths shift
 * the ratio with temperature in weak inversion, and small units add mismatch.
 xslew_on SLEW_TOP OFF VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xslew SLEW_TOP BIAS VSS rppd w=0.5u l=343u b=0  $ 176 kohm, sets the ramp
+xslew SLEW_TOP BIAS VSS rppd w=0.5u l=400u b=0  $ 205 kohm, sets the ramp near 0.9 us
 xdiode BIAS BIAS VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ two units
 xbias_off BIAS OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 

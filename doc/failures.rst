@@ -58,3 +58,24 @@ Wordline driver at the wordline tap
 
 A PMOS-only wordline driver passed the wordline tap level poorly, and the wordlines reached only
 0.08 V at ss in margining. An NMOS in parallel with the driver PMOS now carries the tap level.
+
+Skewed power-up decided by the precharge lag
+--------------------------------------------
+
+In the first margin block, the high bitline followed VDDA through its precharge PMOS and the
+other sat on the bitline tap through a transmission gate. While VDDA was below a PMOS threshold,
+where the cells decide, the PMOS side lagged VDDA by up to 0.2 V, while the gate's NMOS held the
+tapped side close to the tap. The lag swamped the skew, and every cell powered up to the same
+value in each polarity, including at zero skew (reproducibility bench at tt, two seeds: 100% of
+the cells flagged). Both precharge devices are now off in margining, and both bitlines are driven
+through equal transmission gates from two rails in the margin block, one on VDDA and one on the
+bitline tap, swapped by MARGIN_POL.
+
+Bitlines floating on leakage during a normal power-up
+-----------------------------------------------------
+
+With only PMOS precharge devices, the bitlines floated on leakage while VDDA was below a PMOS
+threshold, so the off margin block's gate leakage moved them and changed 40 and 43 start-up values
+of two seeds (``mode_off_diff_bits`` at tt). NMOS followers gated from VDD now hold both bitlines
+on VDDA through the ramp (keyram_precharge), and the difference fell to one value on each seed.
+That last value is still open.

@@ -2,8 +2,8 @@
 """Function benches of the keyram macro: a power-up, then accesses from the state it leaves.
 
 The power-up runs with the start-up benches' strict charge tolerance. The accesses start from the
-node voltages at its end, in a second run with ordinary tolerances, since the strict charge
-tolerance would multiply the time steps of every clock edge and buys nothing once the cells hold.
+node voltages at its end, in a second run without it, since it would multiply the time steps of
+every clock edge and buys nothing once the cells hold.
 """
 
 import argparse

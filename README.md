@@ -63,7 +63,8 @@ for; 1 ns is a bound with margin over the latch and hold-delay stages at ss.
 
 A normal power-up starts from a cleared array. PWR_EN rises, the Miller loop ramps VDDA in about
 0.8 us at tt, the wordlines stay low and the bitlines follow VDDA through the precharge devices,
-so only the cells' own mismatch decides. READY rises three clock cycles after the header gate
+so only the cells' own mismatch decides. NMOS followers in the precharge hold both bitlines on
+VDDA while it is still below a PMOS threshold. READY rises three clock cycles after the header gate
 leaves its plateau, which happens only once VDDA has reached VDD within the header's drop.
 
 A read runs in the high phase of CLK: precharge off, the addressed wordline on, SAE from a delay
@@ -74,9 +75,10 @@ Power-down lowers PWR_EN, and the switch discharges VDDA. CLEAR then removes the
 the cell nodes, which would otherwise bias the next start-up towards the old values.
 
 Margining takes three power-ups, each after a clear: a normal one, one with MARGIN_POL low and one
-with MARGIN_POL high. In a skewed power-up MARGIN_EN and WL_ALL are high, every wordline sits at
-the wordline tap (about 0.45 VDDA), one bitline of each column follows VDDA and the other sits on
-the bitline tap (about 0.93 VDDA). A cell whose value differs from the normal start-up in either
+with MARGIN_POL high. In a skewed power-up MARGIN_EN and WL_ALL are high and the precharge
+devices are off. Every wordline sits at the wordline tap (about 0.45 VDDA), and the margin block
+drives one bitline of each column from VDDA and the other from the bitline tap (about 0.93 VDDA)
+through equal transmission gates, so the skew acts while the cells decide. A cell whose value differs from the normal start-up in either
 pass is flagged. The order after a skewed power-up must be kept:
 
 1. WL_ALL low once MID is high;
