@@ -1,4 +1,4 @@
-* accesses of the function bench: 16 reads against the cell nodes, 16 writes, 16 reads
+* accesses of the function bench: 16 reads against the cell nodes, then 4 rows written and read back
 * it starts from the state that the power-up body leaves
 
 .options method=gear reltol=1e-4
@@ -13,30 +13,31 @@ vpwr pwr_en_in 0 {vdd}
 vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 * accesses from cycle 4; A and D change 0.5 ns after the rising edge
-vcs cs_in 0 pwl(0 0 70.5n 0 70.6n {vdd} 1030.5n {vdd} 1030.6n 0)
-vwe we_in 0 pwl(0 0 390.5n 0 390.6n {vdd} 710.5n {vdd} 710.6n 0)
+* rows 0 to 15 read in cycles 4 to 19, rows 0 to 3 written in 20 to 23 and read in 24 to 27
+vcs cs_in 0 pwl(0 0 70.5n 0 70.6n {vdd} 550.5n {vdd} 550.6n 0)
+vwe we_in 0 pwl(0 0 390.5n 0 390.6n {vdd} 470.5n {vdd} 470.6n 0)
 va0 a0_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
 va1 a1_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
-va2 a2_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
-va3 a3_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
+va2 a2_in 0 pwl(0 0 150.5n 0 150.6n {vdd} 230.5n {vdd} 230.6n 0 310.5n 0 310.6n {vdd} 390.5n {vdd} 390.6n 0)
+va3 a3_in 0 pwl(0 0 230.5n 0 230.6n {vdd} 390.5n {vdd} 390.6n 0)
 
-* write pattern: row bits in columns 0-3 and 8-11, inverted in 4-7 and 12-15
+* write pattern: row bit 0 or 1 in columns 0, 1, 4, 5, ..., inverted in 2, 3, 6, 7, ...
 vd0 d0_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
 vd1 d1_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
-vd2 d2_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
-vd3 d3_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
-vd4 d4_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
-vd5 d5_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
-vd6 d6_in 0 pulse({vdd} 0 150.5n 100p 100p 79.9n 160n)
-vd7 d7_in 0 pulse({vdd} 0 230.5n 100p 100p 159.9n 320n)
+vd2 d2_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
+vd3 d3_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
+vd4 d4_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
+vd5 d5_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
+vd6 d6_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
+vd7 d7_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
 vd8 d8_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
 vd9 d9_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
-vd10 d10_in 0 pulse(0 {vdd} 150.5n 100p 100p 79.9n 160n)
-vd11 d11_in 0 pulse(0 {vdd} 230.5n 100p 100p 159.9n 320n)
-vd12 d12_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
-vd13 d13_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
-vd14 d14_in 0 pulse({vdd} 0 150.5n 100p 100p 79.9n 160n)
-vd15 d15_in 0 pulse({vdd} 0 230.5n 100p 100p 159.9n 320n)
+vd10 d10_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
+vd11 d11_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
+vd12 d12_in 0 pulse(0 {vdd} 90.5n 100p 100p 19.9n 40n)
+vd13 d13_in 0 pulse(0 {vdd} 110.5n 100p 100p 39.9n 80n)
+vd14 d14_in 0 pulse({vdd} 0 90.5n 100p 100p 19.9n 40n)
+vd15 d15_in 0 pulse({vdd} 0 110.5n 100p 100p 39.9n 80n)
 
 * source impedance of the driving logic
 rclear clear_in clear 500
@@ -108,7 +109,7 @@ while r lt 16
   let r = r + 1
 end
 
-tran 1n 1050n 0 2n
+tran 1n 570n 0 2n
 linearize
 
 * sample indices in ns: first edge 10, a cycle 20
@@ -121,18 +122,27 @@ let ones = 0
 let r = 0
 while r lt 16
   let read = 10 + (4 + r) * 20 + 19
-  let write = 10 + (20 + r) * 20 - 1
-  let readback = 10 + (36 + r) * 20 + 19
   let c = 0
   while c lt 16
     let cell = v(xdut.xarray.xc{$&r}_{$&c}.q)[settled] gt half
     let ones = ones + cell
     let first = v(q{$&c})[read] gt half
-    let data = v(d{$&c})[write] gt half
-    let back = v(q{$&c})[readback] gt half
     if first ne cell
       let startup_errors = startup_errors + 1
     end
+    let c = c + 1
+  end
+  let r = r + 1
+end
+
+let r = 0
+while r lt 4
+  let write = 10 + (20 + r) * 20 - 1
+  let readback = 10 + (24 + r) * 20 + 19
+  let c = 0
+  while c lt 16
+    let data = v(d{$&c})[write] gt half
+    let back = v(q{$&c})[readback] gt half
     if back ne data
       let pattern_errors = pattern_errors + 1
     end

@@ -1,58 +1,39 @@
-keyram read power: pattern written, then 16 reads at 50 MHz, array supply settled
+keyram read power: 16 reads at 50 MHz of a checkerboard, array supply settled
 .options method=gear reltol=1e-4
 .include ../cells/keyram.spice
 .include benches/array_nodeset.inc
 
 vsupply vdd 0 {vdd}
 
-* 16 writes from 10 ns, 16 reads from 330 ns; A and D change 0.5 ns after the rising edge
+* the checkerboard is the array's starting state; 16 reads from 10 ns, A changes 0.5 ns after the rising edge
 vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vwe we_in 0 pwl(0 {vdd} 310.5n {vdd} 310.6n 0)
 va0 a0_in 0 pulse(0 {vdd} 10.5n 100p 100p 19.9n 40n)
 va1 a1_in 0 pulse(0 {vdd} 30.5n 100p 100p 39.9n 80n)
 va2 a2_in 0 pulse(0 {vdd} 70.5n 100p 100p 79.9n 160n)
 va3 a3_in 0 pulse(0 {vdd} 150.5n 100p 100p 159.9n 320n)
 
-* row bits in columns 0-3 and 8-11, inverted in 4-7 and 12-15
-vd0 d0_in 0 pulse(0 {vdd} 10.5n 100p 100p 19.9n 40n)
-vd1 d1_in 0 pulse(0 {vdd} 30.5n 100p 100p 39.9n 80n)
-vd2 d2_in 0 pulse(0 {vdd} 70.5n 100p 100p 79.9n 160n)
-vd3 d3_in 0 pulse(0 {vdd} 150.5n 100p 100p 159.9n 320n)
-vd4 d4_in 0 pulse({vdd} 0 10.5n 100p 100p 19.9n 40n)
-vd5 d5_in 0 pulse({vdd} 0 30.5n 100p 100p 39.9n 80n)
-vd6 d6_in 0 pulse({vdd} 0 70.5n 100p 100p 79.9n 160n)
-vd7 d7_in 0 pulse({vdd} 0 150.5n 100p 100p 159.9n 320n)
-vd8 d8_in 0 pulse(0 {vdd} 10.5n 100p 100p 19.9n 40n)
-vd9 d9_in 0 pulse(0 {vdd} 30.5n 100p 100p 39.9n 80n)
-vd10 d10_in 0 pulse(0 {vdd} 70.5n 100p 100p 79.9n 160n)
-vd11 d11_in 0 pulse(0 {vdd} 150.5n 100p 100p 159.9n 320n)
-vd12 d12_in 0 pulse({vdd} 0 10.5n 100p 100p 19.9n 40n)
-vd13 d13_in 0 pulse({vdd} 0 30.5n 100p 100p 39.9n 80n)
-vd14 d14_in 0 pulse({vdd} 0 70.5n 100p 100p 79.9n 160n)
-vd15 d15_in 0 pulse({vdd} 0 150.5n 100p 100p 159.9n 320n)
-
 rclk clk_in clk 200
-rwe we_in we 500
+rwe we 0 500
 ra0 a0_in a0 500
 ra1 a1_in a1 500
 ra2 a2_in a2 500
 ra3 a3_in a3 500
-rd0 d0_in d0 500
-rd1 d1_in d1 500
-rd2 d2_in d2 500
-rd3 d3_in d3 500
-rd4 d4_in d4 500
-rd5 d5_in d5 500
-rd6 d6_in d6 500
-rd7 d7_in d7 500
-rd8 d8_in d8 500
-rd9 d9_in d9 500
-rd10 d10_in d10 500
-rd11 d11_in d11 500
-rd12 d12_in d12 500
-rd13 d13_in d13 500
-rd14 d14_in d14 500
-rd15 d15_in d15 500
+rd0 d0 0 500
+rd1 d1 0 500
+rd2 d2 0 500
+rd3 d3 0 500
+rd4 d4 0 500
+rd5 d5 0 500
+rd6 d6 0 500
+rd7 d7 0 500
+rd8 d8 0 500
+rd9 d9 0 500
+rd10 d10 0 500
+rd11 d11 0 500
+rd12 d12 0 500
+rd13 d13 0 500
+rd14 d14 0 500
+rd15 d15 0 500
 rclear clear 0 500
 rmargin_en margin_en 0 500
 rmargin_pol margin_pol 0 500
@@ -85,8 +66,8 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) i(vsupply)
-tran 10p 650n 0 1n
-meas tran supply_current avg i(vsupply) from=330n to=650n
+tran 10p 330n 0 1n
+meas tran supply_current avg i(vsupply) from=10n to=330n
 let read_uw = -1e6 * supply_current * v(vdd)[0]
 echo "read_uw = $&read_uw"
 .endc
