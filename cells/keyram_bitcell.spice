@@ -1,4 +1,3 @@
-* keyram_bitcell
 .subckt keyram_bitcell BL BLB WL VDDA VSS
 
 * pull-ups, minimum width so that the start-up race is decided by their mismatch

@@ -1,4 +1,3 @@
-* keyram_margin
 .subckt keyram_margin VDD VDDA VSS MARGIN_EN MARGIN_POL WLTAP
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15

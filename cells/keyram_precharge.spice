@@ -1,4 +1,3 @@
-* keyram_precharge
 .subckt keyram_precharge VDD VSS VDDA PCBL PCBLB EQ_N BL BLB
 
 * bitline pull-ups, identical so both lines track VDDA alike at power-up

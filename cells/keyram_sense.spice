@@ -1,4 +1,3 @@
-* keyram_sense
 .subckt keyram_sense VDD VSS SAE BL BLB Q
 
 * enable phases

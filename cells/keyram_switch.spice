@@ -1,4 +1,3 @@
-* keyram_switch
 .subckt keyram_switch VDD VSS PWR_EN VDDA MID RDY_RAW
 
 * enable inverter

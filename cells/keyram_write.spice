@@ -1,4 +1,3 @@
-* keyram_write
 .subckt keyram_write VDD VSS CK D WEN CLEAR BL BLB
 
 * local clock phases

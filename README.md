@@ -56,8 +56,9 @@ CS, WE, A and D pass latches that are transparent while CLK is low and hold whil
 |---|---|---|
 | CS, WE, A[3:0], D[15:0] | 1 ns | 0.5 ns |
 
-The function bench changes A and D 0.5 ns after every rising edge. The setup time was not searched
-for; 1 ns is a bound with margin over the latch and hold-delay stages at ss.
+The function bench changes A and D 0.5 ns after every rising edge and sets them up 19.5 ns ahead
+of the next. Neither time was searched for; the table gives what the benches exercise, with 1 ns
+of setup as a bound over the hold-delay and latch stages at ss.
 
 ## Operation
 
@@ -90,15 +91,85 @@ With MARGIN_EN low the divider draws no current and its tap devices are off.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/keyram.toml` of this design on 2026-12-24 (spec
+check 55 minutes on 8 cores), from the schematic with estimated wire loads; none is from an
+extracted layout or the model yet. Seeds are the sign-off's fixed mismatch samples.
+
+| Row | Limit | Figure | Corners | Seeds |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 and 0 | tt | 2 |
+| function | 0 bits | 0 at tt, ff, sf, fs; ss not met | all five | 2 |
+| access | at most 6 ns | 1.85 to 4.05 ns where the run completes (8 of 15 runs do not) | all five, -40, 27, 125 C | none |
+| read_power | at most 150 uW | 136 and 139 uW | tt | 2 |
+| ramp | 0.5 to 2 us | 0.65 (ff) to 1.27 us (ss); 0.87 and 0.89 us at tt | all five | 2 |
+| ramp_stability | at most 50 mV | 0 mV from the 10% point on | all five | 2 |
+| fraction_ones | 35 to 65% | 57.4, 53.1, 52.7, 46.9% | tt | 4 |
+| uniqueness | 35 to 65% | 50.0 and 53.9% | tt | 2 |
+| reproducibility | at most 10% | 18.8 and 19.9% (not met) | tt, four supply and temperature corners | 2 |
+| margining_coverage | at least 90% | 91.2 and 93.6% | tt | 2 |
+| margining_flagged | at most 20% | 53.1 and 53.9% (not met) | tt | 2 |
+| margining_off_bits | 0 bits | 1 and 1 (not met) | tt | 2 |
+| margining_off_current | at most 10 nA | 0.3 to 7.0 nA; 34 and 56 nA at ss (not met) | all five | 2 |
+| cell_noise (stretch) | at most 3 mV | 1.70 mV, estimate from `.noise`, schematic loads | tt, 125 C | none |
+| model_agreement, fhd_hot_model | 97%, 5% | not built | | |
+| sequencer and flow rows | | not built | | |
+| latchup_rule, wide_metal_rule | 0 | not built | | |
+
+The design review's own figures, printed beside the locked ones:
+
+| Figure | Bench | Value | Budget |
+|---|---|---|---|
+| vdda_at_read_mv | function | 1199.9 mV at tt, 1319.9 at ff and fs, 1079.9 at sf, 1071 and 1057 at ss | within 30 mV of VDD |
+| split_mv | access | 1125 to 1384 mV at SAE | at least 100 mV at sf |
+| zero_skew_diff_pct | reproducibility | 7.4 and 9.8% | at most 2% |
+| flips | reproducibility | 57 and 62 cells | printed beside coverage_pct |
+| step_diff_bits | `make step-check` | 0 and 0 bits with the maximum step halved (doc/runs/step_check.txt) | 0 |
+
+The second review's cases have rows of their own. `late_address_and_data` (function bench at tt)
+reads back 0 wrong bits on both seeds with A and D changing 0.5 ns after each rising edge.
+`margining_first_read_supply` and `margining_readout` run a skewed power-up at 1.08 V followed by
+16 reads: VDDA was 1079.9 mV at the first read, and 0 start-up values read out unlike the cell
+nodes, on both seeds.
+
+Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
+noise is absent from ngspice transients, and its share comes with the model.
 
 ## Not met
 
-NOT_MET
+Every item below is listed in `signoff/pending`, which CI prints.
+
+- function at ss: READY is still low at the first read, because the bench's power-up ends before
+  the slow ramp does, and one seed's access run stops on a 'timestep too small' failure.
+- access: 8 of 15 runs stop on a 'timestep too small' failure within 3 ns of their start, after the
+  operating point; the runs that complete are well inside 6 ns.
+- reproducibility: 18.8 and 19.9% against 10%. The start-up race of this first cell is not yet
+  sized against its temperature dependence.
+- margining_flagged and the zero-skew share: m and k are first guesses, not yet set from the
+  measured imbalance of the cells.
+- margining_off_bits: one value on each seed differs without the margin block.
+- margining_off_current at ss: the bench measures while the slow ramp's tail still charges the
+  block.
+- The model, the sequencer, its flow, the drawn array, the own layout rule scripts, and the layout,
+  logic and second circuit faults are not built yet.
+- `make sweep` has not been run yet, so no sweep over more seeds is recorded.
 
 ## Run budgets
 
-RUN_BUDGETS
+Measured in the run above, one ngspice thread a run:
+
+| Run | Budget | Measured |
+|---|---|---|
+| one array power-up (start-up benches) | 1.5 core-minutes | 1.1 to 2.7, 1.8 at enrollment |
+| one whole-macro power-up (powerup bench) | | 2.5 to 7.7 |
+| one whole-macro function run | 6 core-minutes | 17 to 21 |
+| one access run | 0.5 core-minutes | 2.5 to 3.2 where it completes |
+| read power run | | 11 |
+| reproducibility, nine power-ups | | 19 to 20 |
+| spec check of CI | 45 minutes on 8 cores | 55 minutes |
+
+Every budget but the first is missed, and these misses are listed in `signoff/pending`. About 30
+ms of each Newton iteration goes to the 3000 PSP devices, and each clock edge of the whole macro
+takes a few hundred time points at the tolerances that keep ngspice from stopping.
 
 ## Use
 
