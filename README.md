@@ -6,9 +6,10 @@ which a key store's fuzzy extractor derives its key, so no key is held in non-vo
 macro also reads and writes like a small SRAM, and it has one production test mode, bitline-biased
 start-up margining, which flags the cells whose mismatch is too small to repeat.
 
-Every block is a hand-written SPICE subcircuit of kit devices in `cells/`, apart from the array,
-which `scripts/gen_array.py` types out. The benches in `benches/` are plain ngspice decks, or
-decks built by the scripts in `scripts/` where one run needs several simulations.
+Every block is a SPICE subcircuit of kit devices in `cells/`, one a file, with the reasons for its
+sizes beside the devices. The array netlist and the cells' starting values for the settled-array
+benches are typed out by `scripts/gen_array.py`. The benches in `benches/` are plain ngspice decks,
+or deck bodies that the scripts in `scripts/` assemble where one bench needs several simulations.
 
 ## Block diagram
 
@@ -159,7 +160,7 @@ Measured in the run above, one ngspice thread a run:
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up (start-up benches) | 1.5 core-minutes | 1.1 to 2.7, 1.8 at enrollment |
+| one array power-up (start-up benches) | 1.5 core-minutes | 2.1 to 2.2 on average over a bench's power-ups |
 | one whole-macro power-up (powerup bench) | | 2.5 to 7.7 |
 | one whole-macro function run | 6 core-minutes | 17 to 21 |
 | one access run | 0.5 core-minutes | 2.5 to 3.2 where it completes |
@@ -167,7 +168,7 @@ Measured in the run above, one ngspice thread a run:
 | reproducibility, nine power-ups | | 19 to 20 |
 | spec check of CI | 45 minutes on 8 cores | 55 minutes |
 
-Every budget but the first is missed, and these misses are listed in `signoff/pending`. About 30
+Every budget is missed, and these misses are listed in `signoff/pending`. About 30
 ms of each Newton iteration goes to the 3000 PSP devices, and each clock edge of the whole macro
 takes a few hundred time points at the tolerances that keep ngspice from stopping.
 
