@@ -17,6 +17,16 @@ xna y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+
 xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
 .ends keyram_decoder_nor2
 
+* y = not (a or b or c)
+.subckt keyram_decoder_nor3 a b c y vdd vss wn=0.3u wp=1.2u
+xpa upper a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+xpb lower b upper vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+xpc y c lower vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+.ends keyram_decoder_nor3
+
 * y = not ((a and b) or c)
 .subckt keyram_decoder_aoi21 a b c y vdd vss wn=0.6u wp=1.2u
 xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
@@ -75,7 +85,7 @@ xpull_down wl select_b vss vss sg13_lv_nmos w=0.8u l=0.13u as={0.8u*0.3u} ad={0.
 xlift vwl select wl vss sg13_lv_nmos w=0.6u l=0.13u as={0.6u*0.3u} ad={0.6u*0.3u} ps={2*(0.6u+0.3u)} pd={2*(0.6u+0.3u)}
 .ends keyram_decoder_driver
 
-.subckt keyram_decoder VDD VSS CK A0 A1 A2 A3 WLEN WL_ALL CLEAR MARGIN_EN WLTAP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+.subckt keyram_decoder VDD VSS CK A0 A1 A2 A3 WLEN WL_ALL CLEAR MARGIN_EN PWR_EN WLTAP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 
 * address latches
 * They open only when CK and WLEN are both low, so that the next address cannot reach the
@@ -95,8 +105,14 @@ xlatch1 delayed1 open open_b address1 address1_b VDD VSS keyram_decoder_latch
 xlatch2 delayed2 open open_b address2 address2_b VDD VSS keyram_decoder_latch
 xlatch3 delayed3 open open_b address3 address3_b VDD VSS keyram_decoder_latch
 
-* all rows on for WL_ALL or CLEAR, eight predecoder loads
-xforce_b WL_ALL CLEAR force_b VDD VSS keyram_decoder_nor2 wn=0.5u wp=1.2u
+* clear hold, set by CLEAR and reset when PWR_EN rises
+* Every row stays selected from CLEAR until PWR_EN, so that the wordlines can follow VWL down
+* slowly after CLEAR falls.
+xhold_b CLEAR hold hold_b VDD VSS keyram_decoder_nor2 wn=0.3u wp=0.6u
+xhold PWR_EN hold_b hold VDD VSS keyram_decoder_nor2 wn=0.3u wp=0.6u
+
+* all rows on for WL_ALL or the clear hold, eight predecoder loads
+xforce_b WL_ALL hold force_b VDD VSS keyram_decoder_nor2 wn=0.5u wp=1.2u
 xforce force_b force VDD VSS keyram_decoder_inv wn=1u wp=2u
 
 * low predecoder, gated by WLEN, four rows per line
@@ -158,16 +174,30 @@ xdrive14 row14_b WL14 VWL VDD VSS keyram_decoder_driver
 xdrive15 row15_b WL15 VWL VDD VSS keyram_decoder_driver
 
 * wordline supply select
-* The tap is used while MARGIN_EN is high and CLEAR is low. The gates are chained so that the
-* supply switch is off before either tap switch turns on and back on only after both are off,
-* because WLTAP must never be shorted to VDD.
+* VWL comes from VDD, from WLTAP while MARGIN_EN is high outside the clear hold, or from the
+* slow sink while the hold outlasts CLEAR. The gates are chained so that the supply switch is
+* off before the tap or the sink turns on and back on only after both are off, because WLTAP
+* must never be shorted to VDD and VDD must not reach a forced row after the release.
 xclear_b CLEAR clear_b VDD VSS keyram_decoder_inv wn=0.3u wp=0.6u
-xtap_b MARGIN_EN clear_b tap_b VDD VSS keyram_decoder_nand2 wn=0.4u wp=0.4u
+xrelease_b hold clear_b release_b VDD VSS keyram_decoder_nand2 wn=0.4u wp=0.4u
+xrelease release_b release VDD VSS keyram_decoder_inv wn=0.3u wp=0.6u
+xtap_b MARGIN_EN hold_b tap_b VDD VSS keyram_decoder_nand2 wn=0.4u wp=0.4u
 xtap tap_b tap VDD VSS keyram_decoder_inv wn=0.3u wp=0.6u
+xsupply_ok tap release supply_ok VDD VSS keyram_decoder_nor2 wn=0.3u wp=0.6u
+
 xgate_tap tap gate_supply gate_tap VDD VSS keyram_decoder_nand2 wn=0.6u wp=0.6u
 xtap_on gate_tap tap_on VDD VSS keyram_decoder_inv wn=0.4u wp=0.8u
-xtap_off tap_on tap_off VDD VSS keyram_decoder_inv wn=0.3u wp=0.6u
-xgate_supply tap_b tap_off gate_supply VDD VSS keyram_decoder_nand2 wn=0.6u wp=0.6u
+xgate_sink release gate_supply gate_sink VDD VSS keyram_decoder_nand2 wn=0.4u wp=0.4u
+xsink_on gate_sink sink_on VDD VSS keyram_decoder_inv wn=0.3u wp=0.6u
+
+* The supply comes back only after the forced rows have let go of VWL. The force path is five
+* gates, so the sink's turn-off is seen through four slow stages.
+xsink_late1 sink_on sink_late1 VDD VSS keyram_decoder_hold
+xsink_late2 sink_late1 sink_late2 VDD VSS keyram_decoder_hold
+xsink_late3 sink_late2 sink_late3 VDD VSS keyram_decoder_hold
+xsink_late4 sink_late3 sink_late VDD VSS keyram_decoder_hold
+xbusy tap_on sink_on sink_late busy_b VDD VSS keyram_decoder_nor3
+xgate_supply supply_ok busy_b gate_supply VDD VSS keyram_decoder_nand2 wn=0.6u wp=0.6u
 
 * wide for all rows on during clear
 xsupply VWL gate_supply VDD VDD sg13_lv_pmos w=6u l=0.13u as={6u*0.3u} ad={6u*0.3u} ps={2*(6u+0.3u)} pd={2*(6u+0.3u)}
@@ -176,5 +206,11 @@ xsupply VWL gate_supply VDD VDD sg13_lv_pmos w=6u l=0.13u as={6u*0.3u} ad={6u*0.
 * tap current. The driver has the same NMOS for the wordline.
 xtap_pass VWL gate_tap WLTAP VWL sg13_lv_pmos w=2u l=0.13u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}
 xtap_lift VWL tap_on WLTAP VSS sg13_lv_nmos w=2u l=0.13u as={2u*0.3u} ad={2u*0.3u} ps={2*(2u+0.3u)} pd={2*(2u+0.3u)}
+
+* slow sink
+* A fast wordline fall couples every cell node below ground by about 0.2 V, and the nodes leak
+* back unequally. The long channel lets VWL, and every forced row with it, fall over about
+* 100 ns, so the nodes stay on their grounded bitlines until the access devices are off.
+xsink VWL sink_on VSS VSS sg13_lv_nmos w=0.15u l=4u as={0.15u*0.3u} ad={0.15u*0.3u} ps={2*(0.15u+0.3u)} pd={2*(0.15u+0.3u)}
 
 .ends keyram_decoder

@@ -1,15 +1,8 @@
-.subckt keyram_sense VDD VSS SAE BL BLB Q
+.subckt keyram_sense VDD VSS SAE DIL DIR Q
 
 * enable phases
 xenb_p SAEB SAE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xenb_n SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* input stage, starved tail keeps the pair near saturation for gain
-xtail_in TAIL SAE VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xin_bl  DIL BL  TAIL VSS sg13_lv_nmos w=1.25u l=0.4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
-xin_blb DIR BLB TAIL VSS sg13_lv_nmos w=1.25u l=0.4u as=0.375p ad=0.375p ps=3.1u pd=3.1u
-xrst_dil DIL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xrst_dir DIR SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * latch stage, released by whichever of DIL and DIR falls first
 * the latch and release devices are long because their mismatch is only partly divided by the input gain

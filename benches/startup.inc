@@ -1,0 +1,65 @@
+* array side of the macro with its control block: clear, then a normal or a skewed power-up
+* clock stopped; margin_en and margin_pol (0 or 1) come from the deck that includes this
+
+* power-up controls shared by every start-up bench
+.options method=gear chgtol=1e-18
+.tran 1n 2600n 0 4n uic
+
+* The supply comes up in the first 10 ns with every node at 0 V, as on a chip, so that no
+* latch is set by an operating point.
+vsupply vdd 0 pwl(0 0 10n {vdd})
+
+* clear from the start, released at 40 ns; PWR_EN after the wordlines have settled at ground
+vclear clear_in 0 pwl(0 0 10n {vdd} 40n {vdd} 40.1n 0)
+vpwr pwr_en_in 0 pwl(0 0 300n 0 300.1n {vdd})
+
+* skewed power-up, as the sequencer runs it: WL_ALL and MARGIN_EN high through the clear,
+* WL_ALL low once MID is high, MARGIN_EN low about 30 ns later
+bwl_all wl_all_in 0 v={margin_en/2}*v(vdd)*(1-tanh((v(mid)-{vdd/2})/0.02))
+rmid_late mid mid_late 60k
+cmid_late mid_late 0 0.5p
+bmargin_en margin_en_in 0 v={margin_en/2}*v(vdd)*(1-tanh((v(mid_late)-{vdd/2})/0.02))
+vmargin_pol margin_pol_in 0 pwl(0 0 10n {margin_pol*vdd})
+
+* source impedance of the driving logic
+rclear clear_in clear 500
+rpwr pwr_en_in pwr_en 500
+rwl_all wl_all_in wl_all 500
+rmargin_en margin_en_in margin_en 500
+rmargin_pol margin_pol_in margin_pol 500
+rclk clk 0 200
+rcs cs 0 500
+rwe we 0 500
+ra0 a0 0 500
+ra1 a1 0 500
+ra2 a2 0 500
+ra3 a3 0 500
+rd0 d0 0 500
+rd1 d1 0 500
+rd2 d2 0 500
+rd3 d3 0 500
+rd4 d4 0 500
+rd5 d5 0 500
+rd6 d6 0 500
+rd7 d7 0 500
+rd8 d8 0 500
+rd9 d9 0 500
+rd10 d10 0 500
+rd11 d11 0 500
+rd12 d12 0 500
+rd13 d13 0 500
+rd14 d14 0 500
+rd15 d15 0 500
+
+xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
++ ck wlen pcbl pcblb eq_n sae wen a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ dil0 dil1 dil2 dil3 dil4 dil5 dil6 dil7 dil8 dil9 dil10 dil11 dil12 dil13 dil14 dil15
++ dir0 dir1 dir2 dir3 dir4 dir5 dir6 dir7 dir8 dir9 dir10 dir11 dir12 dir13 dir14 dir15 keyram_core
+
+xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
++ ck pcbl pcblb eq_n wlen sae wen ready keyram_control
+
+* pin loads
+cmid mid 0 10f
+cready ready 0 10f
