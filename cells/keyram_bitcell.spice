@@ -1,14 +1,16 @@
 .subckt keyram_bitcell BL BLB WL VDDA VSS
 
-* pull-ups, minimum width so that the start-up race is decided by their mismatch
-xpu_q  Q  QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xpu_qb QB Q  VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* junction areas as drawn, where a source or bit line contact shared with the mirrored neighbour counts half
 
-* pull-downs, cell ratio 1.5 against the access devices for read stability at fs
-xpd_q  Q  QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xpd_qb QB Q  VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* pull-ups, long so that their mismatch stays small beside the pull-downs'
+xpu_q  Q  QB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ad=0.17p pd=1.68u as=0.095p ps=0.88u
+xpu_qb QB Q  VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ad=0.17p pd=1.68u as=0.095p ps=0.88u
 
-* access devices
-xpg_q  BL  WL Q  VSS sg13_lv_nmos w=0.20u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
-xpg_qb BLB WL QB VSS sg13_lv_nmos w=0.20u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+* pull-downs, minimum size so that their mismatch decides the start-up
+xpd_q  Q  QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u
+xpd_qb QB Q  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u
+
+* access devices, long and narrow for a cell ratio of about 1.5 and a stable read
+xpg_q  BL  WL Q  VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.0555p pd=0.74u as=0.1005p ps=1.34u
+xpg_qb BLB WL QB VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.0555p pd=0.74u as=0.1005p ps=1.34u
 .ends keyram_bitcell

@@ -7,16 +7,9 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# estimated wire loads until the array is drawn
-CELL_WIDTH_UM = 2.4
-CELL_HEIGHT_UM = 1.8
-BITLINE_FF_PER_UM = 0.20
-WORDLINE_FF_PER_UM = 0.20
-
 
 def netlist():
-    bitline_ff = CELL_HEIGHT_UM * BITLINE_FF_PER_UM
-    wordline_ff = CELL_WIDTH_UM * WORDLINE_FF_PER_UM
+    """The array as bit cells alone: its wiring comes from the extracted layout."""
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     complements = " ".join(f"BLB{c}" for c in range(COLUMNS))
     wordlines = " ".join(f"WL{r}" for r in range(ROWS))
@@ -30,15 +23,6 @@ def netlist():
         for c in range(COLUMNS):
             lines.append(f"xc{r}_{c} BL{c} BLB{c} WL{r} VDDA VSS keyram_bitcell")
         lines.append("")
-    lines.append(f"* wire loads, {BITLINE_FF_PER_UM} fF/um over {CELL_HEIGHT_UM} um a cell on bitlines, "
-                 f"{WORDLINE_FF_PER_UM} fF/um over {CELL_WIDTH_UM} um on wordlines")
-    for c in range(COLUMNS):
-        for r in range(ROWS):
-            lines.append(f"cbl{r}_{c} BL{c} VSS {bitline_ff:.3g}f")
-            lines.append(f"cblb{r}_{c} BLB{c} VSS {bitline_ff:.3g}f")
-    for r in range(ROWS):
-        for c in range(COLUMNS):
-            lines.append(f"cwl{r}_{c} WL{r} VSS {wordline_ff:.3g}f")
     lines.append(".ends keyram_array")
     return "\n".join(lines) + "\n"
 
