@@ -7,19 +7,28 @@ CORNER ?= tt
 SAMPLES ?= 2
 SWEEP_SAMPLES ?= 8
 
-.PHONY: all build test sim check sweep step-check clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: all build test sim check sweep step-check layout-png clean
 
 all: build test
 
 # generated netlists must match their generator
-build: build-dir
+build: build-dir build/gds/keyram_array.gds
 	python3 scripts/gen_array.py build/keyram_array.spice
 	cmp build/keyram_array.spice cells/keyram_array.spice || \
 	  { echo "cells/keyram_array.spice is stale: run python3 scripts/gen_array.py cells/keyram_array.spice"; exit 1; }
 
-build/keyram_array.spice: | build-dir
 build-dir:
-	mkdir -p build
+	mkdir -p build/gds
+
+build/gds/keyram_array.gds: layout/keyram_array.tcl | build-dir
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/keyram_array.tcl < /dev/null > build/keyram_array.magic.log
+	test -s $@
+
+layout-png: build/gds/keyram_array.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/keyram_array.gds keyram_array doc/keyram_array_layout.png
 
 test:
 	python3 -m unittest discover -s tests -v

@@ -2,8 +2,8 @@
 * clock stopped; margin_en and margin_pol (0 or 1) come from the deck that includes this
 
 * power-up controls shared by every start-up bench
-.options method=gear chgtol=1e-18
-.tran 1n 2600n 0 4n uic
+.include powerup_controls.inc
+.tran 1n {stop} 0 4n
 
 * The supply comes up in the first 10 ns with every node at 0 V, as on a chip, so that no
 * latch is set by an operating point.
