@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Start-up benches of the keyram macro: uniqueness and reproducibility with margining."""
+"""Start-up benches of the keyram macro: uniqueness, reproducibility with margining, and the step check."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -10,18 +11,73 @@ import sys
 import startup_stats as stats
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BODY = os.path.join(ROOT, "benches", "startup.cir")
+STIMULUS = os.path.join(ROOT, "benches", "startup.inc")
+CONTROLS = os.path.join(ROOT, "benches", "powerup_controls.inc")
+CORE = os.path.join(ROOT, "cells", "keyram_core.spice")
+MACRO = os.path.join(ROOT, "cells", "keyram.spice")
 
 # enrollment and the four supply and temperature corners
 ENROLLMENT = (1.2, 27)
-CORNERS = [(1.08, -40), (1.08, 125), (1.32, -40), (1.32, 125)]
+CORNERS = {"lc": (1.08, -40), "lh": (1.08, 125), "hc": (1.32, -40), "hh": (1.32, 125)}
 
 # partner seed of the uniqueness bench, far from the seeds of the samples
 PARTNER_SEED = 99991
 
-# skewed power-up: wordlines released after MID (about 0.8 us at tt), then the divider
-WL_ALL_RELEASE = 0.85e-6
-MARGIN_RELEASE = 0.90e-6
+# Every cell has decided once VDDA passes about 0.6 V, at every corner.
+STOP = "2000n"
+MAXIMUM_STEP = "4n"
+
+WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
+
+CONTROL = """
+.control
+save v(vdd) v(vdda) v(pwr_en) v(wl_all)
+let r = 0
+while r lt 16
+  let c = 0
+  while c lt 16
+    save v({array}.xc{{$&r}}_{{$&c}}_q) v({array}.xc{{$&r}}_{{$&c}}_qb)
+    let c = c + 1
+  end
+  let r = r + 1
+end
+run
+linearize
+let step = time[1] - time[0]
+let last = length(time) - 1
+let supply = v(vdd)[last]
+let level50 = 0.5 * supply
+meas tran t_enable when v(pwr_en)=$&level50 rise=1
+let at_enable = floor(t_enable / step)
+let residue = 0
+let split = 0
+let r = 0
+while r lt 16
+  let c = 0
+  while c lt 16
+    let q = v({array}.xc{{$&r}}_{{$&c}}_q)
+    let qb = v({array}.xc{{$&r}}_{{$&c}}_qb)
+    let residue = max(residue, max(abs(q[at_enable]), abs(qb[at_enable])))
+    let split = max(split, abs(q[at_enable] - qb[at_enable]))
+    let bit = q[last] gt qb[last]
+    echo "cell $&r $&c $&bit"
+    let c = c + 1
+  end
+  let r = r + 1
+end
+let residue_mv = 1000 * residue
+let split_mv = 1000 * split
+echo "residue_mv = $&residue_mv"
+echo "split_mv = $&split_mv"
+{release}.endc
+.end
+"""
+
+# VDDA where WL_ALL falls through half the supply, in a skewed power-up
+RELEASE = """meas tran t_release when v(wl_all)=$&level50 fall=1
+let vdda_release_mv = 1000 * v(vdda)[floor(t_release / step)]
+echo "vdda_release_mv = $&vdda_release_mv"
+"""
 
 
 class BenchError(RuntimeError):
@@ -60,35 +116,31 @@ def header_at(header, vdd=None, temp=None, seed=None):
 
 
 def subcircuit_span(netlist, name):
-    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", netlist,
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?", netlist,
                       flags=re.MULTILINE | re.IGNORECASE | re.DOTALL)
     if not match:
         raise BenchError(f"netlist: no subcircuit {name}")
     return match.start(), match.end()
 
 
-def without_margin(body):
-    """The start-up body with its margin instance removed; it is the last instance, so no cell's draw moves."""
-    kept = []
-    skipping = False
-    removed = 0
-    for line in body.split("\n"):
-        if re.match(r"xmargin\b", line, flags=re.IGNORECASE):
-            skipping = True
-            removed += 1
-            continue
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        kept.append(line)
-    if removed != 1:
-        raise BenchError(f"start-up body: expected one margin instance, found {removed}")
-    text = "\n".join(kept)
-    # the open wordline tap gets a high-value leak, so the matrix stays regular
-    text, count = re.subn(r"^\.control", "rwltap_open wltap 0 1e12\n\n.control", text, count=1, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError("start-up body: no .control section")
-    return text
+def instance_span(text, name):
+    """Start and end of one instance with its continuation lines."""
+    match = re.search(rf"^{name}\s.*\n(?:\+.*\n)*", text, flags=re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no instance {name}")
+    return match.start(), match.end()
+
+
+def without_margin(core):
+    """The core with its margin instance removed; it is the last instance, so no cell's draw moves.
+
+    The open wordline tap gets a high-value leak, so the matrix stays regular.
+    """
+    start, end = instance_span(core, "xmargin")
+    core = core[:start] + "rwltap_open WLTAP VSS 1e12\n" + core[end:]
+    if re.search(r"^xmargin\s", core, flags=re.MULTILINE | re.IGNORECASE):
+        raise BenchError("core: more than one margin instance")
+    return core
 
 
 def zero_skew(netlist):
@@ -105,6 +157,30 @@ def zero_skew(netlist):
     if moved == 0:
         raise BenchError("netlist: keyram_margin has no tap device on BLTAP")
     return netlist[:start] + "\n".join(lines) + netlist[end:]
+
+
+def stimulus(maximum_step=MAXIMUM_STEP, macro=False):
+    """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell."""
+    text = read(STIMULUS)
+    text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: read(CONTROLS), text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
+    text, count = re.subn(r"^\.tran\s+1n\s+\{stop\}\s+0\s+4n\s*$", f".tran 1n {STOP} 0 {maximum_step}", text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 4n'")
+    if macro:
+        start, end = instance_span(text, "xcore")
+        text = text[:start] + text[end:]
+        start, end = instance_span(text, "xcontrol")
+        outputs = " ".join(f"q{bit}" for bit in range(16))
+        data = " ".join(f"d{bit}" for bit in range(16))
+        top = (f"xdut vdd 0 pwr_en ready mid clk cs we a0 a1 a2 a3\n+ {data}\n+ {outputs}\n"
+               f"+ clear margin_en margin_pol wl_all keyram\n")
+        loads = "".join(f"cq{bit} q{bit} 0 10f\n" for bit in range(16))
+        text = text[:start] + top + loads + text[end:]
+    return text
 
 
 def parse_cells(log, name="ngspice"):
@@ -131,8 +207,19 @@ def parse_cells(log, name="ngspice"):
     return [bits[r, c] for r in range(stats.ROWS) for c in range(stats.COLUMNS)]
 
 
+def parse_figure(log, figure, name="ngspice"):
+    """The one value printed as 'FIGURE = NUMBER'."""
+    values = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"{name}: expected one value of {figure}, found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{name}: garbled value of {figure}: {values[0]!r}") from None
+
+
 def failed(log):
-    """An ngspice error or an aborted analysis in a log.
+    """An ngspice error, an aborted analysis, a singular matrix or gmin stepping in a log.
 
     Batch mode ends every control-only deck with a note that the netlist holds no analysis of its
     own; that line is not a failure.
@@ -141,6 +228,8 @@ def failed(log):
         if line.startswith("Error: incomplete or empty netlist"):
             continue
         if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or "simulation(s) aborted" in line:
+            return True
+        if re.search(r"singular matrix|gmin stepping", line, flags=re.IGNORECASE):
             return True
     return False
 
@@ -157,87 +246,139 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def body(maximum_step="2n", bare=False):
-    """The start-up body with its maximum time step replaced, and without the margin block if bare."""
-    text = read(BODY)
-    if bare:
-        text = without_margin(text)
-    text, count = re.subn(r"^tran 1n (\S+) 0 2n$", rf"tran 1n \g<1> 0 {maximum_step}", text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"{BODY}: expected one line 'tran 1n STOP 0 2n'")
-    return text
+class PowerUp:
+    """One power-up deck: conditions, mode and netlist edits."""
+
+    def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
+                 maximum_step=MAXIMUM_STEP, edit=None):
+        self.name = name
+        self.header = header
+        self.margin_en = margin_en
+        self.margin_pol = margin_pol
+        self.bare = bare
+        self.macro = macro
+        self.maximum_step = maximum_step
+        self.edit = edit
+
+    def deck(self, netlist):
+        if self.edit:
+            netlist = self.edit(netlist)
+        core = read(CORE)
+        if self.bare:
+            core = without_margin(core)
+        cells = netlist + "\n" + core + "\n" + (read(MACRO) + "\n" if self.macro else "")
+        array = "xdut.xcore.xarray" if self.macro else "xcore.xarray"
+        control = CONTROL.format(array=array, release=RELEASE if self.margin_en else "")
+        return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
+                f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
+                f"{stimulus(self.maximum_step, self.macro)}\n{control}")
 
 
-def power_up(folder, name, header, netlist, margin_en=0, margin_pol=0, maximum_step="2n", bare=False):
-    """One power-up; returns the 256 start-up values and writes them to NAME.bits."""
-    path = os.path.join(folder, name)
+def run(folder, power_up, netlist):
+    """Simulate one power-up in its own folder; returns its start-up values and printed figures."""
+    path = os.path.join(folder, power_up.name)
     os.makedirs(path, exist_ok=True)
-    wl_all = margin_en
-    parameters = (f".param margin_en={margin_en} margin_pol={margin_pol} wl_all={wl_all}"
-                  f" margin_off={MARGIN_RELEASE} wl_all_off={WL_ALL_RELEASE}\n")
     with open(os.path.join(path, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
-    with open(os.path.join(path, "netlist.spice"), "w") as handle:
-        handle.write(netlist)
-    deck = f"keyram start-up {name}\n{header}\n{parameters}.include netlist.spice\n{body(maximum_step, bare)}"
     with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(deck)
+        handle.write(power_up.deck(netlist))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
     with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
+        handle.write(log)
     if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
-    if failed(result.stdout + result.stderr):
-        raise BenchError(f"{name}: ngspice reported an error, see {path}/run.log")
-    bits = parse_cells(result.stdout, name)
-    with open(os.path.join(path, f"{name}.bits"), "w") as handle:
+        raise BenchError(f"{power_up.name}: ngspice exited with {result.returncode}, see {path}/run.log")
+    if failed(log):
+        raise BenchError(f"{power_up.name}: ngspice reported an error, see {path}/run.log")
+    bits = parse_cells(result.stdout, power_up.name)
+    with open(os.path.join(path, f"{power_up.name}.bits"), "w") as handle:
         handle.write(stats.format_bits(bits))
-    return bits
+    figures = {figure: parse_figure(result.stdout, figure, power_up.name) for figure in ("residue_mv", "split_mv")}
+    if power_up.margin_en:
+        figures["vdda_release_mv"] = parse_figure(result.stdout, "vdda_release_mv", power_up.name)
+    return bits, figures
+
+
+def run_all(folder, power_ups, netlist):
+    """Every power-up as its own process, one thread each; results by name."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {power_up.name: pool.submit(run, folder, power_up, netlist) for power_up in power_ups}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def uniqueness(folder, header, netlist, seed):
     if seed == PARTNER_SEED:
         raise BenchError(f"sample seed equals the partner seed {PARTNER_SEED}")
-    own = power_up(folder, "own", header, netlist)
-    partner = power_up(folder, "partner", header_at(header, seed=PARTNER_SEED), netlist)
+    results = run_all(folder, [PowerUp("own", header), PowerUp("partner", header_at(header, seed=PARTNER_SEED))],
+                      netlist)
+    own, partner = results["own"][0], results["partner"][0]
     print(f"fhd_pct = {stats.fhd_pct(own, partner):.4g}")
     print(f"ones_pct = {stats.fraction_ones_pct(own):.4g}")
     print(f"partner_ones_pct = {stats.fraction_ones_pct(partner):.4g}")
 
 
 def step_check(folder, header, netlist):
-    """Halving the maximum time step must change no start-up bit."""
-    normal = power_up(folder, "step_2n", header, netlist)
-    halved = power_up(folder, "step_1n", header, netlist, maximum_step="1n")
-    print(f"step_diff_bits = {len(stats.differing(normal, halved))}")
-    print(f"ones_pct = {stats.fraction_ones_pct(normal):.4g}")
+    """Halving the maximum time step must change no start-up bit, at enrollment and at each corner."""
+    conditions = {"enrollment": ENROLLMENT, **CORNERS}
+    power_ups = []
+    for name, (vdd, temp) in conditions.items():
+        at = header_at(header, vdd, temp)
+        power_ups.append(PowerUp(f"{name}_step", at))
+        power_ups.append(PowerUp(f"{name}_half_step", at, maximum_step=halved(MAXIMUM_STEP)))
+    results = run_all(folder, power_ups, netlist)
+    total = 0
+    for name in conditions:
+        differ = len(stats.differing(results[f"{name}_step"][0], results[f"{name}_half_step"][0]))
+        total += differ
+        print(f"step_diff_{name}_bits = {differ}")
+    print(f"step_diff_bits = {total}")
 
 
-def reproducibility(folder, header, netlist):
-    vdd, temp = ENROLLMENT
-    enrollment = power_up(folder, "enrollment", header_at(header, vdd, temp), netlist)
-    corners = {}
-    for vdd, temp in CORNERS:
-        name = f"v{vdd}_t{temp}".replace("-", "m")
-        corners[name] = power_up(folder, name, header_at(header, vdd, temp), netlist)
+def halved(step):
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)n", step)
+    if not match:
+        raise BenchError(f"maximum step {step!r} is not in ns")
+    return f"{float(match.group(1)) / 2:g}n"
 
-    vdd, temp = ENROLLMENT
-    nominal = header_at(header, vdd, temp)
-    skewed = [power_up(folder, f"skew_pol{polarity}", nominal, netlist, 1, polarity) for polarity in (0, 1)]
-    balanced = power_up(folder, "zero_skew", nominal, zero_skew(netlist), 1, 0)
-    bare = power_up(folder, "no_margin", nominal, netlist, bare=True)
 
+def reproducibility(folder, header, netlist, zero=False):
+    """Enrollment, the four corners, both skewed power-ups, the macro without its margin block, the top cell."""
+    nominal = header_at(header, *ENROLLMENT)
+    power_ups = [PowerUp("enrollment", nominal)]
+    power_ups += [PowerUp(name, header_at(header, vdd, temp)) for name, (vdd, temp) in CORNERS.items()]
+    power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity) for polarity in (0, 1)]
+    power_ups.append(PowerUp("no_margin", nominal, bare=True))
+    power_ups.append(PowerUp("macro", nominal, macro=True))
+    if zero:
+        power_ups.append(PowerUp("zero_skew", nominal, 1, 0, edit=zero_skew))
+    results = run_all(folder, power_ups, netlist)
+
+    enrollment = results["enrollment"][0]
+    corners = {name: results[name][0] for name in CORNERS}
+    skewed = [results[f"skew_pol{polarity}"][0] for polarity in (0, 1)]
     worst_name, worst = stats.worst_fhd(enrollment, corners)
     flipped = stats.flipped_cells(enrollment, corners.values())
     flagged = stats.flagged_cells(enrollment, skewed)
+
     print(f"fhd_pct = {worst:.4g}")
-    print(f"worst_corner = {list(corners).index(worst_name)}")
+    for name, bits in corners.items():
+        print(f"fhd_{name}_pct = {stats.fhd_pct(enrollment, bits):.4g}")
+        print(f"flips_{name} = {len(stats.differing(enrollment, bits))}")
     print(f"flips = {len(flipped)}")
     print(f"coverage_pct = {stats.coverage_pct(flipped, flagged):.4g}")
     print(f"flagged_pct = {stats.flagged_pct(flagged):.4g}")
-    print(f"zero_skew_diff_pct = {stats.fhd_pct(enrollment, balanced):.4g}")
-    print(f"mode_off_diff_bits = {len(stats.differing(enrollment, bare))}")
+    print(f"flagged_flips = {len(flipped & flagged)}")
+    print(f"mode_off_diff_bits = {len(stats.differing(enrollment, results['no_margin'][0]))}")
+    print(f"macro_diff_bits = {len(stats.differing(enrollment, results['macro'][0]))}")
     print(f"ones_pct = {stats.fraction_ones_pct(enrollment):.4g}")
+    for name in ["enrollment", *CORNERS]:
+        print(f"residue_{name}_mv = {results[name][1]['residue_mv']:.4g}")
+        print(f"split_{name}_mv = {results[name][1]['split_mv']:.4g}")
+    for polarity in (0, 1):
+        print(f"vdda_release_pol{polarity}_mv = {results[f'skew_pol{polarity}'][1]['vdda_release_mv']:.4g}")
+    if zero:
+        print(f"zero_skew_diff_pct = {stats.fhd_pct(enrollment, results['zero_skew'][0]):.4g}")
+    print(f"worst_corner = {list(CORNERS).index(worst_name)}")
 
 
 def main():
@@ -253,7 +394,7 @@ def main():
         elif args.bench == "uniqueness":
             uniqueness(folder, header, netlist, int(environment("SIGNOFF_SEED")))
         else:
-            reproducibility(folder, header, netlist)
+            reproducibility(folder, header, netlist, zero=os.environ.get("KEYRAM_ZERO_SKEW") == "1")
     except (BenchError, stats.BitsError) as error:
         sys.exit(f"startup_bench: {error}")
 

@@ -56,16 +56,19 @@ class Header(unittest.TestCase):
 
 class Netlist(unittest.TestCase):
     def test_without_margin_drops_only_the_margin(self):
-        text = bench.without_margin(case("body_small.cir"))
+        text = bench.without_margin(case("core_small.spice"))
         self.assertNotIn("xmargin", text)
-        self.assertNotIn("+ blb0 keyram_margin", text)
-        self.assertIn("cmid mid 0 5f", text)
+        self.assertNotIn("+ BLB0 keyram_margin", text)
+        self.assertIn("xswitch VDD VSS", text)
         self.assertLess(text.index("xarray"), text.index("xswitch"))
-        self.assertLess(text.index("rwltap_open wltap 0"), text.index(".control"))
+        self.assertLess(text.index("rwltap_open WLTAP VSS"), text.index(".ends keyram_core"))
 
     def test_without_margin_needs_one_instance(self):
         with self.assertRaises(bench.BenchError):
-            bench.without_margin("xarray a keyram_array\n.control\n.endc\n")
+            bench.without_margin(".subckt keyram_core A\nxarray a keyram_array\n.ends keyram_core\n")
+        twice = case("core_small.spice").replace("xswitch", "xmargin", 1)
+        with self.assertRaises(bench.BenchError):
+            bench.without_margin(twice)
 
     def test_zero_skew_ties_the_tap(self):
         netlist = bench.zero_skew(case("netlist_small.spice"))
@@ -77,6 +80,51 @@ class Netlist(unittest.TestCase):
     def test_zero_skew_needs_a_tap(self):
         with self.assertRaises(bench.BenchError):
             bench.zero_skew(".subckt keyram_margin A\n.ends keyram_margin\n")
+
+
+class Stimulus(unittest.TestCase):
+    def setUp(self):
+        self.saved = bench.STIMULUS, bench.CONTROLS
+        bench.STIMULUS = os.path.join(HERE, "cases", "stimulus_small.inc")
+        bench.CONTROLS = os.path.join(HERE, "..", "benches", "powerup_controls.inc")
+
+    def tearDown(self):
+        bench.STIMULUS, bench.CONTROLS = self.saved
+
+    def test_controls_inlined_and_step_set(self):
+        text = bench.stimulus("2n")
+        self.assertIn("chgtol=1e-18", text)
+        self.assertNotIn(".include", text)
+        self.assertIn(f".tran 1n {bench.STOP} 0 2n\n", text)
+
+    def test_macro_replaces_core_and_control(self):
+        text = bench.stimulus(macro=True)
+        self.assertNotIn("keyram_core", text)
+        self.assertNotIn("keyram_control", text)
+        self.assertEqual(text.count(" keyram\n"), 1)
+        self.assertIn("+ q0 q1 q2", text)
+        self.assertIn("cq15 q15 0 10f", text)
+        self.assertIn("cmid mid 0 10f", text)
+
+    def test_halved_step(self):
+        self.assertEqual(bench.halved("4n"), "2n")
+        self.assertEqual(bench.halved("1.5n"), "0.75n")
+        with self.assertRaises(bench.BenchError):
+            bench.halved("4e-9")
+
+
+class Figures(unittest.TestCase):
+    def test_known_value(self):
+        self.assertEqual(bench.parse_figure("residue_mv = 1.25\nsplit_mv = 0.5\n", "residue_mv"), 1.25)
+
+    def test_missing_twice_or_garbled_fails(self):
+        for log in ("split_mv = 0.5\n", "residue_mv = 1\nresidue_mv = 2\n", "residue_mv = one\n"):
+            with self.subTest(log=log), self.assertRaises(bench.BenchError):
+                bench.parse_figure(log, "residue_mv")
+
+    def test_singular_matrix_and_gmin_fail(self):
+        self.assertTrue(bench.failed("Warning: singular matrix:  check node xcore.bl3\n"))
+        self.assertTrue(bench.failed("Note: Starting dynamic gmin stepping\n"))
 
 
 if __name__ == "__main__":

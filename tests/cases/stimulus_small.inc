@@ -1,0 +1,9 @@
+* a cut-down start-up stimulus for the edits of the start-up bench
+.include powerup_controls.inc
+.tran 1n {stop} 0 4n
+vsupply vdd 0 pwl(0 0 10n {vdd})
+xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
++ ck wlen keyram_core
+xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
++ ck pcbl pcblb eq_n wlen sae wen ready keyram_control
+cmid mid 0 10f
