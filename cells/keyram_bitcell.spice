@@ -3,8 +3,10 @@
 * junction areas as drawn, where a source or bit line contact shared with the mirrored neighbour counts half
 
 * pull-ups, long so that their mismatch stays small beside the pull-downs'
-xpu_q  Q  QB VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ad=0.17p pd=1.68u as=0.095p ps=0.88u
-xpu_qb QB Q  VDDA VDDA sg13_lv_pmos w=0.5u l=0.5u ad=0.17p pd=1.68u as=0.095p ps=0.88u
+* The 1.5/1.5 gates add node capacitance: the wordline release after a clear then couples
+* less charge into Q and QB, so the nodes settle within about 1 mV of each other.
+xpu_q  Q  QB VDDA VDDA sg13_lv_pmos w=1.5u l=1.5u ad=0.51p pd=3.68u as=0.285p ps=1.88u
+xpu_qb QB Q  VDDA VDDA sg13_lv_pmos w=1.5u l=1.5u ad=0.51p pd=3.68u as=0.285p ps=1.88u
 
 * pull-downs, minimum size so that their mismatch decides the start-up
 xpd_q  Q  QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u

@@ -3,8 +3,11 @@
 # bit cell devices, um
 set pd_w 0.15
 set pd_l 0.13
-set pu_w 0.5
-set pu_l 0.5
+
+# Long pull-ups load Q and QB, so the wordline release after a clear leaves the nodes
+# close together. Their mismatch stays small beside the pull-downs'.
+set pu_w 1.5
+set pu_l 1.5
 set pg_w 0.15
 set pg_l 0.2
 
