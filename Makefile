@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim check sweep step-check layout-png clean
+.PHONY: all build test sim check sweep step-check sensitivity cell-margins layout-png clean
 
 all: build test
 
@@ -53,6 +53,16 @@ sweep:
 step-check:
 	mkdir -p doc/runs
 	KEYRAM_STEP_CHECK=1 signoff sim $(CONFIG) uniqueness --corner tt --samples 2 2>&1 | tee doc/runs/step_check.txt
+
+# start-up weight of each bit cell device, one cell, outside CI
+sensitivity:
+	mkdir -p doc/runs
+	python3 scripts/sensitivity.py --output doc/runs/sensitivity.txt
+
+# read noise margin at fs and write time at sf of one cell, outside CI
+cell-margins:
+	mkdir -p doc/runs
+	python3 scripts/cell_margins.py --output doc/runs/cell_margins.txt
 
 clean:
 	rm -rf build
