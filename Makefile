@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 all: build test
 
 # generated netlists must match their generator
-build: build-dir build/gds/keyram_array.gds
+build: build-dir build/keyram_array_extracted.spice
 	python3 scripts/gen_array.py build/keyram_array.spice
 	cmp build/keyram_array.spice cells/keyram_array.spice || \
 	  { echo "cells/keyram_array.spice is stale: run python3 scripts/gen_array.py cells/keyram_array.spice"; exit 1; }
@@ -26,6 +26,11 @@ build-dir:
 build/gds/keyram_array.gds: layout/keyram_array.tcl | build-dir
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/keyram_array.tcl < /dev/null > build/keyram_array.magic.log
 	test -s $@
+
+# the extraction that the macro's benches simulate: the dummies, shorted to ground, carry no current
+build/keyram_array_extracted.spice: build/gds/keyram_array.gds scripts/drop_dummies.py
+	signoff extract signoff/keyram_array.toml keyram_array > build/keyram_array.extract.log
+	python3 scripts/drop_dummies.py build/extracted/keyram_array.spice $@
 
 layout-png: build/gds/keyram_array.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/keyram_array.gds keyram_array doc/keyram_array_layout.png

@@ -3,22 +3,16 @@
 
 * power-up controls shared by every start-up bench
 .include powerup_controls.inc
-.tran 1n {stop} 0 4n
+.tran 1n {stop} 0 10n
 
 * The supply comes up in the first 10 ns with every node at 0 V, as on a chip, so that no
 * latch is set by an operating point.
 vsupply vdd 0 pwl(0 0 10n {vdd})
 
 * clear from the start, released at 40 ns; PWR_EN after the wordlines have settled at ground
-vclear clear_in 0 pwl(0 0 10n {vdd} 40n {vdd} 40.1n 0)
-vpwr pwr_en_in 0 pwl(0 0 300n 0 300.1n {vdd})
+vclear clear_in 0 pwl(0 0 10n {vdd} 40n {vdd} 41n 0)
+vpwr pwr_en_in 0 pwl(0 0 300n 0 301n {vdd})
 
-* skewed power-up, as the sequencer runs it: WL_ALL and MARGIN_EN high through the clear,
-* WL_ALL low once MID is high, MARGIN_EN low about 30 ns later
-bwl_all wl_all_in 0 v={margin_en/2}*v(vdd)*(1-tanh((v(mid)-{vdd/2})/0.02))
-rmid_late mid mid_late 60k
-cmid_late mid_late 0 0.5p
-bmargin_en margin_en_in 0 v={margin_en/2}*v(vdd)*(1-tanh((v(mid_late)-{vdd/2})/0.02))
 vmargin_pol margin_pol_in 0 pwl(0 0 10n {margin_pol*vdd})
 
 * source impedance of the driving logic
@@ -63,3 +57,19 @@ xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
 * pin loads
 cmid mid 0 10f
 cready ready 0 10f
+
+* skewed power-up, as the sequencer runs it: WL_ALL and MARGIN_EN high through the clear,
+* WL_ALL low once MID is high, MARGIN_EN low about 30 ns later. Two NOR gates of kit devices
+* stand for the sequencer's outputs; mode_off is high in a normal power-up. They come after
+* the macro, so that they take no mismatch draw ahead of its cells.
+vmode_off mode_off 0 pwl(0 0 10n {(1-margin_en)*vdd})
+xwl_all_pa wl_all_stack mid vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xwl_all_pb wl_all_in mode_off wl_all_stack vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xwl_all_na wl_all_in mid 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xwl_all_nb wl_all_in mode_off 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+rmid_late mid mid_late 60k
+cmid_late mid_late 0 0.5p
+xmargin_en_pa margin_en_stack mid_late vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmargin_en_pb margin_en_in mode_off margin_en_stack vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmargin_en_na margin_en_in mid_late 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmargin_en_nb margin_en_in mode_off 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -25,13 +25,16 @@ PARTNER_SEED = 99991
 
 # Every cell has decided once VDDA passes about 0.6 V, at every corner.
 STOP = "2000n"
-MAXIMUM_STEP = "4n"
+MAXIMUM_STEP = "10n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
 
+# The divider's enable stack, about 0.7 kohm on, as a length of its 2 um rppd segments.
+STACK_LENGTH = 5.3
+
 CONTROL = """
 .control
-save v(vdd) v(vdda) v(pwr_en) v(wl_all)
+save v(vdd) v({supply}) v(pwr_en) v(wl_all){taps}
 let r = 0
 while r lt 16
   let c = 0
@@ -75,8 +78,13 @@ echo "split_mv = $&split_mv"
 
 # VDDA where WL_ALL falls through half the supply, in a skewed power-up
 RELEASE = """meas tran t_release when v(wl_all)=$&level50 fall=1
-let vdda_release_mv = 1000 * v(vdda)[floor(t_release / step)]
+let at_release = floor(t_release / step)
+let vdda_release_mv = 1000 * v({supply})[at_release]
+let tap_m = v({core}.wltap)[at_release] / v({supply})[at_release]
+let tap_k = v({core}.xmargin.bltap)[at_release] / v({supply})[at_release]
 echo "vdda_release_mv = $&vdda_release_mv"
+echo "tap_m = $&tap_m"
+echo "tap_k = $&tap_k"
 """
 
 
@@ -159,6 +167,32 @@ def zero_skew(netlist):
     return netlist[:start] + "\n".join(lines) + netlist[end:]
 
 
+def set_divider(netlist, m, k):
+    """The divider's segments relengthened for a wordline tap at m VDDA and a bitline tap at k VDDA.
+
+    The total length stays, so the divider current does too; the enable stack counts as
+    STACK_LENGTH of resistor in series with the bottom segment.
+    """
+    if not 0 < m < k < 1:
+        raise BenchError(f"divider: need 0 < m < k < 1, got m={m} k={k}")
+    start, end = subcircuit_span(netlist, "keyram_margin")
+    block = netlist[start:end]
+    lengths = {}
+    for segment in ("top", "mid", "bottom"):
+        match = re.search(rf"^xdiv_{segment}\s.*\bl=([0-9.]+)u", block, flags=re.MULTILINE)
+        if not match:
+            raise BenchError(f"netlist: keyram_margin has no divider segment xdiv_{segment} with l=...u")
+        lengths[segment] = float(match.group(1))
+    total = sum(lengths.values()) + STACK_LENGTH
+    wanted = {"top": (1 - k) * total, "bottom": m * total - STACK_LENGTH}
+    wanted["mid"] = total - STACK_LENGTH - wanted["top"] - wanted["bottom"]
+    if min(wanted.values()) < 1:
+        raise BenchError(f"divider: m={m} k={k} leaves a segment under 1 um")
+    for segment, length in wanted.items():
+        block = re.sub(rf"^(xdiv_{segment}\s.*\bl=)[0-9.]+u", rf"\g<1>{length:.2f}u", block, flags=re.MULTILINE)
+    return netlist[:start] + block + netlist[end:]
+
+
 def stimulus(maximum_step=MAXIMUM_STEP, macro=False):
     """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell."""
     text = read(STIMULUS)
@@ -166,10 +200,10 @@ def stimulus(maximum_step=MAXIMUM_STEP, macro=False):
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
-    text, count = re.subn(r"^\.tran\s+1n\s+\{stop\}\s+0\s+4n\s*$", f".tran 1n {STOP} 0 {maximum_step}", text,
+    text, count = re.subn(r"^\.tran\s+1n\s+\{stop\}\s+0\s+10n\s*$", f".tran 1n {STOP} 0 {maximum_step}", text,
                           flags=re.MULTILINE)
     if count != 1:
-        raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 4n'")
+        raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 10n'")
     if macro:
         start, end = instance_span(text, "xcore")
         text = text[:start] + text[end:]
@@ -268,20 +302,29 @@ class PowerUp:
             core = without_margin(core)
         cells = netlist + "\n" + core + "\n" + (read(MACRO) + "\n" if self.macro else "")
         array = "xdut.xcore.xarray" if self.macro else "xcore.xarray"
-        control = CONTROL.format(array=array, release=RELEASE if self.margin_en else "")
+        core = "xdut.xcore" if self.macro else "xcore"
+        supply = f"{core}.vdda"
+        release = RELEASE.format(supply=supply, core=core) if self.margin_en else ""
+        taps = f" v({core}.wltap) v({core}.xmargin.bltap)" if self.margin_en else ""
+        control = CONTROL.format(array=array, supply=supply, release=release, taps=taps)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
                 f"{stimulus(self.maximum_step, self.macro)}\n{control}")
 
 
-def run(folder, power_up, netlist):
-    """Simulate one power-up in its own folder; returns its start-up values and printed figures."""
+def write_deck(folder, power_up, netlist):
+    """The power-up's own folder with its deck; every deck is written before any run starts."""
     path = os.path.join(folder, power_up.name)
     os.makedirs(path, exist_ok=True)
     with open(os.path.join(path, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     with open(os.path.join(path, "run.sp"), "w") as handle:
         handle.write(power_up.deck(netlist))
+    return path
+
+
+def run(path, power_up):
+    """Simulate one power-up deck; returns its start-up values and printed figures."""
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(path, "run.log"), "w") as handle:
@@ -295,14 +338,16 @@ def run(folder, power_up, netlist):
         handle.write(stats.format_bits(bits))
     figures = {figure: parse_figure(result.stdout, figure, power_up.name) for figure in ("residue_mv", "split_mv")}
     if power_up.margin_en:
-        figures["vdda_release_mv"] = parse_figure(result.stdout, "vdda_release_mv", power_up.name)
+        for figure in ("vdda_release_mv", "tap_m", "tap_k"):
+            figures[figure] = parse_figure(result.stdout, figure, power_up.name)
     return bits, figures
 
 
 def run_all(folder, power_ups, netlist):
     """Every power-up as its own process, one thread each; results by name."""
+    paths = {power_up.name: write_deck(folder, power_up, netlist) for power_up in power_ups}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {power_up.name: pool.submit(run, folder, power_up, netlist) for power_up in power_ups}
+        futures = {power_up.name: pool.submit(run, paths[power_up.name], power_up) for power_up in power_ups}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -375,10 +420,61 @@ def reproducibility(folder, header, netlist, zero=False):
         print(f"residue_{name}_mv = {results[name][1]['residue_mv']:.4g}")
         print(f"split_{name}_mv = {results[name][1]['split_mv']:.4g}")
     for polarity in (0, 1):
-        print(f"vdda_release_pol{polarity}_mv = {results[f'skew_pol{polarity}'][1]['vdda_release_mv']:.4g}")
+        measured = results[f"skew_pol{polarity}"][1]
+        print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
+        print(f"tap_m_pol{polarity} = {measured['tap_m']:.4g}")
+        print(f"tap_k_pol{polarity} = {measured['tap_k']:.4g}")
     if zero:
         print(f"zero_skew_diff_pct = {stats.fhd_pct(enrollment, results['zero_skew'][0]):.4g}")
     print(f"worst_corner = {list(CORNERS).index(worst_name)}")
+
+
+def margin_search(folder, header, netlist, grid):
+    """Flagged share and coverage for each (m, k) of the grid, and the zero-skew share for each m."""
+    nominal = header_at(header, *ENROLLMENT)
+    power_ups = [PowerUp("enrollment", nominal)]
+    power_ups += [PowerUp(name, header_at(header, vdd, temp)) for name, (vdd, temp) in CORNERS.items()]
+    for number, (m, k) in enumerate(grid):
+        for polarity in (0, 1):
+            power_ups.append(PowerUp(f"point{number}_pol{polarity}", nominal, 1, polarity,
+                                     edit=lambda text, m=m, k=k: set_divider(text, m, k)))
+    taps = sorted({m for m, _ in grid})
+    for number, m in enumerate(taps):
+        power_ups.append(PowerUp(f"zero{number}", nominal, 1, 0,
+                                 edit=lambda text, m=m: zero_skew(set_divider(text, m, 0.99))))
+    results = run_all(folder, power_ups, netlist)
+
+    enrollment = results["enrollment"][0]
+    flipped = stats.flipped_cells(enrollment, [results[name][0] for name in CORNERS])
+    print(f"flips = {len(flipped)}")
+    for number, (m, k) in enumerate(grid):
+        flagged = stats.flagged_cells(enrollment, [results[f"point{number}_pol{polarity}"][0] for polarity in (0, 1)])
+        print(f"point{number}_m = {m:.4g}")
+        print(f"point{number}_k = {k:.4g}")
+        print(f"point{number}_flagged_pct = {stats.flagged_pct(flagged):.4g}")
+        print(f"point{number}_coverage_pct = {stats.coverage_pct(flipped, flagged):.4g}")
+        print(f"point{number}_flagged_flips = {len(flipped & flagged)}")
+        for polarity in (0, 1):
+            measured = results[f"point{number}_pol{polarity}"][1]
+            print(f"point{number}_pol{polarity}_tap_m = {measured['tap_m']:.4g}")
+            print(f"point{number}_pol{polarity}_tap_k = {measured['tap_k']:.4g}")
+    for number, m in enumerate(taps):
+        print(f"zero{number}_m = {m:.4g}")
+        print(f"zero{number}_diff_pct = {stats.fhd_pct(enrollment, results[f'zero{number}'][0]):.4g}")
+
+
+def parse_grid(text):
+    """'M:K M:K ...' as a list of (m, k)."""
+    grid = []
+    for item in text.split():
+        try:
+            m, k = (float(value) for value in item.split(":"))
+        except ValueError:
+            raise BenchError(f"margin grid: expected M:K, got {item!r}") from None
+        grid.append((m, k))
+    if not grid:
+        raise BenchError("margin grid is empty")
+    return grid
 
 
 def main():
@@ -391,6 +487,8 @@ def main():
         netlist = read(environment("SIGNOFF_NETLIST"))
         if args.bench == "uniqueness" and os.environ.get("KEYRAM_STEP_CHECK") == "1":
             step_check(folder, header, netlist)
+        elif args.bench == "reproducibility" and os.environ.get("KEYRAM_MARGIN_GRID"):
+            margin_search(folder, header, netlist, parse_grid(os.environ["KEYRAM_MARGIN_GRID"]))
         elif args.bench == "uniqueness":
             uniqueness(folder, header, netlist, int(environment("SIGNOFF_SEED")))
         else:

@@ -82,6 +82,36 @@ class Netlist(unittest.TestCase):
             bench.zero_skew(".subckt keyram_margin A\n.ends keyram_margin\n")
 
 
+class Divider(unittest.TestCase):
+    def lengths(self, netlist):
+        found = {}
+        for line in netlist.splitlines():
+            if line.startswith("xdiv_") and " rppd " in line:
+                found[line.split()[0]] = float(line.split(" l=")[1].split("u")[0])
+        return found
+
+    def test_known_taps(self):
+        netlist = bench.set_divider(case("margin_small.spice"), 0.5, 0.9)
+        lengths = self.lengths(netlist)
+        total = 4 + 29.3 + 22.2 + bench.STACK_LENGTH
+        self.assertAlmostEqual(lengths["xdiv_top"], 0.1 * total, places=1)
+        self.assertAlmostEqual(lengths["xdiv_bottom"], 0.5 * total - bench.STACK_LENGTH, places=1)
+        self.assertAlmostEqual(sum(lengths.values()), 4 + 29.3 + 22.2, places=1)
+        self.assertIn("xtap BLB0 off BLTAP VDDA", netlist)
+
+    def test_swapped_or_missing_taps_fail(self):
+        with self.assertRaises(bench.BenchError):
+            bench.set_divider(case("margin_small.spice"), 0.9, 0.5)
+        with self.assertRaises(bench.BenchError):
+            bench.set_divider(case("margin_small.spice").replace("xdiv_top", "xtop"), 0.5, 0.9)
+
+    def test_grid(self):
+        self.assertEqual(bench.parse_grid("0.45:0.93 0.5:0.88"), [(0.45, 0.93), (0.5, 0.88)])
+        for text in ("", "0.45", "0.45:x"):
+            with self.subTest(text=text), self.assertRaises(bench.BenchError):
+                bench.parse_grid(text)
+
+
 class Stimulus(unittest.TestCase):
     def setUp(self):
         self.saved = bench.STIMULUS, bench.CONTROLS
