@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim check sweep step-check sensitivity cell-margins layout-png clean
+.PHONY: all build test sim check sweep step-check margin-search sensitivity cell-margins layout-png clean
 
 all: build test
 
@@ -42,24 +42,34 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 check: build test
-	status=0; signoff run $(CONFIG) | tee build/signoff.log || status=$$?; \
+	status=0; \
+	for config in signoff/keyram_array.toml signoff/keyram.toml; do \
+	  log=build/$$(basename $$config .toml).log; \
+	  signoff run $$config | tee $$log || status=$$?; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	exit $$status
 
-# more seeds than CI, results recorded in doc/runs, failures too
+# more seeds than CI, recorded with failures
 sweep:
 	mkdir -p doc/runs
-	for bench in powerup uniqueness reproducibility; do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples $(SWEEP_SAMPLES) 2>&1 | tee doc/runs/sweep_$$bench.txt || true; \
-	done
+	signoff sim $(CONFIG) reproducibility --corner tt --samples $(SWEEP_SAMPLES) --seed 5 \
+	  --out build/signoff/sweep 2>&1 | tee doc/runs/sweep_reproducibility.txt
 
-# the charge-tolerance check: halving the maximum step must change no start-up bit
+# halving the maximum step must change no start-up bit, at enrollment and at every supply and temperature corner
 step-check:
 	mkdir -p doc/runs
-	KEYRAM_STEP_CHECK=1 signoff sim $(CONFIG) uniqueness --corner tt --samples 2 2>&1 | tee doc/runs/step_check.txt
+	KEYRAM_STEP_CHECK=1 signoff sim $(CONFIG) uniqueness --corner tt --samples 2 \
+	  --out build/signoff/step_check 2>&1 | tee doc/runs/step_check.txt
 
-# start-up weight of each bit cell device, one cell, outside CI
+# m and k of the margin divider, on seeds that CI does not score; the zero-skew share for each m
+MARGIN_GRID ?= 0.45:0.8 0.55:0.85 0.55:0.75 0.65:0.85 0.65:0.75
+margin-search:
+	mkdir -p doc/runs
+	KEYRAM_MARGIN_GRID="$(MARGIN_GRID)" signoff sim $(CONFIG) reproducibility --corner tt --samples 2 --seed 7 \
+	  --out build/signoff/margin_search 2>&1 | tee doc/runs/margin_search.txt
+
 sensitivity:
 	mkdir -p doc/runs
 	python3 scripts/sensitivity.py --output doc/runs/sensitivity.txt

@@ -119,3 +119,128 @@ Second review
        reads. The sequencer, not built yet, must keep it.
      - function_margin bench (skewed power-up, then 16 reads against the cell nodes), own row
        ``margining_readout``; the sequencer is listed in signoff/pending
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed against its own waveforms and run times. The findings and
+their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A clear whose wordlines fall in 0.1 ns couples every cell node to about -0.2 V with an
+       unequal split, which leaks back hot but not cold before the ramp and so decides part of
+       the start-up.
+     - high
+     - The decoder holds every row selected from CLEAR until PWR_EN and lets the wordlines
+       follow VWL down through a slow sink while the bitlines are held low. The pull-ups grew
+       to 1.5/1.5 um to add node capacitance. PWR_EN rises 260 ns after CLEAR falls (port
+       table). The residue is smaller but still above the 1 mV aim (README, results).
+     - ``residue_*_mv`` and ``split_*_mv`` of the reproducibility bench at enrollment and at
+       each supply and temperature corner, ``clear_residue_mv`` and ``clear_split_mv`` of the
+       powerup bench; listed in signoff/pending while above 1 mV
+   * - C2
+     - The first cell weighs pull-up, pull-down and access mismatch alike, so its decision
+       moves with temperature.
+     - high
+     - Minimum pull-downs (0.15/0.13 um) decide. The pull-ups are 1.5/1.5 um and the access
+       devices 0.15/0.2 um, with read stability at fs and writing at sf checked.
+     - ``make sensitivity`` (doc/runs/sensitivity.txt), ``make cell-margins``
+       (doc/runs/cell_margins.txt), the reproducibility row, ``make sweep``
+   * - C3
+     - Margining flags half the array with first-guess m and k.
+     - high
+     - m and k are set by a search outside CI on seeds that CI does not score, which prints
+       the zero-skew share for each m and the flagged share and coverage for each (m, k).
+     - ``make margin-search`` (doc/runs/margin_search.txt), the margining rows
+   * - C4
+     - The start-up benches typed out a copy of the array side, so a change to the macro did
+       not reach them.
+     - high
+     - keyram_core holds the array side and is instantiated by the top cell and by every
+       power-up bench, driven by the macro's own control block. The margin block is left out
+       by editing the netlist.
+     - ``macro_diff_bits`` of the reproducibility bench: a power-up of the top cell at the
+       same seed, counted against the core bench's enrollment
+   * - C5
+     - The access bench simulated the whole macro for 90 ns and stopped in 8 of 15 runs.
+     - high
+     - The access bench is the read path: the macro's own extracted array, decoder, control,
+       the sixteen precharge columns and one sense and write column, from a set state.
+     - the access row at every corner and temperature
+   * - C6
+     - The function bench read at ss before READY.
+     - medium
+     - Reads start a fixed count of cycles after READY is seen, and a read before READY
+       counts as an error.
+     - the function row at every corner, ``vdda_at_read_mv``
+   * - C7
+     - The off-current at ss was averaged inside the ramp tail, and one bit differed without
+       the margin block.
+     - medium
+     - The off-current is averaged over 200 ns from 100 ns after RDY_RAW. The mode-off
+       difference is counted with the clear release in place.
+     - ``margining_off_current`` at every corner, ``margining_off_bits``
+   * - C8
+     - Every run budget was missed three to four times.
+     - medium
+     - Power-ups run on the core, with a 10 ns maximum step proven by the halving check, 1 ns
+       control edges and the array's shorted dummies dropped from the simulated extraction.
+       The reproducibility bench runs its power-ups as parallel processes.
+     - run times in the README, ``make step-check`` (doc/runs/step_check.txt)
+   * - C9
+     - The README put its results after ports and operation.
+     - low
+     - The results follow the block diagram.
+     - the README
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - At 5% noiseless FHD per corner, 90% coverage needs close to the 20% flagged limit.
+     - high
+     - The noiseless drift budget is 2% per supply and temperature corner.
+     - ``fhd_*_pct`` and ``flips_*`` of the reproducibility bench, ``make sweep``
+   * - K2
+     - Whole-macro power-ups cost more than CI can afford.
+     - high
+     - Power-up benches run keyram_core with the control block, the function bench keeps the
+       clock stopped through the power-up, and the zero-skew case moved to the search.
+     - run times and the CI total in the README
+   * - K3
+     - A read-path bench either copies bit cells or simulates the whole array.
+     - medium
+     - The access bench instantiates the macro's own extracted array, whose other cells are
+       the load, and states that it stands for the read path only.
+     - the access row
+   * - K4
+     - Fixed release times drop WL_ALL before the cells decide once the clear settle moves
+       MID.
+     - medium
+     - The benches release WL_ALL once MID is high and MARGIN_EN about 30 ns later, through
+       kit-device gates that stand for the sequencer, and print VDDA at the release.
+     - ``vdda_release_pol0_mv`` and ``vdda_release_pol1_mv`` of the reproducibility bench
+   * - K5
+     - READY needs a clock, so a window after READY has no value with the clock stopped.
+     - medium
+     - The powerup bench averages from a fixed time after RDY_RAW, and its run covers RDY_RAW
+       plus 300 ns at the slowest corner.
+     - ``margining_off_current`` and ``t_ready_us`` of the powerup bench
