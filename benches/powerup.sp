@@ -21,9 +21,10 @@ let supply = v(vdd)[length(time) - 1]
 let level10 = 0.1 * supply
 let level90 = 0.9 * supply
 let level50 = 0.5 * supply
-meas tran t10 when v(xcore.vdda)=$&level10 rise=1
-meas tran t90 when v(xcore.vdda)=$&level90 rise=1
+* from PWR_EN on, past the array supply's pulse while VDD comes up
 meas tran t_enable when v(pwr_en)=$&level50 rise=1
+meas tran t10 when v(xcore.vdda)=$&level10 rise=1 td=$&t_enable
+meas tran t90 when v(xcore.vdda)=$&level90 rise=1 td=$&t_enable
 meas tran t_ready when v(rdy_raw)=$&level50 rise=1
 let t_ramp_us = (t90 - t10) * 1e6
 

@@ -441,7 +441,7 @@ def margin_search(folder, header, netlist, grid):
     taps = sorted({m for m, _ in grid})
     for number, m in enumerate(taps):
         power_ups.append(PowerUp(f"zero{number}", nominal, 1, 0,
-                                 edit=lambda text, m=m: zero_skew(set_divider(text, m, 0.99))))
+                                 edit=lambda text, m=m: zero_skew(set_divider(text, m, 0.95))))
     results = run_all(folder, power_ups, netlist)
 
     enrollment = results["enrollment"][0]
