@@ -215,15 +215,23 @@ proc draw_cell {name dummy} {
     via1 [expr {-$n_x}] $bottom
     twin m2 [expr {$n_x - 0.15}] -$half_height [expr {$n_x + 0.15}] $half_height
 
-    # word line on metal 3 at mid height
-    twin m1 [expr {$wl_x - 0.08}] 0 [expr {$wl_x + 0.08}] $pg_y
+    # word line on metal 3 at mid height, with a metal 3 stub to each access gate
+    # The stubs stay on metal 3 and an array supply plate on metal 2 lies under the line, so that
+    # the word line's fall after a clear couples little charge into the floating Q and QB.
     foreach sign {1 -1} {
         set x [expr {$sign * $wl_x}]
-        via1 $x 0
-        rect m2 [expr {$x - 0.15}] -0.25 [expr {$x + 0.15}] 0.25
-        via2 $x 0
+        set y [expr {$sign * $pg_y}]
+        via1 $x $y
+        via2 $x $y
+        rect m3 [expr {$x - 0.1}] [expr {min(0, $y)}] [expr {$x + 0.1}] [expr {max(0, $y)}]
     }
     rect m3 -$half_width -0.15 $half_width 0.15
+    twin m1 [expr {$wl_x - 0.215}] [expr {$pg_y - 0.145}] [expr {$wl_x + 0.105}] [expr {$pg_y + 0.145}]
+    twin m2 [expr {$wl_x - 0.145}] [expr {$pg_y - 0.145}] [expr {$wl_x + 0.36}] [expr {$pg_y + 0.145}]
+
+    # supply plate under the word line
+    set shield_x [expr {-$wl_x - 0.1 - 0.25}]
+    rect m2 -$shield_x -0.4 $shield_x 0.4
 }
 
 proc draw_array {} {
