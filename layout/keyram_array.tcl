@@ -226,6 +226,8 @@ proc draw_cell {name dummy} {
         rect m3 [expr {$x - 0.1}] [expr {min(0, $y)}] [expr {$x + 0.1}] [expr {max(0, $y)}]
     }
     rect m3 -$half_width -0.15 $half_width 0.15
+
+    # via stack pads, stretched to the minimum metal 1 and metal 2 areas
     twin m1 [expr {$wl_x - 0.215}] [expr {$pg_y - 0.145}] [expr {$wl_x + 0.105}] [expr {$pg_y + 0.145}]
     twin m2 [expr {$wl_x - 0.145}] [expr {$pg_y - 0.145}] [expr {$wl_x + 0.36}] [expr {$pg_y + 0.145}]
 
