@@ -64,7 +64,7 @@ step-check:
 	  --out build/signoff/step_check 2>&1 | tee doc/runs/step_check.txt
 
 # m and k of the margin divider, on seeds that CI does not score; the zero-skew share for each m
-MARGIN_GRID ?= 0.45:0.8 0.55:0.85 0.55:0.75 0.65:0.85 0.65:0.75
+MARGIN_GRID ?= 0.75:0.7 0.75:0.55 0.85:0.8 0.85:0.65 0.95:0.85
 margin-search:
 	mkdir -p doc/runs
 	KEYRAM_MARGIN_GRID="$(MARGIN_GRID)" signoff sim $(CONFIG) reproducibility --corner tt --samples 2 --seed 7 \

@@ -1,6 +1,6 @@
 keyram power-up: array supply ramp, start-up values, clear residue, divider current with the mode off
 .include ../cells/keyram_core.spice
-.param margin_en=0 margin_pol=0 stop=3200n
+.param margin_en=0 margin_pol=0 stop=3600n
 .include startup.inc
 
 .control

@@ -54,9 +54,14 @@ xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
 xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
 + ck pcbl pcblb eq_n wlen sae wen ready keyram_control
 
-* pin loads
+* pin loads, with the wiring from the sequencer on the control inputs
 cmid mid 0 10f
 cready ready 0 10f
+cclear clear 0 50f
+cpwr_en pwr_en 0 50f
+cwl_all wl_all 0 50f
+cmargin_en margin_en 0 50f
+cmargin_pol margin_pol 0 50f
 
 * skewed power-up, as the sequencer runs it: WL_ALL and MARGIN_EN high through the clear,
 * WL_ALL low once MID is high, MARGIN_EN low about 30 ns later. Two NOR gates of kit devices

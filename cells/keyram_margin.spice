@@ -23,11 +23,14 @@ xtap_comp_ip TAP_COMP TAP_COMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * divider
-* Segment ratio top : middle : bottom with the enable stack is 0.07 : 0.48 : 0.45
-* at 8.0 kohm total. Retune by length only, so width and heads stay equal.
-xdiv_top VDDA BLTAP VSS rppd w=2u l=4u b=0  $ 0.07
-xdiv_mid BLTAP WLTAP VSS rppd w=2u l=29.3u b=0  $ 0.48
-xdiv_bottom WLTAP DIV_FOOT VSS rppd w=2u l=22.2u b=0  $ 0.45 with the stack
+* The wordline tap sits above the bitline tap. An access device at the wordline tap is still in
+* weak inversion while the cells decide at a VDDA of 0.35 to 0.45 V, and only a bitline pulled well
+* below the node voltage moves its current, so the skew needs m high and k low. Segment ratio
+* top : middle : bottom with the enable stack is 0.15 : 0.20 : 0.65 at 8.0 kohm total. Retune by
+* length only, so width and heads stay equal.
+xdiv_top VDDA WLTAP VSS rppd w=2u l=9.12u b=0  $ 0.15
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=12.2u b=0  $ 0.20
+xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=34.18u b=0  $ 0.65 with the stack
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.

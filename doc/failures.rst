@@ -79,3 +79,56 @@ threshold, so the off margin block's gate leakage moved them and changed 40 and 
 of two seeds (``mode_off_diff_bits`` at tt). NMOS followers gated from VDD now hold both bitlines
 on VDDA through the ramp (keyram_precharge), and the difference fell to one value on each seed.
 That last value is still open.
+
+The last value is gone with the slow clear release: the reproducibility bench counts 0 values
+that differ without the margin block on both CI seeds. No separate cause was found for it, and
+none was looked for once it had gone.
+
+Wordlines released in 0.1 ns after a clear
+------------------------------------------
+
+A clear whose wordlines fell from VDD in 0.1 ns drove every cell node to about -0.2 V through the
+access devices' channel charge and overlap, with Q and QB 5 to 8 mV apart. The nodes leaked back
+to ground within 300 ns at 125 C but not at 27 C, so the clear decided part of the cold start-up.
+The decoder now keeps every row selected from CLEAR until PWR_EN, and the wordlines follow VWL
+down through a slow sink while the bitlines are still held low. PWR_EN rises 260 ns after CLEAR
+falls.
+
+Storage nodes left apart by the wordline release
+------------------------------------------------
+
+Even a slow release leaves each node below ground. Each access device lets go of its bitline at a
+wordline voltage set by its own threshold, and the rest of the swing couples into the floating
+node, so Q and QB differ by the ratio of coupling to node capacitance times the difference of the
+two access thresholds. With 0.5/0.5 um pull-ups the split at PWR_EN reached 10.7 mV at 27 C in the
+drawn array. The pull-ups grew to 1.5/1.5 um for node capacitance (3.1 to 3.6 mV). In the drawn
+cell the wordline then passed 0.1 um from the storage-node metal and its M1 stubs ran beside it,
+0.237 fF to each node, about five times the access device's own overlap. The access gates are now
+reached by stacked vias from the metal 3 wordline, and a VDDA plate on metal 2 lies between the
+wordline and the nodes (0.055 fF).
+
+Timestep too small at MID in the skewed power-ups
+-------------------------------------------------
+
+The skewed power-ups released WL_ALL from MID through a behavioural source, a tanh of MID with a
+20 mV width. WL_ALL moves VDDA's load and so MID, and the source closed that loop with no delay.
+Both skewed power-ups stopped at 1.28 us with 'timestep too small' at node mid. Two NOR gates of
+kit devices now stand for the sequencer's outputs, after the macro in the netlist so that they
+take no mismatch draw ahead of its cells.
+
+Array supply pulse while VDD comes up
+-------------------------------------
+
+While VDD rises with PWR_EN low, the header's gate follows VDD only through its pull-up against
+the 2.4 pF Miller capacitor, so the header conducts and VDDA pulses to 0.35 to 0.47 V. CLEAR is high
+through that time, so the cells are reset afterwards. The powerup bench first took its 10% point
+on that pulse (a 2.4 us ramp and a 446 mV dip at ss); the ramp and dip are now measured from PWR_EN
+on.
+
+Timestep too small at node clear at ss
+--------------------------------------
+
+At ss (-40 C, 1.08 V) a 30 ns supply ramp stopped the power-up at 16.5 ns with 'timestep too
+small' at node clear, and 10 ns and 100 ns ramps ran through, so the benches bring VDD up in
+10 ns. A second stop came at 2.90 us, where RDY_RAW rises and releases the READY synchroniser's
+clear. Trapezoidal integration rings on that edge; gear integration runs through it.

@@ -170,21 +170,21 @@ def zero_skew(netlist):
 def set_divider(netlist, m, k):
     """The divider's segments relengthened for a wordline tap at m VDDA and a bitline tap at k VDDA.
 
-    The total length stays, so the divider current does too; the enable stack counts as
-    STACK_LENGTH of resistor in series with the bottom segment.
+    The segments run VDDA, WLTAP, BLTAP, foot. The total length stays, so the divider current does
+    too; the enable stack counts as STACK_LENGTH of resistor in series with the bottom segment.
     """
-    if not 0 < m < k < 1:
-        raise BenchError(f"divider: need 0 < m < k < 1, got m={m} k={k}")
+    if not 0 < k < m < 1:
+        raise BenchError(f"divider: need 0 < k < m < 1, got m={m} k={k}")
     start, end = subcircuit_span(netlist, "keyram_margin")
     block = netlist[start:end]
     lengths = {}
-    for segment in ("top", "mid", "bottom"):
-        match = re.search(rf"^xdiv_{segment}\s.*\bl=([0-9.]+)u", block, flags=re.MULTILINE)
+    for segment, nodes in (("top", "VDDA WLTAP"), ("mid", "WLTAP BLTAP"), ("bottom", "BLTAP DIV_FOOT")):
+        match = re.search(rf"^xdiv_{segment} {nodes} .*\bl=([0-9.]+)u", block, flags=re.MULTILINE)
         if not match:
-            raise BenchError(f"netlist: keyram_margin has no divider segment xdiv_{segment} with l=...u")
+            raise BenchError(f"netlist: keyram_margin has no divider segment 'xdiv_{segment} {nodes} ... l=...u'")
         lengths[segment] = float(match.group(1))
     total = sum(lengths.values()) + STACK_LENGTH
-    wanted = {"top": (1 - k) * total, "bottom": m * total - STACK_LENGTH}
+    wanted = {"top": (1 - m) * total, "bottom": k * total - STACK_LENGTH}
     wanted["mid"] = total - STACK_LENGTH - wanted["top"] - wanted["bottom"]
     if min(wanted.values()) < 1:
         raise BenchError(f"divider: m={m} k={k} leaves a segment under 1 um")
@@ -441,7 +441,7 @@ def margin_search(folder, header, netlist, grid):
     taps = sorted({m for m, _ in grid})
     for number, m in enumerate(taps):
         power_ups.append(PowerUp(f"zero{number}", nominal, 1, 0,
-                                 edit=lambda text, m=m: zero_skew(set_divider(text, m, 0.95))))
+                                 edit=lambda text, m=m: zero_skew(set_divider(text, m, m / 2))))
     results = run_all(folder, power_ups, netlist)
 
     enrollment = results["enrollment"][0]

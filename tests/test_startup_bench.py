@@ -91,22 +91,22 @@ class Divider(unittest.TestCase):
         return found
 
     def test_known_taps(self):
-        netlist = bench.set_divider(case("margin_small.spice"), 0.5, 0.9)
+        netlist = bench.set_divider(case("margin_small.spice"), 0.9, 0.5)
         lengths = self.lengths(netlist)
-        total = 4 + 29.3 + 22.2 + bench.STACK_LENGTH
+        total = 9.12 + 12.2 + 34.18 + bench.STACK_LENGTH
         self.assertAlmostEqual(lengths["xdiv_top"], 0.1 * total, places=1)
         self.assertAlmostEqual(lengths["xdiv_bottom"], 0.5 * total - bench.STACK_LENGTH, places=1)
-        self.assertAlmostEqual(sum(lengths.values()), 4 + 29.3 + 22.2, places=1)
+        self.assertAlmostEqual(sum(lengths.values()), 9.12 + 12.2 + 34.18, places=1)
         self.assertIn("xtap BLB0 off BLTAP VDDA", netlist)
 
     def test_swapped_or_missing_taps_fail(self):
         with self.assertRaises(bench.BenchError):
-            bench.set_divider(case("margin_small.spice"), 0.9, 0.5)
+            bench.set_divider(case("margin_small.spice"), 0.5, 0.9)
         with self.assertRaises(bench.BenchError):
-            bench.set_divider(case("margin_small.spice").replace("xdiv_top", "xtop"), 0.5, 0.9)
+            bench.set_divider(case("margin_small.spice").replace("xdiv_top", "xtop"), 0.9, 0.5)
 
     def test_grid(self):
-        self.assertEqual(bench.parse_grid("0.45:0.93 0.5:0.88"), [(0.45, 0.93), (0.5, 0.88)])
+        self.assertEqual(bench.parse_grid("0.85:0.65 0.9:0.5"), [(0.85, 0.65), (0.9, 0.5)])
         for text in ("", "0.45", "0.45:x"):
             with self.subTest(text=text), self.assertRaises(bench.BenchError):
                 bench.parse_grid(text)
