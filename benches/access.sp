@@ -1,50 +1,105 @@
-keyram access: far rows written and read, array supply settled
+keyram access: read of row 15 through the extracted array, cells 15,15 and 15,14 hold 0 and 1
 .options method=gear reltol=1e-4
-.include ../cells/keyram.spice
-.include benches/array_nodeset.inc
+.include access_nodeset.inc
+.include access_start.inc
+
+* output latches start opposite to row 15 (access_start.inc), so that every Q moves in the read
 
 vsupply vdd 0 {vdd}
 
-* row 15 written with odd columns high, row 14 with the opposite, row 14 read, row 15 read
-vclk clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-vwe we_in 0 pwl(0 {vdd} 30.5n {vdd} 30.6n 0)
-va0 a0_in 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0 50.5n 0 50.6n {vdd})
-vodd odd_in 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0)
-veven even_in 0 pwl(0 0 10.5n 0 10.6n {vdd})
-
+* one read from 0.5 ns, A changes 0.5 ns after the rising edge
+vclk clk_in 0 pulse(0 {vdd} 0.5n 150p 150p 9.85n 20n)
+va0 a0_in 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
 rclk clk_in clk 200
-rwe we_in we 500
 ra0 a0_in a0 500
-rd0 even_in d0 500
-rd1 odd_in d1 500
-rd2 even_in d2 500
-rd3 odd_in d3 500
-rd4 even_in d4 500
-rd5 odd_in d5 500
-rd6 even_in d6 500
-rd7 odd_in d7 500
-rd8 even_in d8 500
-rd9 odd_in d9 500
-rd10 even_in d10 500
-rd11 odd_in d11 500
-rd12 even_in d12 500
-rd13 odd_in d13 500
-rd14 even_in d14 500
-rd15 odd_in d15 500
+ra1 vdd a1 500
+ra2 vdd a2 500
+ra3 vdd a3 500
+rcs vdd cs 500
+rwe we 0 500
+rpwr_en vdd pwr_en 500
 rclear clear 0 500
 rmargin_en margin_en 0 500
 rmargin_pol margin_pol 0 500
 rwl_all wl_all 0 500
-rpwr_en vdd pwr_en 500
-rcs vdd cs 500
-ra1 vdd a1 500
-ra2 vdd a2 500
-ra3 vdd a3 500
+rd14 d14 0 500
+rd15 d15 0 500
 
-xdut vdd 0 pwr_en ready mid clk cs we a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ clear margin_en margin_pol wl_all keyram
+* array first
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 keyram_array
+
+* PWR_EN is high from the start, so the switch holds VDDA settled on VDD
+xswitch vdd 0 pwr_en vdda mid rdy_raw keyram_switch
+
+xprecharge0 vdd 0 vdda pcbl pcblb eq_n bl0 blb0 keyram_precharge
+xprecharge1 vdd 0 vdda pcbl pcblb eq_n bl1 blb1 keyram_precharge
+xprecharge2 vdd 0 vdda pcbl pcblb eq_n bl2 blb2 keyram_precharge
+xprecharge3 vdd 0 vdda pcbl pcblb eq_n bl3 blb3 keyram_precharge
+xprecharge4 vdd 0 vdda pcbl pcblb eq_n bl4 blb4 keyram_precharge
+xprecharge5 vdd 0 vdda pcbl pcblb eq_n bl5 blb5 keyram_precharge
+xprecharge6 vdd 0 vdda pcbl pcblb eq_n bl6 blb6 keyram_precharge
+xprecharge7 vdd 0 vdda pcbl pcblb eq_n bl7 blb7 keyram_precharge
+xprecharge8 vdd 0 vdda pcbl pcblb eq_n bl8 blb8 keyram_precharge
+xprecharge9 vdd 0 vdda pcbl pcblb eq_n bl9 blb9 keyram_precharge
+xprecharge10 vdd 0 vdda pcbl pcblb eq_n bl10 blb10 keyram_precharge
+xprecharge11 vdd 0 vdda pcbl pcblb eq_n bl11 blb11 keyram_precharge
+xprecharge12 vdd 0 vdda pcbl pcblb eq_n bl12 blb12 keyram_precharge
+xprecharge13 vdd 0 vdda pcbl pcblb eq_n bl13 blb13 keyram_precharge
+xprecharge14 vdd 0 vdda pcbl pcblb eq_n bl14 blb14 keyram_precharge
+xprecharge15 vdd 0 vdda pcbl pcblb eq_n bl15 blb15 keyram_precharge
+
+xdecoder vdd 0 ck a0 a1 a2 a3 wlen wl_all clear margin_en pwr_en wltap
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 keyram_decoder
+
+* write drivers on the two read columns only
+* A write driver is off in a read and loads only its own column, so columns 0 to 13 go without.
+xwrite14 vdd 0 ck d14 wen clear bl14 blb14 keyram_write
+xwrite15 vdd 0 ck d15 wen clear bl15 blb15 keyram_write
+
+* every column senses, so SAE and the bitlines carry the macro's loads
+xsense_input0 vdd 0 sae bl0 blb0 dil0 dir0 keyram_sense_input
+xsense_input1 vdd 0 sae bl1 blb1 dil1 dir1 keyram_sense_input
+xsense_input2 vdd 0 sae bl2 blb2 dil2 dir2 keyram_sense_input
+xsense_input3 vdd 0 sae bl3 blb3 dil3 dir3 keyram_sense_input
+xsense_input4 vdd 0 sae bl4 blb4 dil4 dir4 keyram_sense_input
+xsense_input5 vdd 0 sae bl5 blb5 dil5 dir5 keyram_sense_input
+xsense_input6 vdd 0 sae bl6 blb6 dil6 dir6 keyram_sense_input
+xsense_input7 vdd 0 sae bl7 blb7 dil7 dir7 keyram_sense_input
+xsense_input8 vdd 0 sae bl8 blb8 dil8 dir8 keyram_sense_input
+xsense_input9 vdd 0 sae bl9 blb9 dil9 dir9 keyram_sense_input
+xsense_input10 vdd 0 sae bl10 blb10 dil10 dir10 keyram_sense_input
+xsense_input11 vdd 0 sae bl11 blb11 dil11 dir11 keyram_sense_input
+xsense_input12 vdd 0 sae bl12 blb12 dil12 dir12 keyram_sense_input
+xsense_input13 vdd 0 sae bl13 blb13 dil13 dir13 keyram_sense_input
+xsense_input14 vdd 0 sae bl14 blb14 dil14 dir14 keyram_sense_input
+xsense_input15 vdd 0 sae bl15 blb15 dil15 dir15 keyram_sense_input
+
+xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
++ ck pcbl pcblb eq_n wlen sae wen ready keyram_control
+
+xsense0 vdd 0 sae dil0 dir0 q0 keyram_sense
+xsense1 vdd 0 sae dil1 dir1 q1 keyram_sense
+xsense2 vdd 0 sae dil2 dir2 q2 keyram_sense
+xsense3 vdd 0 sae dil3 dir3 q3 keyram_sense
+xsense4 vdd 0 sae dil4 dir4 q4 keyram_sense
+xsense5 vdd 0 sae dil5 dir5 q5 keyram_sense
+xsense6 vdd 0 sae dil6 dir6 q6 keyram_sense
+xsense7 vdd 0 sae dil7 dir7 q7 keyram_sense
+xsense8 vdd 0 sae dil8 dir8 q8 keyram_sense
+xsense9 vdd 0 sae dil9 dir9 q9 keyram_sense
+xsense10 vdd 0 sae dil10 dir10 q10 keyram_sense
+xsense11 vdd 0 sae dil11 dir11 q11 keyram_sense
+xsense12 vdd 0 sae dil12 dir12 q12 keyram_sense
+xsense13 vdd 0 sae dil13 dir13 q13 keyram_sense
+xsense14 vdd 0 sae dil14 dir14 q14 keyram_sense
+xsense15 vdd 0 sae dil15 dir15 q15 keyram_sense
+
+* margin block off and last, as in the macro; it loads every bitline and holds WLTAP near VDDA
+xmargin vdd vdda 0 margin_en margin_pol wltap
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 keyram_margin
 
 * output loads
 cq0 q0 0 10f
@@ -65,32 +120,41 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 .control
-save v(xdut.wl15) v(q15) v(q14) v(xdut.sae) v(xdut.bl15) v(xdut.blb15) v(xdut.bl14) v(xdut.blb14) v(vdd)
-tran 10p 90n 0 50p
+save v(vdd) v(clk) v(wlen) v(wl15) v(wl14) v(sae) v(bl14) v(blb14) v(bl15) v(blb15) v(dil15) v(dir15) v(q14) v(q15) v(vdda)
++ v(xarray.xc15_15.q) v(xarray.xc15_15.qb) v(xarray.xc15_14.q) v(xarray.xc15_14.qb)
+tran 10p 7.5n 0 100p
 let half = v(vdd)[0] / 2
 
-* the read of row 15 from 70 ns turns Q15 high and Q14 low
-meas tran wl_rise when v(xdut.wl15)=$&half rise=1 td=69n
-meas tran q_rise when v(q15)=$&half rise=1 td=69n
-meas tran q_fall when v(q14)=$&half fall=1 td=69n
-meas tran sae_rise when v(xdut.sae)=$&half rise=1 td=69n
-meas tran high_one find v(xdut.bl15) at=$&sae_rise
-meas tran low_one find v(xdut.blb15) at=$&sae_rise
-meas tran high_zero find v(xdut.blb14) at=$&sae_rise
-meas tran low_zero find v(xdut.bl14) at=$&sae_rise
-let t_rise = q_rise - wl_rise
-let t_fall = q_fall - wl_rise
-let t_access_ns = 1e9 * t_rise
-if t_fall gt t_rise
-  let t_access_ns = 1e9 * t_fall
+meas tran wl_rise when v(wl15)=$&half rise=1
+meas tran sae_rise when v(sae)=$&half rise=1
+meas tran zero_out when v(q15)=$&half fall=1
+meas tran one_out when v(q14)=$&half rise=1
+meas tran zero_high find v(blb15) at=$&sae_rise
+meas tran zero_low find v(bl15) at=$&sae_rise
+meas tran one_high find v(bl14) at=$&sae_rise
+meas tran one_low find v(blb14) at=$&sae_rise
+
+* the slower of the two reads sets the access time, the smaller split the margin
+let read_zero_ns = 1e9 * (zero_out - wl_rise)
+let read_one_ns = 1e9 * (one_out - wl_rise)
+let t_access_ns = read_zero_ns
+if read_one_ns gt read_zero_ns
+  let t_access_ns = read_one_ns
 end
-let split_mv = 1000 * (high_one - low_one)
-if high_zero - low_zero lt high_one - low_one
-  let split_mv = 1000 * (high_zero - low_zero)
+let split_zero_mv = 1000 * (zero_high - zero_low)
+let split_one_mv = 1000 * (one_high - one_low)
+let split_mv = split_zero_mv
+if split_one_mv lt split_zero_mv
+  let split_mv = split_one_mv
 end
 let sae_after_wl_ns = 1e9 * (sae_rise - wl_rise)
+echo "read_zero_ns = $&read_zero_ns"
+echo "read_one_ns = $&read_one_ns"
 echo "t_access_ns = $&t_access_ns"
+echo "split_zero_mv = $&split_zero_mv"
+echo "split_one_mv = $&split_one_mv"
 echo "split_mv = $&split_mv"
 echo "sae_after_wl_ns = $&sae_after_wl_ns"
+rusage totiter traniter tranpoints
 .endc
 .end

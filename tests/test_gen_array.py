@@ -37,6 +37,13 @@ class Nodesets(unittest.TestCase):
         self.assertIn("v(xdut.xc0_1.q)={vdd} v(xdut.xc0_1.qb)=0", text)
         self.assertIn("v(xdut.xc15_15.q)=0 v(xdut.xc15_15.qb)={vdd}", text)
 
+    def test_initial_conditions(self):
+        text = gen_array.nodesets("xarray", ".ic")
+        self.assertEqual(text.count("\n.ic "), 32)
+        self.assertNotIn(".nodeset", text)
+        self.assertIn(".ic v(xarray.xc0_0.q)=0 v(xarray.xc0_0.qb)={vdd}", text)
+        self.assertIn("v(xarray.xc15_14.q)={vdd} v(xarray.xc15_14.qb)=0", text)
+
 
 class Output(unittest.TestCase):
     def test_unwritable_path_fails_clearly(self):
