@@ -2,7 +2,7 @@
 * Newton does not converge from zero within itl1 on this bench, and the gmin stepping that ngspice
 * then falls back to drops the nodesets of the output and ready latches. The values come from an
 * operating point printed at ss, -40 C, as fractions of vdd, with the ready flops set and the output
-* latches of even columns mirrored to start low. They are guesses only, and the solution is exact.
+* latches of even columns mirrored to start low. They are guesses only, and the operating point found from them is an exact solution.
 .nodeset v(bl0)={vdd} v(bl1)={vdd} v(bl10)={vdd} v(bl11)={vdd} v(bl12)={vdd} v(bl13)={vdd}
 .nodeset v(bl14)={vdd} v(bl15)={vdd} v(bl2)={vdd} v(bl3)={vdd} v(bl4)={vdd} v(bl5)={vdd}
 .nodeset v(bl6)={vdd} v(bl7)={vdd} v(bl8)={vdd} v(bl9)={vdd} v(blb0)={vdd} v(blb1)={vdd}

@@ -44,6 +44,11 @@ class Nodesets(unittest.TestCase):
         self.assertIn(".ic v(xarray.xc0_0.q)=0 v(xarray.xc0_0.qb)={vdd}", text)
         self.assertIn("v(xarray.xc15_14.q)={vdd} v(xarray.xc15_14.qb)=0", text)
 
+    def test_extracted_names(self):
+        text = gen_array.nodesets("xdut.xcore.xarray", ".ic", flat=True)
+        self.assertIn("v(xdut.xcore.xarray.xc0_1_q)={vdd} v(xdut.xcore.xarray.xc0_1_qb)=0", text)
+        self.assertNotIn(".q)", text)
+
 
 class Output(unittest.TestCase):
     def test_unwritable_path_fails_clearly(self):
