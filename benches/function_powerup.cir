@@ -1,24 +1,28 @@
-* power-up of the function benches: clear, then a normal or a skewed power-up of the macro
-* the state at the end starts the accesses; margining levels and release times come from the command
+* power-up of the function benches: clear, then a normal or a skewed power-up of the whole macro
+* clock stopped; margin_en and margin_pol (0 or 1) come from the command
 
-* power-up controls shared by every start-up bench
-.options method=gear reltol=1e-4 chgtol=1e-18
+* The supply comes up in the first 10 ns with every node at 0 V, as on a chip, so that no
+* latch is set by an operating point.
+vsupply vdd 0 pwl(0 0 10n {vdd})
 
-vsupply vdd 0 {vdd}
-vclear clear_in 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
-vpwr pwr_en_in 0 pwl(0 0 50n 0 50.1n {vdd})
+* clear and power-up timing of benches/startup.inc
+vclear clear_in 0 pwl(0 0 10n {vdd} 40n {vdd} 40.1n 0)
+vpwr pwr_en_in 0 pwl(0 0 300n 0 300.1n {vdd})
 
-* skewed power-up: WL_ALL released after MID, then the divider
-vmargin_en margin_en_in 0 pwl(0 {margin_en*vdd} {margin_off} {margin_en*vdd} {margin_off+1e-10} 0)
-vmargin_pol margin_pol_in 0 {margin_pol*vdd}
-vwl_all wl_all_in 0 pwl(0 0 40n 0 40.1n {wl_all*vdd} {wl_all_off} {wl_all*vdd} {wl_all_off+1e-10} 0)
+* skewed power-up, as the sequencer runs it: WL_ALL and MARGIN_EN high through the clear,
+* WL_ALL low once MID is high, MARGIN_EN low about 30 ns later
+bwl_all wl_all_in 0 v={margin_en/2}*v(vdd)*(1-tanh((v(mid)-{vdd/2})/0.02))
+rmid_late mid mid_late 60k
+cmid_late mid_late 0 0.5p
+bmargin_en margin_en_in 0 v={margin_en/2}*v(vdd)*(1-tanh((v(mid_late)-{vdd/2})/0.02))
+vmargin_pol margin_pol_in 0 pwl(0 0 10n {margin_pol*vdd})
 
-* clock stopped and no access
+* source impedance of the driving logic, clock and accesses idle
 rclear clear_in clear 500
 rpwr pwr_en_in pwr_en 500
+rwl_all wl_all_in wl_all 500
 rmargin_en margin_en_in margin_en 500
 rmargin_pol margin_pol_in margin_pol 500
-rwl_all wl_all_in wl_all 500
 rclk clk 0 200
 rcs cs 0 500
 rwe we 0 500
@@ -48,6 +52,9 @@ xdut vdd 0 pwr_en ready mid clk cs we a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + clear margin_en margin_pol wl_all keyram
 
+* pin loads
+cmid mid 0 10f
+cready ready 0 10f
 cq0 q0 0 10f
 cq1 q1 0 10f
 cq2 q2 0 10f
@@ -65,8 +72,10 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
 
+* The window is sized for the slowest ramp and the latest RDY_RAW, near 2.35 us at tt.
+* Only its last 10 ns are stored, since every node there seeds the clocked run.
 .control
-tran 1n 2200n 2190n 2n
+tran 1n 2800n 2790n 4n
 set filetype=ascii
 write state.raw
 .endc

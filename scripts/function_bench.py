@@ -1,137 +1,351 @@
 #!/usr/bin/env python3
-"""Function benches of the keyram macro: a power-up, then accesses from the state it leaves.
-
-The power-up runs with the start-up benches' strict charge tolerance. The accesses start from the
-node voltages at its end, in a second run without it, since it would multiply the time steps of
-every clock edge and buys nothing once the cells hold.
-"""
+"""Function benches of the keyram macro: a power-up, then clocked reads and writes from its end state."""
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
-from startup_bench import BenchError, environment, failed, read, spiceinit
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POWER_UP = os.path.join(ROOT, "benches", "function_powerup.cir")
-ACCESSES = {
-    "function": os.path.join(ROOT, "benches", "function_access.cir"),
-    "function_margin": os.path.join(ROOT, "benches", "function_margin_access.cir"),
+ACCESSES = os.path.join(ROOT, "benches", "function_access.cir")
+CONTROLS = os.path.join(ROOT, "benches", "powerup_controls.inc")
+PARENTS = [os.path.join(ROOT, "cells", "keyram_core.spice"), os.path.join(ROOT, "cells", "keyram.spice")]
+MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+ROWS = 16
+COLUMNS = 16
+CELL = "xdut.xcore.xarray.xc{row}_{column}_{side}"
+VDDA = "xdut.xcore.vdda"
+
+# clock of the clocked part
+FIRST_EDGE = 10e-9
+PERIOD = 20e-9
+EDGE = 0.1e-9
+LATE = 0.5e-9
+SAMPLE = 19e-9
+
+# READY rises at the third rising edge after the clock starts, and the harness sees it at the
+# fourth, so the first access comes one cycle later
+FIRST_ACCESS = 4
+
+# written rows and their data, column 0 the most significant bit
+# The rows differ in every address bit and hold complements, so every column is written both ways.
+PATTERN = [(3, 0xA5C3), (12, 0x5A3C)]
+
+# accesses after each power-up
+SCHEDULES = {
+    "function": "reads, writes, read-back",
+    "function_margin": "reads",
 }
-FIGURES = {
-    "function": ["errors", "startup_errors", "pattern_errors", "ready_errors", "vdda_at_read_mv", "ones_pct"],
-    "function_margin": ["errors", "startup_errors", "ready_errors", "vdda_at_read_mv", "ones_pct"],
-}
-
-# skewed power-up with BL held high: WL_ALL released after MID (about 0.8 us at tt), then the divider
-MARGINING = ".param margin_en=1 margin_pol=0 wl_all=1 wl_all_off=850n margin_off=900n\n"
-NORMAL = ".param margin_en=0 margin_pol=0 wl_all=0 wl_all_off=850n margin_off=900n\n"
 
 
-def last_point(raw, name="state.raw"):
-    """Node voltages at the last time point of an ascii raw file."""
-    lines = raw.splitlines()
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def read(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+
+
+def edge_time(edge):
+    return FIRST_EDGE + edge * PERIOD
+
+
+def schedule(bench, pattern=PATTERN):
+    """Accesses as (edge, kind, row, data): 16 reads, then for the function bench writes and read-back."""
+    accesses = [(FIRST_ACCESS + row, "read", row, None) for row in range(ROWS)]
+    if bench == "function":
+        edge = FIRST_ACCESS + ROWS
+        for row, data in pattern:
+            accesses.append((edge, "write", row, data))
+            edge += 1
+        for row, data in pattern:
+            accesses.append((edge, "readback", row, data))
+            edge += 1
+    return accesses
+
+
+def stop_time(accesses):
+    return edge_time(max(edge for edge, _, _, _ in accesses) + 1)
+
+
+def pwl(name, levels, vdd_name="{vdd}"):
+    """A PWL source that takes each (edge, level) LATE after the edge before it, with EDGE transitions."""
+    points = ["0", "0"]
+    value = 0
+    for edge, level in levels:
+        if level == value:
+            continue
+        start = max(edge_time(edge - 1) + LATE, 0.0)
+        old = vdd_name if value else "0"
+        new = vdd_name if level else "0"
+        points += [f"{start * 1e9:.4g}n", old, f"{(start + EDGE) * 1e9:.4g}n", new]
+        value = level
+    return f"{name} {name[1:]}_in 0 pwl({' '.join(points)})"
+
+
+def stimulus(accesses):
+    """CS, WE, A and D sources for the accesses; A and D change LATE after each rising edge."""
+    by_edge = {edge: (kind, row, data) for edge, kind, row, data in accesses}
+    last = max(by_edge)
+    signals = {"vcs": [], "vwe": []}
+    signals.update({f"va{bit}": [] for bit in range(4)})
+    signals.update({f"vd{column}": [] for column in range(COLUMNS)})
+    address = 0
+    data = 0
+    for edge in range(last + 2):
+        kind, row, value = by_edge.get(edge, (None, None, None))
+        if kind is not None:
+            address = row
+        if kind == "write":
+            data = value
+        signals["vcs"].append((edge, int(kind is not None)))
+        signals["vwe"].append((edge, int(kind == "write")))
+        for bit in range(4):
+            signals[f"va{bit}"].append((edge, (address >> bit) & 1))
+        for column in range(COLUMNS):
+            signals[f"vd{column}"].append((edge, (data >> (COLUMNS - 1 - column)) & 1))
+    return "\n".join(pwl(name, levels) for name, levels in signals.items()) + "\n"
+
+
+def read_raw(text, name="raw file"):
+    """Vectors of an ascii ngspice raw file, as a dict of lists."""
+    lines = text.splitlines()
     try:
         count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Points:")))
         start = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError):
         raise BenchError(f"{name}: not an ascii raw file") from None
+    if count < 1 or points < 1:
+        raise BenchError(f"{name}: no data")
     names = []
     for line in lines[start:start + count]:
         fields = line.split()
         if len(fields) < 3:
             raise BenchError(f"{name}: garbled variable line {line!r}")
-        names.append((fields[1], fields[2]))
+        variable = fields[1]
+        if variable.startswith("v(") and variable.endswith(")"):
+            variable = variable[2:-1]
+        names.append(variable.lower())
     numbers = []
     for line in lines[values_at:]:
         fields = line.split()
-        if not fields:
-            continue
-        numbers.append(fields[-1])
-    if len(numbers) < count or len(numbers) % count:
-        raise BenchError(f"{name}: {len(numbers)} values for {count} variables")
+        if fields:
+            numbers.append(fields[-1])
+    if len(numbers) != count * points:
+        raise BenchError(f"{name}: {len(numbers)} values for {count} variables at {points} points")
     try:
-        final = [float(value) for value in numbers[-count:]]
+        values = [float(number) for number in numbers]
     except ValueError:
-        raise BenchError(f"{name}: garbled value in the last point") from None
-    state = {}
-    for (variable, kind), value in zip(names, final):
-        if kind != "voltage":
-            continue
-        node = variable[2:-1] if variable.startswith("v(") and variable.endswith(")") else variable
-        state[node] = value
-    if not state:
-        raise BenchError(f"{name}: no node voltage")
-    return state
+        raise BenchError(f"{name}: garbled value") from None
+    vectors = {variable: values[index::count] for index, variable in enumerate(names)}
+    times = vectors.get("time")
+    if times is None or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{name}: no rising time vector")
+    return vectors
+
+
+def vector(vectors, node, name="raw file"):
+    try:
+        return vectors[node.lower()]
+    except KeyError:
+        raise BenchError(f"{name}: no vector {node}") from None
+
+
+def at(vectors, node, time, name="raw file"):
+    """A vector's value at TIME, linearly interpolated."""
+    times = vectors["time"]
+    values = vector(vectors, node, name)
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"{name}: {time:.4g} s lies outside the run")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[low]
+    share = (time - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def startup_values(state, vdd, name="state.raw"):
+    """Start-up values from the cell nodes at the last point; a node pair that has not split fails."""
+    bits = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            q = vector(state, CELL.format(row=row, column=column, side="q"), name)[-1]
+            qb = vector(state, CELL.format(row=row, column=column, side="qb"), name)[-1]
+            if abs(q - qb) < vdd / 2:
+                raise BenchError(f"{name}: cell {row} {column} not resolved (q {q:.3g} V, qb {qb:.3g} V)")
+            bits.append(int(q > qb))
+    return bits
+
+
+def bits_hex(bits):
+    """256 values as 64 hex digits, row 0 first and column 0 the most significant bit."""
+    if len(bits) != ROWS * COLUMNS or any(bit not in (0, 1) for bit in bits):
+        raise BenchError("start-up values: expected 256 bits")
+    return f"{int(''.join(map(str, bits)), 2):064x}"
 
 
 def initial_conditions(state):
-    """.ic lines for the macro's own nodes and its outputs."""
+    """.ic lines for the macro's named nodes and its outputs at the last point of the power-up."""
     nodes = sorted(node for node in state
-                   if "#" not in node and (node.startswith("xdut.") or re.fullmatch(r"q\d+", node)))
-    if not nodes:
+                   if "#" not in node and (node.startswith("xdut.") or re.fullmatch(r"q\d+|ready|mid", node)))
+    if not any(node.startswith("xdut.") for node in nodes):
         raise BenchError("power-up state holds no node of the macro")
     lines = []
     for first in range(0, len(nodes), 6):
         group = nodes[first:first + 6]
-        lines.append(".ic " + " ".join(f"v({node})={state[node]:.9g}" for node in group))
+        lines.append(".ic " + " ".join(f"v({node})={state[node][-1]:.9g}" for node in group))
     return "\n".join(lines) + "\n"
 
 
-def figures(log, wanted, name):
-    """The named figures printed by a deck, each exactly once and numeric."""
-    found = {}
+def count_errors(vectors, accesses, startup, vdd, name="accesses.raw"):
+    """Start-up, pattern and READY errors of the clocked part, and VDDA at the first read."""
+    half = vdd / 2
+    startup_errors = pattern_errors = ready_errors = 0
+    written = {}
+    for edge, kind, row, data in sorted(accesses):
+        if at(vectors, "ready", edge_time(edge - 1), name) < half:
+            ready_errors += 1
+        if kind == "write":
+            written[row] = data
+            continue
+        word = [int(at(vectors, f"q{column}", edge_time(edge) + SAMPLE, name) > half)
+                for column in range(COLUMNS)]
+        if kind == "read":
+            expected = startup[row * COLUMNS:(row + 1) * COLUMNS]
+            startup_errors += sum(bit != want for bit, want in zip(word, expected))
+        else:
+            if written.get(row) != data:
+                raise BenchError(f"schedule: row {row} read back before it is written")
+            expected = [(data >> (COLUMNS - 1 - column)) & 1 for column in range(COLUMNS)]
+            pattern_errors += sum(bit != want for bit, want in zip(word, expected))
+    first_read = min(edge for edge, kind, _, _ in accesses if kind == "read")
+    return {
+        "errors": startup_errors + pattern_errors + ready_errors,
+        "startup_errors": startup_errors,
+        "pattern_errors": pattern_errors,
+        "ready_errors": ready_errors,
+        "vdda_at_read_mv": 1000 * at(vectors, VDDA, edge_time(first_read), name),
+    }
+
+
+def failed(log):
+    """An ngspice error, an aborted analysis, a singular matrix or gmin stepping in a log.
+
+    Batch mode ends every deck whose analysis sits in .control with a note that the netlist holds
+    none of its own; that line is not a failure.
+    """
     for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match and match.group(1) in wanted:
-            if match.group(1) in found:
-                raise BenchError(f"{name}: {match.group(1)} printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"{name}: {match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [figure for figure in wanted if figure not in found]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}")
-    return found
+        if line.startswith("Error: incomplete or empty netlist"):
+            continue
+        lowered = line.lower()
+        if re.match(r"\s*error\b", lowered) or "simulation(s) aborted" in lowered \
+                or "singular matrix" in lowered or "gmin stepping" in lowered \
+                or "timestep too small" in lowered or "source stepping" in lowered:
+            return line.strip()
+    return None
+
+
+def spiceinit():
+    """ngspice start-up lines: one thread, and the kit's compiled device models."""
+    models = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    for model in MODELS:
+        path = os.path.join(models, model)
+        if not os.path.isfile(path):
+            raise BenchError(f"device model {path} is missing")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
 
 
 def ngspice(folder, deck, name):
-    """Run one deck in FOLDER; any ngspice error fails the bench."""
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+    """Run one deck in its own folder; returns the log, and any failure ends the bench."""
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(path, "run.sp"), "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+    with open(os.path.join(path, "run.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or failed(log):
-        raise BenchError(f"{name}: ngspice failed, see {folder}/{name}.log")
-    return log
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
+    problem = failed(log)
+    if problem:
+        raise BenchError(f"{name}: {problem!r}, see {path}/run.log")
+    return path
+
+
+def clocked_control(accesses, cells=()):
+    saves = ["v(ready)", f"v({VDDA})"] + [f"v(q{column})" for column in range(COLUMNS)]
+    saves += [f"v({node})" for node in cells]
+    stop = stop_time(accesses)
+    return (".control\n"
+            f"save {' '.join(saves)}\n"
+            f"tran 0.1n {stop * 1e9:.4g}n 0 1n\n"
+            "set filetype=ascii\n"
+            f"write accesses.raw {' '.join(saves)}\n"
+            ".endc\n.end\n")
 
 
 def run(bench, folder, header, netlist):
-    with open(os.path.join(folder, "netlist.spice"), "w") as handle:
-        handle.write(netlist)
-    levels = MARGINING if bench == "function_margin" else NORMAL
-    power_up = f"keyram {bench} power-up\n{header}\n{levels}.include netlist.spice\n{read(POWER_UP)}"
-    ngspice(folder, power_up, "power_up")
-    state = last_point(read(os.path.join(folder, "state.raw")))
-    accesses = (f"keyram {bench} accesses\n{header}\n.include netlist.spice\n"
-                f"{initial_conditions(state)}{read(ACCESSES[bench])}")
-    log = ngspice(folder, accesses, "accesses")
-    for figure, value in figures(log, FIGURES[bench], "accesses").items():
+    vdd = float(environment("SIGNOFF_VDD"))
+    margin = 1 if bench == "function_margin" else 0
+    parameters = f".param margin_en={margin} margin_pol=0\n"
+    circuit = f"{header}\n{parameters}{netlist}\n" + "".join(read(path) + "\n" for path in PARENTS)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    power_up = (f"keyram {bench} power-up\n{circuit}.include {CONTROLS}\n{read(POWER_UP)}")
+    path = ngspice(folder, power_up, "power_up")
+    state = read_raw(read(os.path.join(path, "state.raw")), "state.raw")
+    startup = startup_values(state, vdd)
+    rdy_raw = vector(state, "xdut.rdy_raw", "state.raw")[-1]
+    middle = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    accesses = schedule(bench)
+    clocked = (f"keyram {bench} accesses\n{circuit}{read(ACCESSES)}\n{stimulus(accesses)}\n"
+               f"{initial_conditions(state)}{clocked_control(accesses)}")
+    path = ngspice(folder, clocked, "accesses")
+    figures = count_errors(read_raw(read(os.path.join(path, "accesses.raw")), "accesses.raw"),
+                           accesses, startup, vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
+    print(f"rdy_raw_at_end_mv = {1000 * rdy_raw:.6g}")
+    print(f"ones_pct = {100 * sum(startup) / len(startup):.4g}")
+    print(f"powerup_core_minutes = {(middle.ru_utime + middle.ru_stime - before.ru_utime - before.ru_stime) / 60:.3g}")
+    print(f"clocked_core_minutes = {(after.ru_utime + after.ru_stime - middle.ru_utime - middle.ru_stime) / 60:.3g}")
+    print(f"startup_bits = {bits_hex(startup)}")
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=sorted(ACCESSES))
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(SCHEDULES))
     args = parser.parse_args()
     try:
         run(args.bench, environment("SIGNOFF_DIR"), read(environment("SIGNOFF_HEADER")),
