@@ -79,3 +79,27 @@ threshold, so the off margin block's gate leakage moved them and changed 40 and 
 of two seeds (``mode_off_diff_bits`` at tt). NMOS followers gated from VDD now hold both bitlines
 on VDDA through the ramp (keyram_precharge), and the difference fell to one value on each seed.
 That last value is still open.
+
+Function bench read before READY at ss
+--------------------------------------
+
+The first function bench ended its power-up at a fixed 2.2 us and started the reads at a fixed
+time, so at ss both seeds read at VDDA of 1071 and 1057 mV with READY still low. The power-up
+window is now 2.8 us, set by the latest RDY_RAW seen (about 2.38 us at tt, seed 1), and the
+script checks that RDY_RAW is high at its end. The reads then start one cycle after the edge at
+which READY is first seen, and every access whose previous edge saw READY low is counted as an
+error.
+
+Function bench stopped at the sense enable edge
+-----------------------------------------------
+
+The clocked part stopped with 'timestep too small' 2.4 ns after the second read edge on seed 1
+at tt, with trapezoidal integration and with gear alike. The node named in the message (clear)
+is the first node in the deck that no source fixes, and 20 fF on it changed nothing. In the last
+accepted step SAE rose from 0 to 0.62 V in 0.25 ns, and no later step converged. With the
+default chgtol of 10 fC the truncation error check does not see femtofarad nodes, which can move
+by volts in one step, and that is the likely cause, although it was not shown node by node. The
+clocked part now runs with chgtol 1e-15 and gear integration. The same deck then completes, and
+it agrees with chgtol 1e-16 within 50 ps (doc/runs/function_tolerances.txt). A reltol of 3e-3
+with the default chgtol also put a 0.5 ns glitch on five Q outputs at seed 2, which the tighter
+runs do not show.

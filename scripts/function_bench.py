@@ -27,19 +27,15 @@ EDGE = 0.1e-9
 LATE = 0.5e-9
 SAMPLE = 19e-9
 
-# READY rises at the third rising edge after the clock starts, and the harness sees it at the
-# fourth, so the first access comes one cycle later
+# Edges count from 0. RDY_RAW is already high, so READY rises after edge 2 through three flops,
+# the driving logic sees it at edge 3 and issues the first access at edge 4.
 FIRST_ACCESS = 4
 
 # written rows and their data, column 0 the most significant bit
 # The rows differ in every address bit and hold complements, so every column is written both ways.
 PATTERN = [(3, 0xA5C3), (12, 0x5A3C)]
 
-# accesses after each power-up
-SCHEDULES = {
-    "function": "reads, writes, read-back",
-    "function_margin": "reads",
-}
+BENCHES = ("function", "function_margin")
 
 
 class BenchError(RuntimeError):
@@ -345,7 +341,7 @@ def run(bench, folder, header, netlist):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(SCHEDULES))
+    parser.add_argument("bench", choices=BENCHES)
     args = parser.parse_args()
     try:
         run(args.bench, environment("SIGNOFF_DIR"), read(environment("SIGNOFF_HEADER")),
