@@ -72,10 +72,11 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
 
-* The window is sized for the slowest ramp and the latest RDY_RAW, near 2.35 us at tt.
-* Only its last 10 ns are stored, since every node there seeds the clocked run.
+* The window is sized for the latest RDY_RAW. At ss and -40 C the header gate is still 0.47 V
+* above ground at 2.8 us and falls by 0.62 V/us, so RDY_RAW rises near 3 to 3.3 us.
+* Only the last 10 ns are stored, since every node there seeds the clocked run.
 .control
-tran 1n 2800n 2790n 4n
+tran 1n 3600n 3590n 4n
 set filetype=ascii
 write state.raw
 .endc

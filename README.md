@@ -98,8 +98,8 @@ extracted layout or the model yet. Seeds are the sign-off's fixed mismatch sampl
 
 | Row | Limit | Figure | Corners | Seeds |
 |---|---|---|---|---|
-| function_typical | 0 bits | 0 and 0 | tt | 2 |
-| function | 0 bits | 0 at tt, ff, sf, fs; ss not met | all five | 2 |
+| function_typical | 0 bits | 0 and 0 (whole-macro bench, doc/runs/function_runs.txt) | tt | 2 |
+| function | 0 bits | 0 and 0 at tt; ss not met; ff, sf, fs not yet run with the whole-macro bench | all five | 2 |
 | access | at most 6 ns | 1.85 to 4.05 ns where the run completes (8 of 15 runs do not) | all five, -40, 27, 125 C | none |
 | read_power | at most 150 uW | 136 and 139 uW | tt | 2 |
 | ramp | 0.5 to 2 us | 0.65 (ff) to 1.27 us (ss); 0.87 and 0.89 us at tt | all five | 2 |
@@ -120,7 +120,7 @@ The design review's own figures, printed beside the locked ones:
 
 | Figure | Bench | Value | Budget |
 |---|---|---|---|
-| vdda_at_read_mv | function | 1199.9 mV at tt, 1319.9 at ff and fs, 1079.9 at sf, 1071 and 1057 at ss | within 30 mV of VDD |
+| vdda_at_read_mv | function | 1199.99 mV at tt on both seeds; other corners not yet run | within 30 mV of VDD |
 | split_mv | access | 1125 to 1384 mV at SAE | at least 100 mV at sf |
 | zero_skew_diff_pct | reproducibility | 7.4 and 9.8% | at most 2% |
 | flips | reproducibility | 57 and 62 cells | printed beside coverage_pct |
@@ -139,8 +139,9 @@ noise is absent from ngspice transients, and its share comes with the model.
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- function at ss: READY is still low at the first read, because the bench's power-up ends before
-  the slow ramp does, and one seed's access run stops on a 'timestep too small' failure.
+- function at ss: the power-up of seed 1 stops on a 'timestep too small' failure at 1.97 us under
+  the shared power-up controls. At seed 2 RDY_RAW was still low at 2.8 us, and the power-up window
+  is now 3.6 us, not yet run at ss. ff, sf and fs have not been run with the whole-macro bench.
 - access: 8 of 15 runs stop on a 'timestep too small' failure within 3 ns of their start, after the
   operating point; the runs that complete are well inside 6 ns.
 - reproducibility: 18.8 and 19.9% against 10%. The start-up race of this first cell is not yet
@@ -162,7 +163,7 @@ Measured in the run above, one ngspice thread a run:
 |---|---|---|
 | one array power-up (start-up benches) | 1.5 core-minutes | 2.1 to 2.2 on average over a bench's power-ups |
 | one whole-macro power-up (powerup bench) | | 2.5 to 7.7 |
-| one whole-macro function run | 6 core-minutes | 17 to 21 |
+| one whole-macro function run | 6 core-minutes | 17.8 and 19.3 at tt (5.3 to 5.5 the power-up) |
 | one access run | 0.5 core-minutes | 2.5 to 3.2 where it completes |
 | read power run | | 11 |
 | reproducibility, nine power-ups | | 19 to 20 |
