@@ -103,3 +103,16 @@ clocked part now runs with chgtol 1e-15 and gear integration. The same deck then
 it agrees with chgtol 1e-16 within 50 ps (doc/runs/function_tolerances.txt). A reltol of 3e-3
 with the default chgtol also put a 0.5 ns glitch on five Q outputs at seed 2, which the tighter
 runs do not show.
+
+Whole-macro power-up stopped under the shared step controls
+-----------------------------------------------------------
+
+Two whole-macro power-ups stop with 'timestep too small' under benches/powerup_controls.inc
+(trapezoidal integration, reltol 1e-3, chgtol 1e-18, maximum step 4 ns), while the other seed
+of each completes. At ss, seed 1, the run stops at 1.966 us with VDDA at 0.66 V. For the last
+40 ns MID alternates between 1.078 and 1.081 V from one step to the next, and MID_B between 1
+and 2 mV, which is the ringing of trapezoidal integration on a node held at a rail. In the
+skewed power-up at tt and 1.08 V, seed 1, the run stops at 1.359 us, as MID passes 0.48 V and
+the B-source release of WL_ALL begins to fall. Neither case is mended yet. Gear integration, or
+a slower WL_ALL release taken from a delayed MID as MARGIN_EN already is, are the candidates,
+and both change the shared power-up stimulus or controls.

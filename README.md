@@ -129,8 +129,9 @@ The design review's own figures, printed beside the locked ones:
 The second review's cases have rows of their own. `late_address_and_data` (function bench at tt)
 reads back 0 wrong bits on both seeds with A and D changing 0.5 ns after each rising edge.
 `margining_first_read_supply` and `margining_readout` run a skewed power-up at 1.08 V followed by
-16 reads: VDDA was 1079.9 mV at the first read, and 0 start-up values read out unlike the cell
-nodes, on both seeds.
+16 reads. On seed 2 VDDA was 1080 mV at the first read and 0 start-up values read out unlike the
+cell nodes. On seed 1 the skewed power-up stops on a 'timestep too small' failure at the WL_ALL
+release (doc/failures.rst), so both rows are open.
 
 Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
 noise is absent from ngspice transients, and its share comes with the model.
@@ -139,8 +140,8 @@ noise is absent from ngspice transients, and its share comes with the model.
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- function at ss: the power-up of seed 1 stops on a 'timestep too small' failure at 1.97 us under
-  the shared power-up controls. At seed 2 RDY_RAW was still low at 2.8 us, and the power-up window
+- function at ss, margining_first_read_supply and margining_readout: one seed of each stops on a
+  'timestep too small' failure in the power-up under the shared power-up controls. At seed 2 RDY_RAW was still low at 2.8 us, and the power-up window
   is now 3.6 us, not yet run at ss. ff, sf and fs have not been run with the whole-macro bench.
 - access: 8 of 15 runs stop on a 'timestep too small' failure within 3 ns of their start, after the
   operating point; the runs that complete are well inside 6 ns.
