@@ -52,21 +52,21 @@ def waveforms(accesses, startup, flips=(), ready_edge=2, vdda=1.19, invert=False
 
 class Raw(unittest.TestCase):
     def test_known_vectors_and_interpolation(self):
-        vectors = bench.read_raw(case("accesses_small.raw"))
+        vectors = bench.read_raw(case("accesses_small.txt"))
         self.assertEqual(vectors["ready"], [0.0, 1.2, 1.2])
         self.assertAlmostEqual(bench.at(vectors, "ready", 0.5e-9), 0.6)
         self.assertAlmostEqual(bench.at(vectors, "xdut.xcore.vdda", 2e-9), 1.145)
         self.assertAlmostEqual(bench.at(vectors, "XDUT.XCORE.VDDA", 3e-9), 1.19)
 
     def test_outside_the_run_or_missing_vector_fails(self):
-        vectors = bench.read_raw(case("accesses_small.raw"))
+        vectors = bench.read_raw(case("accesses_small.txt"))
         with self.assertRaises(bench.BenchError):
             bench.at(vectors, "ready", 3.1e-9)
         with self.assertRaises(bench.BenchError):
             bench.at(vectors, "q0", 1e-9)
 
     def test_bad_raw_files_fail(self):
-        for name in ("accesses_garbled.raw", "accesses_truncated.raw", "state_garbled.raw",
+        for name in ("accesses_garbled.txt", "accesses_truncated.txt", "state_garbled.raw",
                      "state_no_values.raw"):
             with self.subTest(name=name), self.assertRaises(bench.BenchError):
                 bench.read_raw(case(name), name)
