@@ -132,3 +132,40 @@ At ss (-40 C, 1.08 V) a 30 ns supply ramp stopped the power-up at 16.5 ns with '
 small' at node clear, and 10 ns and 100 ns ramps ran through, so the benches bring VDD up in
 10 ns. A second stop came at 2.90 us, where RDY_RAW rises and releases the READY synchroniser's
 clear. Trapezoidal integration rings on that edge; gear integration runs through it.
+
+Function bench read before READY at ss
+--------------------------------------
+
+The first function bench ended its power-up at a fixed 2.2 us and started the reads at a fixed
+time, so at ss both seeds read at VDDA of 1071 and 1057 mV with READY still low. The power-up
+window is now 2.8 us, set by the latest RDY_RAW seen (about 2.38 us at tt, seed 1), and the
+script checks that RDY_RAW is high at its end. The reads then start one cycle after the edge at
+which READY is first seen, and every access whose previous edge saw READY low is counted as an
+error.
+
+Function bench stopped at the sense enable edge
+-----------------------------------------------
+
+The clocked part stopped with 'timestep too small' 2.4 ns after the second read edge on seed 1
+at tt, with trapezoidal integration and with gear alike. The node named in the message (clear)
+is the first node in the deck that no source fixes, and 20 fF on it changed nothing. In the last
+accepted step SAE rose from 0 to 0.62 V in 0.25 ns, and no later step converged. With the
+default chgtol of 10 fC the truncation error check does not see femtofarad nodes, which can move
+by volts in one step, and that is the likely cause, although it was not shown node by node. The
+clocked part now runs with chgtol 1e-15 and gear integration. The same deck then completes, and
+it agrees with chgtol 1e-16 within 50 ps (doc/runs/function_tolerances.txt). A reltol of 3e-3
+with the default chgtol also put a 0.5 ns glitch on five Q outputs at seed 2, which the tighter
+runs do not show.
+
+Whole-macro power-up stopped under the shared step controls
+-----------------------------------------------------------
+
+Two whole-macro power-ups stop with 'timestep too small' under benches/powerup_controls.inc
+(trapezoidal integration, reltol 1e-3, chgtol 1e-18, maximum step 4 ns), while the other seed
+of each completes. At ss, seed 1, the run stops at 1.966 us with VDDA at 0.66 V. For the last
+40 ns MID alternates between 1.078 and 1.081 V from one step to the next, and MID_B between 1
+and 2 mV, which is the ringing of trapezoidal integration on a node held at a rail. In the
+skewed power-up at tt and 1.08 V, seed 1, the run stops at 1.359 us, as MID passes 0.48 V and
+the B-source release of WL_ALL begins to fall. Neither case is mended yet. Gear integration, or
+a slower WL_ALL release taken from a delayed MID as MARGIN_EN already is, are the candidates,
+and both change the shared power-up stimulus or controls.
