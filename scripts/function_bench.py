@@ -8,12 +8,12 @@ import resource
 import subprocess
 import sys
 
+import startup_bench
+from startup_bench import BenchError, environment, failed, read, spiceinit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-POWER_UP = os.path.join(ROOT, "benches", "function_powerup.cir")
 ACCESSES = os.path.join(ROOT, "benches", "function_access.cir")
-CONTROLS = os.path.join(ROOT, "benches", "powerup_controls.inc")
 PARENTS = [os.path.join(ROOT, "cells", "keyram_core.spice"), os.path.join(ROOT, "cells", "keyram.spice")]
-MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 ROWS = 16
 COLUMNS = 16
@@ -37,24 +37,16 @@ PATTERN = [(3, 0xA5C3), (12, 0x5A3C)]
 
 BENCHES = ("function", "function_margin")
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
+# The power-up is the start-up bench's power-up of the top cell. Only its last 10 ns are written,
+# since every node there seeds the clocked run.
+STATE_START = "3590n"
+POWER_UP_CONTROL = """.control
+run
+set filetype=ascii
+write state.raw
+.endc
+.end
+"""
 
 
 def edge_time(edge):
@@ -247,35 +239,6 @@ def count_errors(vectors, accesses, startup, vdd, name="accesses.raw"):
     }
 
 
-def failed(log):
-    """An ngspice error, an aborted analysis, a singular matrix or gmin stepping in a log.
-
-    Batch mode ends every deck whose analysis sits in .control with a note that the netlist holds
-    none of its own; that line is not a failure.
-    """
-    for line in log.splitlines():
-        if line.startswith("Error: incomplete or empty netlist"):
-            continue
-        lowered = line.lower()
-        if re.match(r"\s*error\b", lowered) or "simulation(s) aborted" in lowered \
-                or "singular matrix" in lowered or "gmin stepping" in lowered \
-                or "timestep too small" in lowered or "source stepping" in lowered:
-            return line.strip()
-    return None
-
-
-def spiceinit():
-    """ngspice start-up lines: one thread, and the kit's compiled device models."""
-    models = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    for model in MODELS:
-        path = os.path.join(models, model)
-        if not os.path.isfile(path):
-            raise BenchError(f"device model {path} is missing")
-        lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
-
-
 def ngspice(folder, deck, name):
     """Run one deck in its own folder; returns the log, and any failure ends the bench."""
     path = os.path.join(folder, name)
@@ -315,7 +278,8 @@ def run(bench, folder, header, netlist):
     circuit = f"{header}\n{parameters}{netlist}\n" + "".join(read(path) + "\n" for path in PARENTS)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    power_up = (f"keyram {bench} power-up\n{circuit}.include {CONTROLS}\n{read(POWER_UP)}")
+    power_up = (f"keyram {bench} power-up\n{circuit}{startup_bench.stimulus(macro=True, start=STATE_START)}\n"
+                f"{POWER_UP_CONTROL}")
     path = ngspice(folder, power_up, "power_up")
     state = read_raw(read(os.path.join(path, "state.raw")), "state.raw")
     startup = startup_values(state, vdd)

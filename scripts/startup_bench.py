@@ -23,8 +23,9 @@ CORNERS = {"lc": (1.08, -40), "lh": (1.08, 125), "hc": (1.32, -40), "hh": (1.32,
 # partner seed of the uniqueness bench, far from the seeds of the samples
 PARTNER_SEED = 99991
 
-# Every cell has decided once VDDA passes about 0.6 V, at every corner.
-STOP = "2000n"
+# RDY_RAW comes near 3.3 us at ss; the function bench reads after it, and every power-up takes
+# the same window, so that the macro's power-up here is the function bench's.
+STOP = "3600n"
 MAXIMUM_STEP = "10n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
@@ -193,14 +194,17 @@ def set_divider(netlist, m, k):
     return netlist[:start] + block + netlist[end:]
 
 
-def stimulus(maximum_step=MAXIMUM_STEP, macro=False):
-    """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell."""
+def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0"):
+    """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell.
+
+    Output starts at START, which changes nothing in the simulation itself.
+    """
     text = read(STIMULUS)
     text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: read(CONTROLS), text,
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
-    text, count = re.subn(r"^\.tran\s+1n\s+\{stop\}\s+0\s+10n\s*$", f".tran 1n {STOP} 0 {maximum_step}", text,
+    text, count = re.subn(r"^\.tran\s+1n\s+\{stop\}\s+0\s+10n\s*$", f".tran 1n {STOP} {start} {maximum_step}", text,
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 10n'")
@@ -253,19 +257,21 @@ def parse_figure(log, figure, name="ngspice"):
 
 
 def failed(log):
-    """An ngspice error, an aborted analysis, a singular matrix or gmin stepping in a log.
+    """The first line of a log that shows an ngspice error, an aborted analysis, a singular matrix,
+    gmin or source stepping, or a time step too small; None if there is none.
 
-    Batch mode ends every control-only deck with a note that the netlist holds no analysis of its
-    own; that line is not a failure.
+    Batch mode ends every deck whose analysis sits in .control with a note that the netlist holds
+    none of its own; that line is not a failure.
     """
     for line in log.splitlines():
         if line.startswith("Error: incomplete or empty netlist"):
             continue
-        if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or "simulation(s) aborted" in line:
-            return True
-        if re.search(r"singular matrix|gmin stepping", line, flags=re.IGNORECASE):
-            return True
-    return False
+        lowered = line.lower()
+        if re.match(r"\s*error\b", lowered) or "simulation(s) aborted" in lowered \
+                or "singular matrix" in lowered or "gmin stepping" in lowered \
+                or "timestep too small" in lowered or "source stepping" in lowered:
+            return line.strip()
+    return None
 
 
 def spiceinit():
@@ -331,8 +337,9 @@ def run(path, power_up):
         handle.write(log)
     if result.returncode != 0:
         raise BenchError(f"{power_up.name}: ngspice exited with {result.returncode}, see {path}/run.log")
-    if failed(log):
-        raise BenchError(f"{power_up.name}: ngspice reported an error, see {path}/run.log")
+    problem = failed(log)
+    if problem:
+        raise BenchError(f"{power_up.name}: {problem!r}, see {path}/run.log")
     bits = parse_cells(result.stdout, power_up.name)
     with open(os.path.join(path, f"{power_up.name}.bits"), "w") as handle:
         handle.write(stats.format_bits(bits))
