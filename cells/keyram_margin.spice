@@ -26,11 +26,12 @@ xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad
 * The wordline tap sits above the bitline tap. An access device at the wordline tap is still in
 * weak inversion while the cells decide at a VDDA of 0.35 to 0.45 V, and only a bitline pulled well
 * below the node voltage moves its current, so the skew needs m high and k low. Segment ratio
-* top : middle : bottom with the enable stack is 0.15 : 0.20 : 0.65 at 8.0 kohm total. Retune by
-* length only, so width and heads stay equal.
-xdiv_top VDDA WLTAP VSS rppd w=2u l=9.12u b=0  $ 0.15
-xdiv_mid WLTAP BLTAP VSS rppd w=2u l=12.2u b=0  $ 0.20
-xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=34.18u b=0  $ 0.65 with the stack
+* top : middle : bottom with the enable stack is 0.25 : 0.20 : 0.55 at 8.0 kohm total, which
+* measures m = 0.68 and k = 0.43 at the WL_ALL release, the resistor heads counting on the short
+* segments. Retune by length only, so width and heads stay equal.
+xdiv_top VDDA WLTAP VSS rppd w=2u l=15.2u b=0  $ 0.25
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=12.16u b=0  $ 0.20
+xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=28.14u b=0  $ 0.55 with the stack
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
