@@ -159,7 +159,9 @@ their fixes:
      - Margining flags half the array with first-guess m and k.
      - high
      - m and k are set by a search outside CI on seeds that CI does not score, which prints
-       the zero-skew share for each m and the flagged share and coverage for each (m, k).
+       the zero-skew share for each m and the flagged share and coverage for each (m, k). The
+       wordline tap now sits above the bitline tap. Coverage is still short of 90% on the CI
+       seeds (listed in signoff/pending).
      - ``make margin-search`` (doc/runs/margin_search.txt), the margining rows
    * - C4
      - The start-up benches typed out a copy of the array side, so a change to the macro did
@@ -192,9 +194,11 @@ their fixes:
    * - C8
      - Every run budget was missed three to four times.
      - medium
-     - Power-ups run on the core, with a 10 ns maximum step proven by the halving check, 1 ns
-       control edges and the array's shorted dummies dropped from the simulated extraction.
-       The reproducibility bench runs its power-ups as parallel processes.
+     - Power-ups run on the core with a 10 ns maximum step, 1 ns control edges and the array's
+       shorted dummies dropped from the simulated extraction, and the reproducibility bench runs
+       its power-ups as parallel processes. The budgets are still missed by about two times, and
+       the halving check of the present step controls has no result yet; both are listed in
+       signoff/pending.
      - run times in the README, ``make step-check`` (doc/runs/step_check.txt)
    * - C9
      - The README put its results after ports and operation.
@@ -217,8 +221,9 @@ Review of the amended plan
    * - K1
      - At 5% noiseless FHD per corner, 90% coverage needs close to the 20% flagged limit.
      - high
-     - The noiseless drift budget is 2% per supply and temperature corner.
-     - ``fhd_*_pct`` and ``flips_*`` of the reproducibility bench, ``make sweep``
+     - The noiseless drift budget is 2% per supply and temperature corner. It is met at -40 C and
+       missed at 125 C (2.3 and 2.7%), listed in signoff/pending.
+     - ``fhd_*_pct`` and ``flips_*`` of the reproducibility bench; ``make sweep`` not run yet
    * - K2
      - Whole-macro power-ups cost more than CI can afford.
      - high

@@ -169,3 +169,29 @@ skewed power-up at tt and 1.08 V, seed 1, the run stops at 1.359 us, as MID pass
 the B-source release of WL_ALL begins to fall. Neither case is mended yet. Gear integration, or
 a slower WL_ALL release taken from a delayed MID as MARGIN_EN already is, are the candidates,
 and both change the shared power-up stimulus or controls.
+
+Every power-up now uses gear integration (``benches/powerup_controls.inc``). On seed 70001 gear
+and trapezoidal integration gave the same 256 start-up values at enrollment, and gear took about
+13% more time points.
+
+Margining too weak for the pull-down-dominated cell
+---------------------------------------------------
+
+With the first divider (wordline tap at 0.45 VDDA below a bitline tap at 0.93 VDDA) the skewed
+power-ups of the new cell flagged 0.8 to 1.6% of the cells and caught 18 to 50% of the flips. An
+access device whose gate sits below half of VDDA carries a small fraction of the 1.5/1.5 um
+pull-up's current while the cells decide at a VDDA of 0.35 to 0.45 V, and in weak inversion its
+current hardly moves with its drain. The divider now has the wordline tap above the bitline tap,
+and the search on unscored seeds set m = 0.68 and k = 0.43 (measured). On the CI seeds this flags
+4.7 and 7.8% and covers 7 of 8 and 5 of 6 flips, still short of 90%. A wordline at VDDA itself with
+a lower bitline tap is the next step.
+
+Read power above its limit after the cell grew
+----------------------------------------------
+
+The read power bench gave 148.3 and 148.6 uW with the 0.5/0.5 um pull-ups and 157.4 and 157.5 uW
+once the cell was redrawn with 1.5/1.5 um pull-ups. The cell is 4.16 um tall where it was 2.16, so
+each bitline carries 18.2 fF of wiring where it had 10.5, and each read swings one bitline of every
+column nearly to ground, because the wordline stays on for the whole high phase while the bitline
+is already down 0.6 ns after it rises. Ending the wordline at SAE would limit the swing; it is not
+built.

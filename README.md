@@ -6,10 +6,15 @@ which a key store's fuzzy extractor derives its key, so no key is held in non-vo
 macro also reads and writes like a small SRAM, and it has one production test mode, bitline-biased
 start-up margining, which flags the cells whose mismatch is too small to repeat.
 
-Every block is a SPICE subcircuit of kit devices in `cells/`, one a file, with the reasons for its
-sizes beside the devices. The array netlist and the cells' starting values for the settled-array
-benches are typed out by `scripts/gen_array.py`. The benches in `benches/` are plain ngspice decks,
-or deck bodies that the scripts in `scripts/` assemble where one bench needs several simulations.
+Every block is a hand-written SPICE subcircuit of kit devices in `cells/`, one a file, with the
+reasons for its sizes beside the devices. The array is drawn by `layout/keyram_array.tcl` (Magic,
+the kit's device generators, a ring of dummy cells), and every bench of the macro simulates its
+Magic extraction (capacitance only). The schematic array netlist and the cells' starting values
+for the settled-array benches are typed out by `scripts/gen_array.py` and are generated files.
+`keyram_core` holds the array side (array, switch, precharge, decoder, write drivers, sense
+amplifier inputs, margin block last); the top cell `keyram` adds the control block and the sense
+latches. The benches in `benches/` are plain ngspice decks, or deck bodies that the scripts in
+`scripts/` assemble where one bench needs several simulations.
 
 ## Block diagram
 
@@ -34,6 +39,63 @@ Only the array side is switched. The array, precharge and the margin divider run
 wordline drivers run from VWL, which the decoder ties to VDD, or to the divider's wordline tap
 WLTAP in margining. Everything else runs from VDD.
 
+## Results
+
+The figures below come from one `make check` on 2026-12-24 (`signoff run` on both configurations,
+spec check 43 minutes on 8 cores), at the sign-off's fixed mismatch samples. Every bench of the
+macro simulates the extracted array (capacitance only) with every other block as a schematic with
+junction areas; no figure comes from the model, which is not built yet.
+
+| Row | Limit | Figure | Corners | Seeds | Bench |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 and 0 | tt | 2 | function |
+| function | 0 bits | 0 on both seeds at every corner | all five | 2 | function |
+| access | at most 6 ns | 1.57 (ff, -40 C) to 4.01 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
+| read_power | at most 150 uW | 157.4 and 157.5 uW (not met) | tt | 2 | power |
+| ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
+| ramp_stability | at most 50 mV | under 0.2 mV from the 10% point on | all five | 2, 4 at tt | powerup |
+| fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
+| uniqueness | 35 to 65% | 55.1 and 49.6% | tt | 2 | uniqueness |
+| reproducibility | at most 10% | 2.73 and 2.34% (1.08 and 1.32 V at 125 C) | tt, four supply and temperature corners | 2 | reproducibility |
+| margining_coverage | at least 90% | 87.5 and 83.3% (not met) | tt | 2 | reproducibility |
+| margining_flagged | at most 20% | 4.7 and 7.8% | tt | 2 | reproducibility |
+| margining_off_bits | 0 bits | 0 and 0 | tt | 2 | reproducibility |
+| margining_off_current | at most 10 nA | under 0.05 nA at tt, ss, sf; 1.6 to 3.4 nA at fs and ff | all five | 2 | powerup |
+| cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
+| latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
+| model_agreement, fhd_hot_model | 97%, 5% | not built | | | |
+| sequencer and flow rows | | not built | | | |
+
+The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with a read current of
+42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
+with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
+
+Figures printed beside the locked ones:
+
+| Figure | Bench | Value | Aim |
+|---|---|---|---|
+| flips per corner (lc, lh, hc, hh) | reproducibility | 1, 7, 1, 7 and 0, 6, 0, 6 cells | at most 5 (2%) each |
+| fhd at -40 C | reproducibility | 0.39% and 0% | at most 2% |
+| residue at the ramp start, enrollment | reproducibility | 6.5 and 6.4 mV below ground, Q to QB 1.5 mV | ground, about 1 mV |
+| residue at the ramp start, -40 C / 125 C | reproducibility | 8.0 to 8.4 / 2.5 to 2.9 mV, Q to QB 1.4 to 1.6 / 1.1 to 1.3 mV | ground, about 1 mV |
+| clear residue over the process corners | powerup | 0.6 (ff) to 10 mV (ss), Q to QB 0.6 to 1.7 mV | ground, about 1 mV |
+| macro_diff_bits | reproducibility | 0 and 0: the top cell's power-up equals the core bench's | 0 |
+| vdda_release_pol0_mv, vdda_release_pol1_mv | reproducibility | 552 to 557 mV; the cells decide at 0.35 to 0.45 V | above the decision |
+| tap_m, tap_k | reproducibility | 0.68 to 0.69, 0.42 to 0.44 | |
+| vdda_at_read_mv | function | within 0.2 mV of VDD at every corner | within 30 mV of VDD |
+| split_mv | access | 1094 to 1347 mV at SAE | at least 100 mV at sf |
+| late_address_and_data | function | 0 and 0 bits | 0 |
+| margining_first_read_supply, margining_readout | function_margin at 1.08 V | 1080 mV, 0 errors on both seeds | |
+
+Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
+noise is absent from ngspice transients, and its share comes with the model.
+
+Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt), `make sensitivity`
+(doc/runs/sensitivity.txt: the pull-down pair decides, with pull-up weights of +0.18 at -40 C and
+-0.20 to -0.22 at 125 C and access weights under 0.004), `make cell-margins`
+(doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in 0.98 ns at sf,
+-40 C, 1.08 V), the function bench's clocked tolerances (doc/runs/function_tolerances.txt).
+
 ## Ports
 
 | Port | Direction | Function |
@@ -47,7 +109,7 @@ WLTAP in margining. Everything else runs from VDD.
 | A[3:0] | in | row address |
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data, held until the next read |
-| CLEAR | in | with PWR_EN low and VDDA discharged: every wordline on from VDD, both bitlines of every column low |
+| CLEAR | in | with PWR_EN low and VDDA discharged: every wordline on from VDD, both bitlines of every column low; PWR_EN rises at least 260 ns after CLEAR falls |
 | MARGIN_EN, MARGIN_POL | in | margining on; polarity 0 holds BL high and puts BLB on the bitline tap |
 | WL_ALL | in | every wordline on, at VWL |
 
@@ -60,6 +122,11 @@ CS, WE, A and D pass latches that are transparent while CLK is low and hold whil
 The function bench changes A and D 0.5 ns after every rising edge and sets them up 19.5 ns ahead
 of the next. Neither time was searched for; the table gives what the benches exercise, with 1 ns
 of setup as a bound over the hold-delay and latch stages at ss.
+
+| Timing | Value | Run |
+|---|---|---|
+| CLEAR falling to PWR_EN rising | at least 260 ns; the wordlines follow VWL down in about 200 ns | every power-up bench (`benches/startup.inc`) |
+| PWR_EN rising to RDY_RAW | 1.9 to 2.1 us at tt, up to about 3 us at ss, -40 C | powerup bench, `t_ready_us` |
 
 ## Operation
 
@@ -74,13 +141,21 @@ chain, and Q latched. A write pulls one bitline of each column low through the w
 the wordline is on. The low phase restores the bitlines.
 
 Power-down lowers PWR_EN, and the switch discharges VDDA. CLEAR then removes the charge left on
-the cell nodes, which would otherwise bias the next start-up towards the old values.
+the cell nodes, which would otherwise bias the next start-up towards the old values. From CLEAR
+until PWR_EN the decoder keeps every row selected. After CLEAR falls the wordlines follow VWL down
+through a slow sink while the bitlines are still held low, so that the release leaves the cell
+nodes close to ground and to each other. Each access device still lets go of its bitline at a
+wordline voltage set by its own threshold, and the rest of the swing couples into the node, so
+some millivolts remain (results, `residue` and `split`). While VDD first comes up with PWR_EN low,
+the header conducts through its Miller capacitor and VDDA pulses to about 0.4 V; a clear must
+follow that pulse.
 
 Margining takes three power-ups, each after a clear: a normal one, one with MARGIN_POL low and one
 with MARGIN_POL high. In a skewed power-up MARGIN_EN and WL_ALL are high and the precharge
-devices are off. Every wordline sits at the wordline tap (about 0.45 VDDA), and the margin block
-drives one bitline of each column from VDDA and the other from the bitline tap (about 0.93 VDDA)
-through equal transmission gates, so the skew acts while the cells decide. A cell whose value differs from the normal start-up in either
+devices are off. Every wordline sits at the wordline tap (0.68 VDDA measured at the
+WL_ALL release), and the margin block drives one bitline of each column from VDDA and the other
+from the bitline tap (0.43 VDDA) through equal transmission gates, so the skew acts while the cells
+decide. A cell whose value differs from the normal start-up in either
 pass is flagged. The order after a skewed power-up must be kept:
 
 1. WL_ALL low once MID is high;
@@ -90,105 +165,62 @@ pass is flagged. The order after a skewed power-up must be kept:
 
 With MARGIN_EN low the divider draws no current and its tap devices are off.
 
-## Results
-
-All figures come from one `signoff run signoff/keyram.toml` of this design on 2026-12-24 (spec
-check 55 minutes on 8 cores), from the schematic with estimated wire loads; none is from an
-extracted layout or the model yet. Seeds are the sign-off's fixed mismatch samples.
-
-| Row | Limit | Figure | Corners | Seeds |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 and 0 (whole-macro bench, doc/runs/function_runs.txt) | tt | 2 |
-| function | 0 bits | 0 and 0 at tt; ss not met; ff, sf, fs not yet run with the whole-macro bench | all five | 2 |
-| access | at most 6 ns | 1.85 to 4.05 ns where the run completes (8 of 15 runs do not) | all five, -40, 27, 125 C | none |
-| read_power | at most 150 uW | 136 and 139 uW | tt | 2 |
-| ramp | 0.5 to 2 us | 0.65 (ff) to 1.27 us (ss); 0.87 and 0.89 us at tt | all five | 2 |
-| ramp_stability | at most 50 mV | 0 mV from the 10% point on | all five | 2 |
-| fraction_ones | 35 to 65% | 57.4, 53.1, 52.7, 46.9% | tt | 4 |
-| uniqueness | 35 to 65% | 50.0 and 53.9% | tt | 2 |
-| reproducibility | at most 10% | 18.8 and 19.9% (not met) | tt, four supply and temperature corners | 2 |
-| margining_coverage | at least 90% | 91.2 and 93.6% | tt | 2 |
-| margining_flagged | at most 20% | 53.1 and 53.9% (not met) | tt | 2 |
-| margining_off_bits | 0 bits | 1 and 1 (not met) | tt | 2 |
-| margining_off_current | at most 10 nA | 0.3 to 7.0 nA; 34 and 56 nA at ss (not met) | all five | 2 |
-| cell_noise (stretch) | at most 3 mV | 1.70 mV, estimate from `.noise`, schematic loads | tt, 125 C | none |
-| model_agreement, fhd_hot_model | 97%, 5% | not built | | |
-| sequencer and flow rows | | not built | | |
-| latchup_rule, wide_metal_rule | 0 | not built | | |
-
-The design review's own figures, printed beside the locked ones:
-
-| Figure | Bench | Value | Budget |
-|---|---|---|---|
-| vdda_at_read_mv | function | 1199.99 mV at tt on both seeds; other corners not yet run | within 30 mV of VDD |
-| split_mv | access | 1125 to 1384 mV at SAE | at least 100 mV at sf |
-| zero_skew_diff_pct | reproducibility | 7.4 and 9.8% | at most 2% |
-| flips | reproducibility | 57 and 62 cells | printed beside coverage_pct |
-| step_diff_bits | `make step-check` | 0 and 0 bits with the maximum step halved (doc/runs/step_check.txt) | 0 |
-
-The second review's cases have rows of their own. `late_address_and_data` (function bench at tt)
-reads back 0 wrong bits on both seeds with A and D changing 0.5 ns after each rising edge.
-`margining_first_read_supply` and `margining_readout` run a skewed power-up at 1.08 V followed by
-16 reads. On seed 2 VDDA was 1080 mV at the first read and 0 start-up values read out unlike the
-cell nodes. On seed 1 the skewed power-up stops on a 'timestep too small' failure at the WL_ALL
-release (doc/failures.rst), so both rows are open.
-
-Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
-noise is absent from ngspice transients, and its share comes with the model.
-
 ## Not met
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- function at ss, margining_first_read_supply and margining_readout: one seed of each stops on a
-  'timestep too small' failure in the power-up under the shared power-up controls. At seed 2 RDY_RAW was still low at 2.8 us, and the power-up window
-  is now 3.6 us, not yet run at ss. ff, sf and fs have not been run with the whole-macro bench.
-- access: 8 of 15 runs stop on a 'timestep too small' failure within 3 ns of their start, after the
-  operating point; the runs that complete are well inside 6 ns.
-- reproducibility: 18.8 and 19.9% against 10%. The start-up race of this first cell is not yet
-  sized against its temperature dependence.
-- margining_flagged and the zero-skew share: m and k are first guesses, not yet set from the
-  measured imbalance of the cells.
-- margining_off_bits: one value on each seed differs without the margin block.
-- margining_off_current at ss: the bench measures while the slow ramp's tail still charges the
-  block.
-- The model, the sequencer, its flow, the drawn array, the own layout rule scripts, and the layout,
-  logic and second circuit faults are not built yet.
-- `make sweep` has not been run yet, so no sweep over more seeds is recorded.
+- read_power: 157.4 and 157.5 uW against 150 uW. The 1.5/1.5 um pull-ups made the cell 4.16 um
+  tall, and each read swings one bitline of each column fully before the wordline falls at the end
+  of the high phase. Ending the wordline at SAE is the planned fix; it is not built.
+- margining_coverage: 87.5 and 83.3% against 90%. With the wordline tap at 0.68 VDDA the access
+  devices stay in weak inversion while the cells decide, and the skew flags only 5 to 8% of the
+  cells where 14 to 16% were aimed at. Three searches are recorded in doc/runs/margin_search.txt.
+- The noiseless drift at 125 C is 2.3 to 2.7% (6 and 7 flips) against the 2% design budget; the
+  specification's 10% is met.
+- The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
+  apart, against the aim of ground and about 1 mV.
+- Run budgets (below), the halving check of the present step controls, `make sweep` and the
+  crossing runs: the halving check timed out under load and has no result, and the sweep and the
+  crossings have not been run.
+- The real-number model with its agreement, the sequencer with its bench, reset test and flow, their
+  planted faults and the datasheet are not built yet.
 
 ## Run budgets
 
-Measured in the run above, one ngspice thread a run:
+Measured in the `make check` above, with up to eight simulations on the 8-core machine; each
+ngspice run has one thread.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up (start-up benches) | 1.5 core-minutes | 2.1 to 2.2 on average over a bench's power-ups |
-| one whole-macro power-up (powerup bench) | | 2.5 to 7.7 |
-| one whole-macro function run | 6 core-minutes | 17.8 and 19.3 at tt (5.3 to 5.5 the power-up) |
-| one access run | 0.5 core-minutes | 2.5 to 3.2 where it completes |
-| read power run | | 11 |
-| reproducibility, nine power-ups | | 19 to 20 |
-| spec check of CI | 45 minutes on 8 cores | 55 minutes |
+| one array power-up (reproducibility, uniqueness) | 1.5 core-minutes | about 3 |
+| one whole-macro function run | 6 core-minutes | 12 to 14.6 (2.7 to 5 the power-up, 8.7 to 10.4 the clocked part) |
+| one access run | 1 core-minute | about 1 |
+| one read power run | | about 9 |
+| spec check of CI | 30 minutes on 8 cores, 240 core-minutes | 43 minutes before the faults, about 330 core-minutes |
 
-Every budget is missed, and these misses are listed in `signoff/pending`. About 30
-ms of each Newton iteration goes to the 3000 PSP devices, and each clock edge of the whole macro
-takes a few hundred time points at the tolerances that keep ngspice from stopping.
+About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
+power-up takes about 1,300 time points with a node charge tolerance of 1e-18 C. The budget misses
+are listed in `signoff/pending`.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is
+ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with KLayout's module in
+`$PYTHON_EXE` for the own layout rules. Only a run whose last line is SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-Set up and check that the generated netlists match their generator:
+Set up (draw and extract the array, check that the generated netlists match their generator):
 
     make build
 
-Test (unit tests of the measurement scripts, then `signoff run signoff/keyram.toml`, then the
-pending list):
+Test (unit tests of the measurement scripts, then `signoff run` on `signoff/keyram_array.toml` and
+`signoff/keyram.toml`, then the pending list):
 
     make check
 
 While designing, one bench at one corner runs with `make sim BENCH=function CORNER=tt`. Longer runs
-are make targets whose output is kept in `doc/runs/`: `make sweep` (start-up benches over eight
-seeds) and `make step-check` (the start-up values with the maximum time step halved).
+are make targets whose output is kept in `doc/runs/`: `make step-check` (the start-up values with
+the maximum time step halved), `make margin-search` (m and k of the margin divider on seeds that CI
+does not score), `make sweep` (the reproducibility bench over eight more seeds), `make sensitivity`
+(each cell device's weight in the start-up decision), `make cell-margins` (read margin at fs, write
+time at sf) and `make layout-png`.
