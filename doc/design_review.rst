@@ -55,8 +55,8 @@ First review
        so decks that differ only in a block left out take different steps and near-tie cells
        flip.
      - medium
-     - chgtol is 1e-18 for every simulation, and every power-up uses the same ``.tran``
-       controls with a 2 ns maximum step.
+     - chgtol is 1e-18 in every power-up, and every power-up uses the same ``.tran``
+       controls: gear integration and a 10 ns maximum step.
      - ``make step-check`` (halved maximum step), ``margining_off_bits`` in CI
    * - R6
      - The offset-to-noise ratio of a near-minimum cell at 125 C is about 6 to 7 whatever its
