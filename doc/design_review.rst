@@ -26,7 +26,8 @@ First review
      - The wordlines are underdriven in margining from the divider's wordline tap (m VDDA), so
        the access current stays small against the pull-up current. m is set first from a
        zero-skew power-up, then k.
-     - reproducibility bench, ``zero_skew_diff_pct`` at tt on the CI seeds
+     - ``make margin-search``, the zero-skew share for each m on unscored seeds
+       (doc/runs/margin_search.txt)
    * - R2
      - An inverter on VDDA cannot signal 0.9 VDD at every corner, and a read at a low VDDA
        overwrites start-up values.

@@ -393,7 +393,7 @@ def halved(step):
     return f"{float(match.group(1)) / 2:g}n"
 
 
-def reproducibility(folder, header, netlist, zero=False):
+def reproducibility(folder, header, netlist):
     """Enrollment, the four corners, both skewed power-ups, the macro without its margin block, the top cell."""
     nominal = header_at(header, *ENROLLMENT)
     power_ups = [PowerUp("enrollment", nominal)]
@@ -401,8 +401,6 @@ def reproducibility(folder, header, netlist, zero=False):
     power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity) for polarity in (0, 1)]
     power_ups.append(PowerUp("no_margin", nominal, bare=True))
     power_ups.append(PowerUp("macro", nominal, macro=True))
-    if zero:
-        power_ups.append(PowerUp("zero_skew", nominal, 1, 0, edit=zero_skew))
     results = run_all(folder, power_ups, netlist)
 
     enrollment = results["enrollment"][0]
@@ -431,8 +429,6 @@ def reproducibility(folder, header, netlist, zero=False):
         print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
         print(f"tap_m_pol{polarity} = {measured['tap_m']:.4g}")
         print(f"tap_k_pol{polarity} = {measured['tap_k']:.4g}")
-    if zero:
-        print(f"zero_skew_diff_pct = {stats.fhd_pct(enrollment, results['zero_skew'][0]):.4g}")
     print(f"worst_corner = {list(CORNERS).index(worst_name)}")
 
 
@@ -499,7 +495,7 @@ def main():
         elif args.bench == "uniqueness":
             uniqueness(folder, header, netlist, int(environment("SIGNOFF_SEED")))
         else:
-            reproducibility(folder, header, netlist, zero=os.environ.get("KEYRAM_ZERO_SKEW") == "1")
+            reproducibility(folder, header, netlist)
     except (BenchError, stats.BitsError) as error:
         sys.exit(f"startup_bench: {error}")
 
