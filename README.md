@@ -179,6 +179,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
   specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
   apart, against the aim of ground and about 1 mV.
+- The planted divider fault (tied past its enable stack) raises the mode-off current wherever its
+  runs finish, but one of its ten powerup runs (ss, seed 2) stops with 'timestep too small' as
+  RDY_RAW rises, so the fault check counts an error, not a caught fault.
 - Run budgets (below), the halving check of the present step controls, `make sweep` and the
   crossing runs: the halving check timed out under load and has no result, and the sweep and the
   crossings have not been run.
@@ -196,7 +199,7 @@ ngspice run has one thread.
 | one whole-macro function run | 6 core-minutes | 12 to 14.6 (2.7 to 5 the power-up, 8.7 to 10.4 the clocked part) |
 | one access run | 1 core-minute | about 1 |
 | one read power run | | about 9 |
-| spec check of CI | 30 minutes on 8 cores, 240 core-minutes | 43 minutes before the faults, about 330 core-minutes |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 58 minutes and 398 core-minutes (spec check 49 minutes, faults 6) |
 
 About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
 power-up takes about 1,300 time points with a node charge tolerance of 1e-18 C. The budget misses
