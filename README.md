@@ -41,8 +41,9 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The figures below come from one `make check` on 2026-12-24 (`signoff run` on both configurations,
-spec check 43 minutes on 8 cores), at the sign-off's fixed mismatch samples. Every bench of the
+The figures below come from `.ci/run` on a clean clone on 2026-12-24 (`signoff run` on both
+configurations), at the sign-off's fixed mismatch samples; an earlier `make check` of the same design
+gave the same figures. Every bench of the
 macro simulates the extracted array (capacitance only) with every other block as a schematic with
 junction areas; no figure comes from the model, which is not built yet.
 
@@ -190,8 +191,8 @@ Every item below is listed in `signoff/pending`, which CI prints.
 
 ## Run budgets
 
-Measured in the `make check` above, with up to eight simulations on the 8-core machine; each
-ngspice run has one thread.
+Measured in the runs above, with up to eight simulations on the 8-core machine; each ngspice run
+has one thread.
 
 | Run | Budget | Measured |
 |---|---|---|
