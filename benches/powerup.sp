@@ -4,7 +4,9 @@ keyram power-up: array supply ramp, start-up values, clear residue, divider curr
 .include startup.inc
 
 .control
-save v(vdd) v(xcore.vdda) v(pwr_en) v(rdy_raw) @n.xcore.xmargin.xdiv_en_a.nsg13_lv_nmos[ids]
+* The divider current is taken in its top segment, from VDDA, so that a leak that passes the
+* enable stack is counted too.
+save v(vdd) v(xcore.vdda) v(pwr_en) v(rdy_raw) @n.xcore.xmargin.xdiv_top.nr1[ibody]
 let r = 0
 while r lt 16
   let c = 0
@@ -74,7 +76,7 @@ let ones_pct = 100 * ones / 256
 let from = floor((t_ready + 100n) / step)
 let to = from + floor(200n / step)
 if to le last
-  let divider_off_na = 1e9 * abs(mean(@n.xcore.xmargin.xdiv_en_a.nsg13_lv_nmos[ids][from, to]))
+  let divider_off_na = 1e9 * abs(mean(@n.xcore.xmargin.xdiv_top.nr1[ibody][from, to]))
   echo "divider_off_na = $&divider_off_na"
 else
   echo "error: the run ends before 300 ns after RDY_RAW"

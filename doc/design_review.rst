@@ -189,8 +189,9 @@ their fixes:
      - The off-current at ss was averaged inside the ramp tail, and one bit differed without
        the margin block.
      - medium
-     - The off-current is averaged over 200 ns from 100 ns after RDY_RAW. The mode-off
-       difference is counted with the clear release in place.
+     - The off-current is averaged over 200 ns from 100 ns after RDY_RAW, in the divider's top
+       segment, so that a leak past the enable stack counts too (planted fault: a stack gate
+       tied to VDD). The mode-off difference is counted with the clear release in place.
      - ``margining_off_current`` at every corner, ``margining_off_bits``
    * - C8
      - Every run budget was missed three to four times.

@@ -193,5 +193,58 @@ The read power bench gave 148.3 and 148.6 uW with the 0.5/0.5 um pull-ups and 15
 once the cell was redrawn with 1.5/1.5 um pull-ups. The cell is 4.16 um tall where it was 2.16, so
 each bitline carries 18.2 fF of wiring where it had 10.5, and each read swings one bitline of every
 column nearly to ground, because the wordline stays on for the whole high phase while the bitline
-is already down 0.6 ns after it rises. Ending the wordline at SAE would limit the swing; it is not
-built.
+is already down 0.6 ns after it rises. Three attempts followed (``signoff sim
+signoff/keyram.toml power --corner tt``, both seeds):
+
+1. The wordline ended when SAE rises on a read: 157.0 and 157.2 uW. The waveform showed why: the
+   low bitline is at ground 1 ns after the wordline rises, and SAE comes 2.3 ns after it.
+2. The wordline as a pulse on reads, ended one delay stage after the access phase begins: the low
+   bitline stops near 0.6 V at tt, the access bench measured 0.52 to 0.58 V of split at ss and
+   met its row at ss, sf, fs and ff, and the power bench gave 153.1 and 153.7 uW. The function
+   bench passed at ss, but its power-up at sf, seed 1, stopped with 'timestep too small' at
+   2.33 us as RDY_RAW rises, the same stop that a planted divider fault had shown at ss. The
+   change is not kept until that stop is understood.
+3. SAE as a pulse of six more delay stages, so that the sense pair and latch would draw current
+   only while it is high: 157.8 and 158.3 uW, so the sense current is switching, not static, and
+   the access bench at fs found no rising output at any of its three temperatures; not kept.
+
+A run with each block on its own supply branch (tt, seed 1, two reads) split the 127 uA average
+into: sense latches 43 uA, control 33, sense pairs 19, array through the switch 19, decoder 7,
+write columns 3.4, precharge 2.2 (with the wordline pulse of attempt 2). What is left to cut lies
+in the sense latches and the clock, which switch on every read; the row stays listed at 157.4 and
+157.5 uW.
+
+Mode-off divider current measured where a leak could pass it
+------------------------------------------------------------
+
+The powerup bench took the mode-off current in the upper device of the divider's enable stack. A
+planted fault that tied the divider's bottom segment to VSS, past the stack, drew about 150 uA
+from VDDA, yet the bench printed 1e-5 to 6e-6 nA for it, since no current passed the stack; the
+fault check reported that no item went from pass to fail, and one ss run under that fault also
+stopped with 'timestep too small' at 2.88 us. The bench now takes the current in the divider's
+top segment, from VDDA (the resistor's ``ibody``), so that any path to ground below it counts;
+the intact divider gives 3.4 to 3.7 nA at ff. The planted circuit fault is now a gate of the
+enable stack tied to VDD, which leaves one device to hold the divider off: 12.6 and 15.0 nA at ff
+(``signoff sim signoff/keyram.toml powerup --corner ff`` under the patch).
+
+Power-up run time above its budget
+----------------------------------
+
+A power-up of the core with its control block takes about 2.7 core-minutes at tt on an idle
+machine (6,275 Newton iterations at about 24 ms each), against 1.5. A time-point count of one tt
+run shows where the time goes: 1,013 of its 1,606 accepted points fall in the first 500 ns, at the
+supply ramp (309 points in 5 to 10 ns), the clear release (223 points at 40 ns) and the PWR_EN
+edge (288 points at 300 ns), and only about 220 while the cells decide. A transient tolerance
+factor of 50 instead of the default 7 cut that stretch from 118 to 44 s, but the 1.08 V, -40 C
+power-up then stopped with 'timestep too small' at 5.7 ns, so it is not kept. The budget stays
+missed and is listed.
+
+Power-up runs that stop as RDY_RAW rises
+----------------------------------------
+
+Two power-ups have stopped with 'timestep too small' at the moment RDY_RAW rises, each naming the
+node CLEAR: the ss powerup run at seed 2 under the planted divider-to-ground fault (2.88 us), and
+the function bench's power-up at sf, seed 1, with a wordline pulse added to the control block
+(2.33 us). The same runs without those changes pass at every corner. The cause is not found yet;
+what both changes share is a netlist that differs from the one that passes by a few devices, so
+the stop looks numerical rather than a fault of the circuit, but that has not been shown.

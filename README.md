@@ -170,9 +170,11 @@ With MARGIN_EN low the divider draws no current and its tap devices are off.
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- read_power: 157.4 and 157.5 uW against 150 uW. The 1.5/1.5 um pull-ups made the cell 4.16 um
-  tall, and each read swings one bitline of each column fully before the wordline falls at the end
-  of the high phase. Ending the wordline at SAE is the planned fix; it is not built.
+- read_power: 157.4 and 157.5 uW against 150 uW after three recorded attempts (doc/failures.rst).
+  A wordline pulse on reads gave 153.1 and 153.7 uW but is not kept, because with it one function
+  power-up at sf stopped with 'timestep too small' as RDY_RAW rises; most of the supply current
+  goes to the sense latches (43 uA of 127 uA at tt) and the control block (33 uA), which switch on
+  every read.
 - margining_coverage: 87.5 and 83.3% against 90%. With the wordline tap at 0.68 VDDA the access
   devices stay in weak inversion while the cells decide, and the skew flags only 5 to 8% of the
   cells where 14 to 16% were aimed at. Three searches are recorded in doc/runs/margin_search.txt.
@@ -180,9 +182,6 @@ Every item below is listed in `signoff/pending`, which CI prints.
   specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
   apart, against the aim of ground and about 1 mV.
-- The planted divider fault (tied past its enable stack) raises the mode-off current wherever its
-  runs finish, but one of its ten powerup runs (ss, seed 2) stops with 'timestep too small' as
-  RDY_RAW rises, so the fault check counts an error, not a caught fault.
 - Run budgets (below), the halving check of the present step controls, `make sweep` and the
   crossing runs: the halving check timed out under load and has no result, and the sweep and the
   crossings have not been run.
