@@ -57,7 +57,8 @@ First review
        flip.
      - medium
      - chgtol is 1e-18 in every power-up, and every power-up uses the same ``.tran``
-       controls: gear integration and a 10 ns maximum step.
+       controls: gear integration and a 10 ns maximum step. The halving check of these
+       controls has no result yet (listed in ``signoff/pending``).
      - ``make step-check`` (halved maximum step), ``margining_off_bits`` in CI
    * - R6
      - The offset-to-noise ratio of a near-minimum cell at 125 C is about 6 to 7 whatever its

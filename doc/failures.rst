@@ -245,6 +245,10 @@ Power-up runs that stop as RDY_RAW rises
 Two power-ups have stopped with 'timestep too small' at the moment RDY_RAW rises, each naming the
 node CLEAR: the ss powerup run at seed 2 under the planted divider-to-ground fault (2.88 us), and
 the function bench's power-up at sf, seed 1, with a wordline pulse added to the control block
-(2.33 us). The same runs without those changes pass at every corner. The cause is not found yet;
-what both changes share is a netlist that differs from the one that passes by a few devices, so
-the stop looks numerical rather than a fault of the circuit, but that has not been shown.
+(2.33 us). Under the planted stack-gate fault the same stop came at ss, seeds 3 and 4 (2.91 us),
+and at sf, seed 2 (2.37 us). On that sf run a transient iteration limit of 40 or 100 stopped at
+the same time point, while a 1e15 ohm shunt on every node (ngspice's rshunt, about 1 fA at 1 V)
+ran through with the same fraction of ones. With the shunt in the shared power-up controls, the
+faulted runs at ss and sf stopped elsewhere instead (ss seed 4 at 1.73 us, sf seed 1 at 1.60 us),
+so the shunt is not kept. The cause is not found; the fault check of the stack-gate fault is listed
+in ``signoff/pending`` until it is.

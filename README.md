@@ -182,6 +182,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
   specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
   apart, against the aim of ground and about 1 mV.
+- The planted circuit fault (a gate of the divider's enable stack tied to VDD) raises the mode-off
+  current at ff to 12.6 and 15.0 nA, but some of its ss and sf powerup runs stop with 'timestep
+  too small' as RDY_RAW rises, so the fault check counts an error, not a caught fault.
 - Run budgets (below), the halving check of the present step controls, `make sweep` and the
   crossing runs: the halving check timed out under load and has no result, and the sweep and the
   crossings have not been run.
