@@ -61,7 +61,7 @@ junction areas; no figure comes from the model, which is not built yet.
 | margining_coverage | at least 90% | 87.5 and 83.3% (not met) | tt | 2 | reproducibility |
 | margining_flagged | at most 20% | 4.7 and 7.8% | tt | 2 | reproducibility |
 | margining_off_bits | 0 bits | 0 and 0 | tt | 2 | reproducibility |
-| margining_off_current | at most 10 nA | under 0.05 nA at tt, ss, sf; 1.6 to 3.4 nA at fs and ff | all five | 2 | powerup |
+| margining_off_current | at most 10 nA | taken in the divider's top segment: 0.015 to 0.073 nA at tt, ss, sf; 1.7 to 3.7 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
 | model_agreement, fhd_hot_model | 97%, 5% | not built | | | |
@@ -202,7 +202,7 @@ has one thread.
 | one whole-macro function run | 6 core-minutes | 12 to 14.6 (2.7 to 5 the power-up, 8.7 to 10.4 the clocked part) |
 | one access run | 1 core-minute | about 1 |
 | one read power run | | about 9 |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 58 minutes and 398 core-minutes (spec check 49 minutes, faults 6) |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 55 minutes and 397 core-minutes (spec check 47 minutes, faults 6) |
 
 About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
 power-up takes about 1,300 time points with a node charge tolerance of 1e-18 C. The budget misses
