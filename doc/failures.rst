@@ -250,5 +250,10 @@ and at sf, seed 2 (2.37 us). On that sf run a transient iteration limit of 40 or
 the same time point, while a 1e15 ohm shunt on every node (ngspice's rshunt, about 1 fA at 1 V)
 ran through with the same fraction of ones. With the shunt in the shared power-up controls, the
 faulted runs at ss and sf stopped elsewhere instead (ss seed 4 at 1.73 us, sf seed 1 at 1.60 us),
-so the shunt is not kept. The cause is not found; the fault check of the stack-gate fault is listed
-in ``signoff/pending`` until it is.
+so the shunt is not kept. A rerun of the faulted sf, seed 2 deck that wrote the nodes around the
+stop showed, at 2.3737 us: RDY_RAW still at 0 V, VDDA at 1.0798 V against a 1.08 V supply, CLEAR
+at 0 V and the control block's ready gates and the decoder's clear hold unchanged since 2.2 us.
+The stop therefore comes just before RDY_RAW rises, while VDDA creeps the last fraction of a mV,
+and the node that ngspice names is not the one that moves; the switch's ready detector is the
+next place to look, and that has not been done. The fault check of the stack-gate fault is
+listed in ``signoff/pending`` until the cause is found.
