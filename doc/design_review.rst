@@ -57,8 +57,9 @@ First review
        flip.
      - medium
      - chgtol is 1e-18 in every power-up, and every power-up uses the same ``.tran``
-       controls: gear integration and a 10 ns maximum step. The halving check of these
-       controls has no result yet (listed in ``signoff/pending``).
+       controls: gear integration and a 10 ns maximum step. The halving check (5 ns) changed
+       no start-up value at enrollment or at any of the four corners on both CI seeds
+       (doc/runs/step_check.txt).
      - ``make step-check`` (halved maximum step), ``margining_off_bits`` in CI
    * - R6
      - The offset-to-noise ratio of a near-minimum cell at 125 C is about 6 to 7 whatever its
@@ -199,9 +200,9 @@ their fixes:
      - medium
      - Power-ups run on the core with a 10 ns maximum step, 1 ns control edges and the array's
        shorted dummies dropped from the simulated extraction, and the reproducibility bench runs
-       its power-ups as parallel processes. The budgets are still missed by about two times, and
-       the halving check of the present step controls has no result yet; both are listed in
-       signoff/pending.
+       its power-ups as parallel processes. The budgets are still missed by about two times and
+       are listed in signoff/pending; the halving check of the present step controls changed
+       no start-up value on both CI seeds.
      - run times in the README, ``make step-check`` (doc/runs/step_check.txt)
    * - C9
      - The README put its results after ports and operation.

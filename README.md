@@ -185,9 +185,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
 - The planted circuit fault (a gate of the divider's enable stack tied to VDD) raises the mode-off
   current at ff to 12.6 and 15.0 nA, but some of its ss and sf powerup runs stop with 'timestep
   too small' as RDY_RAW rises, so the fault check counts an error, not a caught fault.
-- Run budgets (below), the halving check of the present step controls, `make sweep` and the
-  crossing runs: the halving check timed out under load and has no result, and the sweep and the
-  crossings have not been run.
+- Run budgets (below), `make sweep` and the crossing runs: the sweep and the crossings have not
+  been run. The halving check of the step controls changed no start-up value on both CI seeds
+  (doc/runs/step_check.txt).
 - The real-number model with its agreement, the sequencer with its bench, reset test and flow, their
   planted faults and the datasheet are not built yet.
 
