@@ -245,7 +245,7 @@ Power-up runs that stop as RDY_RAW rises
 Two power-ups have stopped with 'timestep too small' at the moment RDY_RAW rises, each naming the
 node CLEAR: the ss powerup run at seed 2 under the planted divider-to-ground fault (2.88 us), and
 the function bench's power-up at sf, seed 1, with a wordline pulse added to the control block
-(2.33 us). Under the planted stack-gate fault the same stop came at ss, seeds 3 and 4 (2.91 us),
+(2.33 us). Under the planted stack-gate fault the same stop came at ss, seeds 3 and 4 (seed 3 at 2.91 us),
 and at sf, seed 2 (2.37 us). On that sf run a transient iteration limit of 40 or 100 stopped at
 the same time point, while a 1e15 ohm shunt on every node (ngspice's rshunt, about 1 fA at 1 V)
 ran through with the same fraction of ones. With the shunt in the shared power-up controls, the
