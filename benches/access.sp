@@ -79,22 +79,22 @@ xsense_input15 vdd 0 sae bl15 blb15 dil15 dir15 keyram_sense_input
 xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
 + ck pcbl pcblb eq_n wlen sae wen ready keyram_control
 
-xsense0 vdd 0 sae dil0 dir0 q0 keyram_sense
-xsense1 vdd 0 sae dil1 dir1 q1 keyram_sense
-xsense2 vdd 0 sae dil2 dir2 q2 keyram_sense
-xsense3 vdd 0 sae dil3 dir3 q3 keyram_sense
-xsense4 vdd 0 sae dil4 dir4 q4 keyram_sense
-xsense5 vdd 0 sae dil5 dir5 q5 keyram_sense
-xsense6 vdd 0 sae dil6 dir6 q6 keyram_sense
-xsense7 vdd 0 sae dil7 dir7 q7 keyram_sense
-xsense8 vdd 0 sae dil8 dir8 q8 keyram_sense
-xsense9 vdd 0 sae dil9 dir9 q9 keyram_sense
-xsense10 vdd 0 sae dil10 dir10 q10 keyram_sense
-xsense11 vdd 0 sae dil11 dir11 q11 keyram_sense
-xsense12 vdd 0 sae dil12 dir12 q12 keyram_sense
-xsense13 vdd 0 sae dil13 dir13 q13 keyram_sense
-xsense14 vdd 0 sae dil14 dir14 q14 keyram_sense
-xsense15 vdd 0 sae dil15 dir15 q15 keyram_sense
+xsense0 vdd 0 dil0 dir0 q0 keyram_sense
+xsense1 vdd 0 dil1 dir1 q1 keyram_sense
+xsense2 vdd 0 dil2 dir2 q2 keyram_sense
+xsense3 vdd 0 dil3 dir3 q3 keyram_sense
+xsense4 vdd 0 dil4 dir4 q4 keyram_sense
+xsense5 vdd 0 dil5 dir5 q5 keyram_sense
+xsense6 vdd 0 dil6 dir6 q6 keyram_sense
+xsense7 vdd 0 dil7 dir7 q7 keyram_sense
+xsense8 vdd 0 dil8 dir8 q8 keyram_sense
+xsense9 vdd 0 dil9 dir9 q9 keyram_sense
+xsense10 vdd 0 dil10 dir10 q10 keyram_sense
+xsense11 vdd 0 dil11 dir11 q11 keyram_sense
+xsense12 vdd 0 dil12 dir12 q12 keyram_sense
+xsense13 vdd 0 dil13 dir13 q13 keyram_sense
+xsense14 vdd 0 dil14 dir14 q14 keyram_sense
+xsense15 vdd 0 dil15 dir15 q15 keyram_sense
 
 * margin block off and last, as in the macro; it loads every bitline and holds WLTAP near VDDA
 xmargin vdd vdda 0 margin_en margin_pol wltap

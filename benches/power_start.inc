@@ -134,34 +134,34 @@
 .nodeset v(xdut.xcore.xwrite9.keepn)=0 v(xdut.xcore.xwrite9.keepp)={0.97*vdd} v(xdut.xcore.xwrite9.lat)=0 v(xdut.xcore.xwrite9.latb)={vdd} v(xdut.xcore.xwrite9.selbl)={vdd}
 .nodeset v(xdut.xcore.xwrite9.selblb)={vdd} v(xdut.xcore.xwrite9.selblbn)={0.03*vdd} v(xdut.xcore.xwrite9.selblbp)={vdd} v(xdut.xcore.xwrite9.selbln)=0 v(xdut.xcore.xwrite9.selblp)={vdd}
 .nodeset v(xdut.xsense0.hold)={vdd} v(xdut.xsense0.holdb)=0 v(xdut.xsense0.holdbn)=0 v(xdut.xsense0.holdn)={0.87*vdd} v(xdut.xsense0.outl)=0
-.nodeset v(xdut.xsense0.outr)=0 v(xdut.xsense0.resetn)={vdd} v(xdut.xsense0.saeb)={vdd} v(xdut.xsense0.setn)={vdd} v(xdut.xsense0.top)={0.06*vdd}
+.nodeset v(xdut.xsense0.outr)=0 v(xdut.xsense0.resetn)={vdd} v(xdut.xsense0.setn)={vdd} v(xdut.xsense0.top)={0.06*vdd}
 .nodeset v(xdut.xsense1.hold)={vdd} v(xdut.xsense1.holdb)=0 v(xdut.xsense1.holdbn)=0 v(xdut.xsense1.holdn)={0.87*vdd} v(xdut.xsense1.outl)=0
-.nodeset v(xdut.xsense1.outr)=0 v(xdut.xsense1.resetn)={vdd} v(xdut.xsense1.saeb)={vdd} v(xdut.xsense1.setn)={vdd} v(xdut.xsense1.top)={0.05*vdd}
+.nodeset v(xdut.xsense1.outr)=0 v(xdut.xsense1.resetn)={vdd} v(xdut.xsense1.setn)={vdd} v(xdut.xsense1.top)={0.05*vdd}
 .nodeset v(xdut.xsense10.hold)={vdd} v(xdut.xsense10.holdb)=0 v(xdut.xsense10.holdbn)=0 v(xdut.xsense10.holdn)={0.87*vdd} v(xdut.xsense10.outl)=0
-.nodeset v(xdut.xsense10.outr)=0 v(xdut.xsense10.resetn)={vdd} v(xdut.xsense10.saeb)={vdd} v(xdut.xsense10.setn)={vdd} v(xdut.xsense10.top)={0.04*vdd}
+.nodeset v(xdut.xsense10.outr)=0 v(xdut.xsense10.resetn)={vdd} v(xdut.xsense10.setn)={vdd} v(xdut.xsense10.top)={0.04*vdd}
 .nodeset v(xdut.xsense11.hold)={vdd} v(xdut.xsense11.holdb)=0 v(xdut.xsense11.holdbn)=0 v(xdut.xsense11.holdn)={0.88*vdd} v(xdut.xsense11.outl)=0
-.nodeset v(xdut.xsense11.outr)=0 v(xdut.xsense11.resetn)={vdd} v(xdut.xsense11.saeb)={vdd} v(xdut.xsense11.setn)={vdd} v(xdut.xsense11.top)={0.04*vdd}
+.nodeset v(xdut.xsense11.outr)=0 v(xdut.xsense11.resetn)={vdd} v(xdut.xsense11.setn)={vdd} v(xdut.xsense11.top)={0.04*vdd}
 .nodeset v(xdut.xsense12.hold)={vdd} v(xdut.xsense12.holdb)=0 v(xdut.xsense12.holdbn)=0 v(xdut.xsense12.holdn)={0.89*vdd} v(xdut.xsense12.outl)=0
-.nodeset v(xdut.xsense12.outr)=0 v(xdut.xsense12.resetn)={vdd} v(xdut.xsense12.saeb)={vdd} v(xdut.xsense12.setn)={vdd} v(xdut.xsense12.top)={0.05*vdd}
+.nodeset v(xdut.xsense12.outr)=0 v(xdut.xsense12.resetn)={vdd} v(xdut.xsense12.setn)={vdd} v(xdut.xsense12.top)={0.05*vdd}
 .nodeset v(xdut.xsense13.hold)={vdd} v(xdut.xsense13.holdb)=0 v(xdut.xsense13.holdbn)=0 v(xdut.xsense13.holdn)={0.84*vdd} v(xdut.xsense13.outl)=0
-.nodeset v(xdut.xsense13.outr)=0 v(xdut.xsense13.resetn)={vdd} v(xdut.xsense13.saeb)={vdd} v(xdut.xsense13.setn)={vdd} v(xdut.xsense13.top)={0.04*vdd}
+.nodeset v(xdut.xsense13.outr)=0 v(xdut.xsense13.resetn)={vdd} v(xdut.xsense13.setn)={vdd} v(xdut.xsense13.top)={0.04*vdd}
 .nodeset v(xdut.xsense14.hold)={vdd} v(xdut.xsense14.holdb)=0 v(xdut.xsense14.holdbn)=0 v(xdut.xsense14.holdn)={0.84*vdd} v(xdut.xsense14.outl)=0
-.nodeset v(xdut.xsense14.outr)=0 v(xdut.xsense14.resetn)={vdd} v(xdut.xsense14.saeb)={vdd} v(xdut.xsense14.setn)={vdd} v(xdut.xsense14.top)={0.05*vdd}
+.nodeset v(xdut.xsense14.outr)=0 v(xdut.xsense14.resetn)={vdd} v(xdut.xsense14.setn)={vdd} v(xdut.xsense14.top)={0.05*vdd}
 .nodeset v(xdut.xsense15.hold)={vdd} v(xdut.xsense15.holdb)=0 v(xdut.xsense15.holdbn)=0 v(xdut.xsense15.holdn)={0.88*vdd} v(xdut.xsense15.outl)=0
-.nodeset v(xdut.xsense15.outr)=0 v(xdut.xsense15.resetn)={vdd} v(xdut.xsense15.saeb)={vdd} v(xdut.xsense15.setn)={vdd} v(xdut.xsense15.top)={0.05*vdd}
+.nodeset v(xdut.xsense15.outr)=0 v(xdut.xsense15.resetn)={vdd} v(xdut.xsense15.setn)={vdd} v(xdut.xsense15.top)={0.05*vdd}
 .nodeset v(xdut.xsense2.hold)={vdd} v(xdut.xsense2.holdb)=0 v(xdut.xsense2.holdbn)=0 v(xdut.xsense2.holdn)={0.84*vdd} v(xdut.xsense2.outl)=0
-.nodeset v(xdut.xsense2.outr)=0 v(xdut.xsense2.resetn)={vdd} v(xdut.xsense2.saeb)={vdd} v(xdut.xsense2.setn)={vdd} v(xdut.xsense2.top)={0.05*vdd}
+.nodeset v(xdut.xsense2.outr)=0 v(xdut.xsense2.resetn)={vdd} v(xdut.xsense2.setn)={vdd} v(xdut.xsense2.top)={0.05*vdd}
 .nodeset v(xdut.xsense3.hold)={vdd} v(xdut.xsense3.holdb)=0 v(xdut.xsense3.holdbn)=0 v(xdut.xsense3.holdn)={0.82*vdd} v(xdut.xsense3.outl)=0
-.nodeset v(xdut.xsense3.outr)=0 v(xdut.xsense3.resetn)={vdd} v(xdut.xsense3.saeb)={vdd} v(xdut.xsense3.setn)={vdd} v(xdut.xsense3.top)={0.04*vdd}
+.nodeset v(xdut.xsense3.outr)=0 v(xdut.xsense3.resetn)={vdd} v(xdut.xsense3.setn)={vdd} v(xdut.xsense3.top)={0.04*vdd}
 .nodeset v(xdut.xsense4.hold)={vdd} v(xdut.xsense4.holdb)=0 v(xdut.xsense4.holdbn)=0 v(xdut.xsense4.holdn)={0.86*vdd} v(xdut.xsense4.outl)=0
-.nodeset v(xdut.xsense4.outr)=0 v(xdut.xsense4.resetn)={vdd} v(xdut.xsense4.saeb)={vdd} v(xdut.xsense4.setn)={vdd} v(xdut.xsense4.top)={0.05*vdd}
+.nodeset v(xdut.xsense4.outr)=0 v(xdut.xsense4.resetn)={vdd} v(xdut.xsense4.setn)={vdd} v(xdut.xsense4.top)={0.05*vdd}
 .nodeset v(xdut.xsense5.hold)={vdd} v(xdut.xsense5.holdb)=0 v(xdut.xsense5.holdbn)=0 v(xdut.xsense5.holdn)={0.87*vdd} v(xdut.xsense5.outl)=0
-.nodeset v(xdut.xsense5.outr)=0 v(xdut.xsense5.resetn)={vdd} v(xdut.xsense5.saeb)={vdd} v(xdut.xsense5.setn)={vdd} v(xdut.xsense5.top)={0.05*vdd}
+.nodeset v(xdut.xsense5.outr)=0 v(xdut.xsense5.resetn)={vdd} v(xdut.xsense5.setn)={vdd} v(xdut.xsense5.top)={0.05*vdd}
 .nodeset v(xdut.xsense6.hold)={vdd} v(xdut.xsense6.holdb)=0 v(xdut.xsense6.holdbn)=0 v(xdut.xsense6.holdn)={0.85*vdd} v(xdut.xsense6.outl)=0
-.nodeset v(xdut.xsense6.outr)=0 v(xdut.xsense6.resetn)={vdd} v(xdut.xsense6.saeb)={vdd} v(xdut.xsense6.setn)={vdd} v(xdut.xsense6.top)={0.05*vdd}
+.nodeset v(xdut.xsense6.outr)=0 v(xdut.xsense6.resetn)={vdd} v(xdut.xsense6.setn)={vdd} v(xdut.xsense6.top)={0.05*vdd}
 .nodeset v(xdut.xsense7.hold)={vdd} v(xdut.xsense7.holdb)=0 v(xdut.xsense7.holdbn)=0 v(xdut.xsense7.holdn)={0.86*vdd} v(xdut.xsense7.outl)=0
-.nodeset v(xdut.xsense7.outr)=0 v(xdut.xsense7.resetn)={vdd} v(xdut.xsense7.saeb)={vdd} v(xdut.xsense7.setn)={vdd} v(xdut.xsense7.top)={0.05*vdd}
+.nodeset v(xdut.xsense7.outr)=0 v(xdut.xsense7.resetn)={vdd} v(xdut.xsense7.setn)={vdd} v(xdut.xsense7.top)={0.05*vdd}
 .nodeset v(xdut.xsense8.hold)={vdd} v(xdut.xsense8.holdb)=0 v(xdut.xsense8.holdbn)=0 v(xdut.xsense8.holdn)={0.82*vdd} v(xdut.xsense8.outl)=0
-.nodeset v(xdut.xsense8.outr)=0 v(xdut.xsense8.resetn)={vdd} v(xdut.xsense8.saeb)={vdd} v(xdut.xsense8.setn)={vdd} v(xdut.xsense8.top)={0.05*vdd}
+.nodeset v(xdut.xsense8.outr)=0 v(xdut.xsense8.resetn)={vdd} v(xdut.xsense8.setn)={vdd} v(xdut.xsense8.top)={0.05*vdd}
 .nodeset v(xdut.xsense9.hold)={vdd} v(xdut.xsense9.holdb)=0 v(xdut.xsense9.holdbn)=0 v(xdut.xsense9.holdn)={0.85*vdd} v(xdut.xsense9.outl)=0
-.nodeset v(xdut.xsense9.outr)=0 v(xdut.xsense9.resetn)={vdd} v(xdut.xsense9.saeb)={vdd} v(xdut.xsense9.setn)={vdd} v(xdut.xsense9.top)={0.05*vdd}
+.nodeset v(xdut.xsense9.outr)=0 v(xdut.xsense9.resetn)={vdd} v(xdut.xsense9.setn)={vdd} v(xdut.xsense9.top)={0.05*vdd}

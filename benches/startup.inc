@@ -3,7 +3,7 @@
 
 * power-up controls shared by every start-up bench
 .include powerup_controls.inc
-.tran 1n {stop} 0 10n
+.tran 1n {stop} 0 5n
 
 * The supply comes up in the first 10 ns with every node at 0 V, as on a chip, so that no
 * latch is set by an operating point.

@@ -14,20 +14,20 @@ xcontrol VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN
 + CK PCBL PCBLB EQ_N WLEN SAE WEN READY keyram_control
 
 * sense amplifier latches
-xsense0 VDD VSS SAE DIL0 DIR0 Q0 keyram_sense
-xsense1 VDD VSS SAE DIL1 DIR1 Q1 keyram_sense
-xsense2 VDD VSS SAE DIL2 DIR2 Q2 keyram_sense
-xsense3 VDD VSS SAE DIL3 DIR3 Q3 keyram_sense
-xsense4 VDD VSS SAE DIL4 DIR4 Q4 keyram_sense
-xsense5 VDD VSS SAE DIL5 DIR5 Q5 keyram_sense
-xsense6 VDD VSS SAE DIL6 DIR6 Q6 keyram_sense
-xsense7 VDD VSS SAE DIL7 DIR7 Q7 keyram_sense
-xsense8 VDD VSS SAE DIL8 DIR8 Q8 keyram_sense
-xsense9 VDD VSS SAE DIL9 DIR9 Q9 keyram_sense
-xsense10 VDD VSS SAE DIL10 DIR10 Q10 keyram_sense
-xsense11 VDD VSS SAE DIL11 DIR11 Q11 keyram_sense
-xsense12 VDD VSS SAE DIL12 DIR12 Q12 keyram_sense
-xsense13 VDD VSS SAE DIL13 DIR13 Q13 keyram_sense
-xsense14 VDD VSS SAE DIL14 DIR14 Q14 keyram_sense
-xsense15 VDD VSS SAE DIL15 DIR15 Q15 keyram_sense
+xsense0 VDD VSS DIL0 DIR0 Q0 keyram_sense
+xsense1 VDD VSS DIL1 DIR1 Q1 keyram_sense
+xsense2 VDD VSS DIL2 DIR2 Q2 keyram_sense
+xsense3 VDD VSS DIL3 DIR3 Q3 keyram_sense
+xsense4 VDD VSS DIL4 DIR4 Q4 keyram_sense
+xsense5 VDD VSS DIL5 DIR5 Q5 keyram_sense
+xsense6 VDD VSS DIL6 DIR6 Q6 keyram_sense
+xsense7 VDD VSS DIL7 DIR7 Q7 keyram_sense
+xsense8 VDD VSS DIL8 DIR8 Q8 keyram_sense
+xsense9 VDD VSS DIL9 DIR9 Q9 keyram_sense
+xsense10 VDD VSS DIL10 DIR10 Q10 keyram_sense
+xsense11 VDD VSS DIL11 DIR11 Q11 keyram_sense
+xsense12 VDD VSS DIL12 DIR12 Q12 keyram_sense
+xsense13 VDD VSS DIL13 DIR13 Q13 keyram_sense
+xsense14 VDD VSS DIL14 DIR14 Q14 keyram_sense
+xsense15 VDD VSS DIL15 DIR15 Q15 keyram_sense
 .ends keyram

@@ -1,12 +1,12 @@
-.subckt keyram_sense VDD VSS SAE DIL DIR Q
-
-* enable phases
-xenb_p SAEB SAE VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xenb_n SAEB SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+.subckt keyram_sense VDD VSS DIL DIR Q
 
 * latch stage, released by whichever of DIL and DIR falls first
+* The latch is supplied through two PMOS gated by DIL and DIR, so it has no supply until one of
+* them is a threshold below VDD. A tail on SAE powered it while both hold devices still pulled its
+* outputs low, and that crowbar current was about two thirds of the latch's read charge.
 * the latch and release devices are long because their mismatch is only partly divided by the input gain
-xtail_latch TOP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xtop_l TOP DIL VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ one per side, so neither side supplies the latch first
+xtop_r TOP DIR VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlatch_pl OUTL OUTR TOP TOP sg13_lv_pmos w=1u l=0.2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlatch_pr OUTR OUTL TOP TOP sg13_lv_pmos w=1u l=0.2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlatch_nl OUTL OUTR VSS VSS sg13_lv_nmos w=1u l=0.4u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -38,9 +38,14 @@ xmid_n MID MID_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u p
 
 * gate low detector
 * Strong NMOS against a long weak PMOS puts the trip point at 0.2 to 0.4 V, well
-* below the miller plateau.
+* below the miller plateau. The gate falls below 1 V/us there, so without feedback
+* GATE_LOW and GATE_LOW_B sat near mid-supply for nanoseconds and RDY_RAW crept up
+* into the ready flops and their clear. The feedback PMOS pulls GATE_LOW to VDD once
+* GATE_LOW_B starts to fall, so RDY_RAW switches once; the 4 um pull-down still
+* overrides it when PWR_EN falls and the gate is pulled up.
 xlow_p GATE_LOW GATE VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ weak pull-up
 xlow_n GATE_LOW GATE VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ strong pull-down
+xlow_fb GATE_LOW GATE_LOW_B VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ feedback, 4x the pull-up, far below the pull-down
 xlow_b_p GATE_LOW_B GATE_LOW VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xlow_b_n GATE_LOW_B GATE_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xready_p RDY_RAW GATE_LOW_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u

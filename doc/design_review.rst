@@ -57,8 +57,10 @@ First review
        flip.
      - medium
      - chgtol is 1e-18 in every power-up, and every power-up uses the same ``.tran``
-       controls: gear integration and a 10 ns maximum step. The halving check (5 ns) changed
-       no start-up value at enrollment or at any of the four corners on both CI seeds
+       controls: gear integration and a 5 ns maximum step, down from 10 ns since runs that met
+       a regenerative event inside a 10 ns step stopped with 'timestep too small'
+       (doc/failures.rst). The halving checks of 10 against 5 ns and of 5 against 2.5 ns
+       changed no start-up value at enrollment or at any of the four corners on both CI seeds
        (doc/runs/step_check.txt).
      - ``make step-check`` (halved maximum step), ``margining_off_bits`` in CI
    * - R6
@@ -193,16 +195,18 @@ their fixes:
      - medium
      - The off-current is averaged over 200 ns from 100 ns after RDY_RAW, in the divider's top
        segment, so that a leak past the enable stack counts too (planted fault: a stack gate
-       tied to VDD). The mode-off difference is counted with the clear release in place.
-     - ``margining_off_current`` at every corner, ``margining_off_bits``
+       tied to VDD, caught by that row in CI). The mode-off difference is counted with the
+       clear release in place.
+     - ``margining_off_current`` at every corner with the planted stack-gate fault,
+       ``margining_off_bits``
    * - C8
      - Every run budget was missed three to four times.
      - medium
-     - Power-ups run on the core with a 10 ns maximum step, 1 ns control edges and the array's
-       shorted dummies dropped from the simulated extraction, and the reproducibility bench runs
-       its power-ups as parallel processes. The budgets are still missed by about two times and
-       are listed in signoff/pending; the halving check of the present step controls changed
-       no start-up value on both CI seeds.
+     - Power-ups run on the core with 1 ns control edges and the array's shorted dummies
+       dropped from the simulated extraction, and the reproducibility bench runs its power-ups
+       as parallel processes. The maximum step went from 10 to 5 ns to stop runs ending with
+       'timestep too small'. The budgets are still missed by two to three times and are listed
+       in signoff/pending.
      - run times in the README, ``make step-check`` (doc/runs/step_check.txt)
    * - C9
      - The README put its results after ports and operation.

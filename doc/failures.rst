@@ -211,8 +211,21 @@ signoff/keyram.toml power --corner tt``, both seeds):
 A run with each block on its own supply branch (tt, seed 1, two reads) split the 127 uA average
 into: sense latches 43 uA, control 33, sense pairs 19, array through the switch 19, decoder 7,
 write columns 3.4, precharge 2.2 (with the wordline pulse of attempt 2). What is left to cut lies
-in the sense latches and the clock, which switch on every read; the row stays listed at 157.4 and
-157.5 uW.
+in the sense latches and the clock, which switch on every read.
+
+A fourth run took the current of each PMOS of one sense latch (tt, seed 1, four reads, on the
+control block of attempts 2 and 3): 2.98 uA a latch, 1.69 uA of it through the latch's tail. The
+waveform showed why: SAE turned the tail on and TOP was at 0.93 V within 0.2 ns, while both latch
+outputs were still held low by their release devices, whose gates DIL and DIR only fall about
+0.5 ns later; the tail carried up to 154 uA through both sides in that time, about two thirds of
+the latch's read charge. On the present control block, halving the tail to 1 um gave only 152.4 uW on seed 2, and on seed 1 the
+run stopped with 'timestep too small' at the sense edge (143 ns). The fix takes the tail and
+its SAE inverter out: the latch is supplied through two PMOS gated by DIL and DIR, so it has no
+supply until one of them is a threshold below VDD, and its outputs are released a little later
+as that line falls further. Read power is 135.0 and 135.2 uW on the two seeds with no read
+error (``signoff sim signoff/keyram.toml power --corner tt``), and the access bench meets its
+row in 15 of 15 runs, 1.59 to 4.12 ns (``signoff sim signoff/keyram.toml access``); the row is
+met.
 
 Mode-off divider current measured where a leak could pass it
 ------------------------------------------------------------
@@ -239,21 +252,35 @@ factor of 50 instead of the default 7 cut that stretch from 118 to 44 s, but the
 power-up then stopped with 'timestep too small' at 5.7 ns, so it is not kept. The budget stays
 missed and is listed.
 
-Power-up runs that stop as RDY_RAW rises
-----------------------------------------
+Power-up runs that stop with 'timestep too small'
+-------------------------------------------------
 
-Two power-ups have stopped with 'timestep too small' at the moment RDY_RAW rises, each naming the
-node CLEAR: the ss powerup run at seed 2 under the planted divider-to-ground fault (2.88 us), and
-the function bench's power-up at sf, seed 1, with a wordline pulse added to the control block
-(2.33 us). Under the planted stack-gate fault the same stop came at ss, seeds 3 and 4 (seed 3 at 2.91 us),
-and at sf, seed 2 (2.37 us). On that sf run a transient iteration limit of 40 or 100 stopped at
-the same time point, while a 1e15 ohm shunt on every node (ngspice's rshunt, about 1 fA at 1 V)
-ran through with the same fraction of ones. With the shunt in the shared power-up controls, the
-faulted runs at ss and sf stopped elsewhere instead (ss seed 4 at 1.73 us, sf seed 1 at 1.60 us),
-so the shunt is not kept. A rerun of the faulted sf, seed 2 deck that wrote the nodes around the
-stop showed, at 2.3737 us: RDY_RAW still at 0 V, VDDA at 1.0798 V against a 1.08 V supply, CLEAR
-at 0 V and the control block's ready gates and the decoder's clear hold unchanged since 2.2 us.
-The stop therefore comes just before RDY_RAW rises, while VDDA creeps the last fraction of a mV,
-and the node that ngspice names is not the one that moves; the switch's ready detector is the
-next place to look, and that has not been done. The fault check of the stack-gate fault is
-listed in ``signoff/pending`` until the cause is found.
+Several power-ups stopped with 'timestep too small', each naming the node CLEAR: the ss powerup
+run at seed 2 under an earlier planted divider-to-ground fault (2.88 us), the function bench's
+power-up at sf, seed 1, with a wordline pulse in the control block (2.33 us), and under the
+planted stack-gate fault ss seeds 3 and 4 and sf seed 2 (2.37 us). A transient iteration limit of
+40 or 100 did not help; a 1e15 ohm shunt on every node moved the stops to other runs.
+
+The first cause was in the switch. All deck variants of the faulted sf, seed 2 run that ran
+through (a 2 ns maximum step, trapezoidal steps, 500 fF on CLEAR, the control block cut from
+RDY_RAW) were written around the stop: the header gate falls at about 0.7 V/us past the ready
+detector's trip point, and the detector had no feedback, so GATE_LOW sat near 0.6 V and GATE_LOW_B
+near 0.5 V for nanoseconds while RDY_RAW crept up into the ready flops and, through the ready
+gates, into their clear. A feedback PMOS (0.15/1 um) now pulls GATE_LOW to VDD once GATE_LOW_B
+starts to fall, and RDY_RAW switches within one step. With it the faulted sf runs, seeds 1 to 4,
+and ss seeds 1, 3 and 4 ran through.
+
+The faulted ss, seed 2 run then stopped at 2.18 us, where a nearly balanced cell (row 12, column
+14, Q at 0.40 V and QB at 0.53 V) was still resolving, and after the sense latch change below
+three of six function power-ups at ss and sf stopped (ss seed 1 at 2.14 us, seed 2 at 2.91 us,
+sf seed 1 at 1.28 us). So any regenerative event that a 10 ns step runs into can end the run. On
+the ss, seed 2 deck a 5 ns maximum step ran through in 5.4 minutes; an absolute current tolerance
+of 1e-10 A stopped at 1.73 us instead; first-order Gear ran through but took 30 minutes instead
+of about 5. The shared power-up step is now 5 ns (``benches/startup.inc`` and
+``scripts/startup_bench.py``). The halving check of 5 against 2.5 ns changed no start-up value
+at enrollment or at any of the four corners on both CI seeds, nor had the earlier one of 10
+against 5 ns (doc/runs/step_check.txt).
+With the detector's feedback and the 5 ns step, the ten powerup runs of the stack-gate fault (five
+corners, two seeds, ``signoff run signoff/keyram.toml --only faults``) all ran through, and the
+mode-off current at ff is 15.6 and 16.5 nA against 10, so the row catches the fault; the
+clean-clone ``.ci/run`` of 7594574 reports the fault caught (faults: 1 of 1 passed).

@@ -26,7 +26,7 @@ PARTNER_SEED = 99991
 # RDY_RAW comes near 3.3 us at ss; the function bench reads after it, and every power-up takes
 # the same window, so that the macro's power-up here is the function bench's.
 STOP = "3600n"
-MAXIMUM_STEP = "10n"
+MAXIMUM_STEP = "5n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
 
@@ -204,10 +204,10 @@ def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0"):
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
-    text, count = re.subn(r"^\.tran\s+1n\s+\{stop\}\s+0\s+10n\s*$", f".tran 1n {STOP} {start} {maximum_step}", text,
+    text, count = re.subn(rf"^\.tran\s+1n\s+\{{stop\}}\s+0\s+{MAXIMUM_STEP}\s*$", f".tran 1n {STOP} {start} {maximum_step}", text,
                           flags=re.MULTILINE)
     if count != 1:
-        raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 10n'")
+        raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 {MAXIMUM_STEP}'")
     if macro:
         start, end = instance_span(text, "xcore")
         text = text[:start] + text[end:]

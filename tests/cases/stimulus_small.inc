@@ -1,6 +1,6 @@
 * a cut-down start-up stimulus for the edits of the start-up bench
 .include powerup_controls.inc
-.tran 1n {stop} 0 10n
+.tran 1n {stop} 0 5n
 vsupply vdd 0 pwl(0 0 10n {vdd})
 xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
 + ck wlen keyram_core

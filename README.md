@@ -41,9 +41,8 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone on 2026-12-24 (`signoff run` on both
-configurations), at the sign-off's fixed mismatch samples; an earlier `make check` of the same design
-gave the same figures. Every bench of the
+The figures below come from `.ci/run` on a clean clone of 7594574 on 2026-12-24 (`signoff run` on
+both configurations), at the sign-off's fixed mismatch samples. Every bench of the
 macro simulates the extracted array (capacitance only) with every other block as a schematic with
 junction areas; no figure comes from the model, which is not built yet.
 
@@ -51,8 +50,8 @@ junction areas; no figure comes from the model, which is not built yet.
 |---|---|---|---|---|---|
 | function_typical | 0 bits | 0 and 0 | tt | 2 | function |
 | function | 0 bits | 0 on both seeds at every corner | all five | 2 | function |
-| access | at most 6 ns | 1.57 (ff, -40 C) to 4.01 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
-| read_power | at most 150 uW | 157.4 and 157.5 uW (not met) | tt | 2 | power |
+| access | at most 6 ns | 1.59 (ff, -40 C) to 4.12 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
+| read_power | at most 150 uW | 135.0 and 135.2 uW | tt | 2 | power |
 | ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
 | ramp_stability | at most 50 mV | under 0.2 mV from the 10% point on | all five | 2, 4 at tt | powerup |
 | fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
@@ -61,7 +60,7 @@ junction areas; no figure comes from the model, which is not built yet.
 | margining_coverage | at least 90% | 87.5 and 83.3% (not met) | tt | 2 | reproducibility |
 | margining_flagged | at most 20% | 4.7 and 7.8% | tt | 2 | reproducibility |
 | margining_off_bits | 0 bits | 0 and 0 | tt | 2 | reproducibility |
-| margining_off_current | at most 10 nA | taken in the divider's top segment: 0.015 to 0.073 nA at tt, ss, sf; 1.7 to 3.7 nA at fs and ff | all five | 2, 4 at tt | powerup |
+| margining_off_current | at most 10 nA | taken in the divider's top segment: 0.015 to 0.070 nA at tt, ss, sf; 1.9 to 3.9 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
 | model_agreement, fhd_hot_model | 97%, 5% | not built | | | |
@@ -170,11 +169,6 @@ With MARGIN_EN low the divider draws no current and its tap devices are off.
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- read_power: 157.4 and 157.5 uW against 150 uW after three recorded attempts (doc/failures.rst).
-  A wordline pulse on reads gave 153.1 and 153.7 uW but is not kept, because with it one function
-  power-up at sf stopped with 'timestep too small' as RDY_RAW rises; most of the supply current
-  goes to the sense latches (43 uA of 127 uA at tt) and the control block (33 uA), which switch on
-  every read.
 - margining_coverage: 87.5 and 83.3% against 90%. With the wordline tap at 0.68 VDDA the access
   devices stay in weak inversion while the cells decide, and the skew flags only 5 to 8% of the
   cells where 14 to 16% were aimed at. Three searches are recorded in doc/runs/margin_search.txt.
@@ -182,12 +176,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
   specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
   apart, against the aim of ground and about 1 mV.
-- The planted circuit fault (a gate of the divider's enable stack tied to VDD) raises the mode-off
-  current at ff to 12.6 and 15.0 nA, but some of its ss and sf powerup runs stop with 'timestep
-  too small' as RDY_RAW rises, so the fault check counts an error, not a caught fault.
 - Run budgets (below), `make sweep` and the crossing runs: the sweep and the crossings have not
-  been run. The halving check of the step controls changed no start-up value on both CI seeds
-  (doc/runs/step_check.txt).
+  been run. The halving check of the present 5 ns step (against 2.5 ns) changed no start-up
+  value on both CI seeds (doc/runs/step_check.txt).
 - The real-number model with its agreement, the sequencer with its bench, reset test and flow, their
   planted faults and the datasheet are not built yet.
 
@@ -198,14 +189,14 @@ has one thread.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up (reproducibility, uniqueness) | 1.5 core-minutes | about 3 |
-| one whole-macro function run | 6 core-minutes | 12 to 14.6 (2.7 to 5 the power-up, 8.7 to 10.4 the clocked part) |
+| one array power-up (reproducibility, uniqueness) | 1.5 core-minutes | about 3 at the 10 ns step, not timed again at 5 ns |
+| one whole-macro function run | 6 core-minutes | 15.3 to 17.9 (3.8 to 6.1 the power-up at the 5 ns step, 10.6 to 12.1 the clocked part) |
 | one access run | 1 core-minute | about 1 |
-| one read power run | | about 9 |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 55 minutes and 397 core-minutes (spec check 47 minutes, faults 6) |
+| one read power run | | about 9 (not timed in this run) |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 59 minutes and 428 core-minutes (spec check 50 minutes, faults 7) |
 
 About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
-power-up takes about 1,300 time points with a node charge tolerance of 1e-18 C. The budget misses
+power-up took about 1,300 time points at the 10 ns step with a node charge tolerance of 1e-18 C. The budget misses
 are listed in `signoff/pending`.
 
 ## Use
