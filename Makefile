@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim check sweep step-check margin-search sensitivity cell-margins layout-png clean
+.PHONY: all build test sim check sweep crossings step-check margin-search sensitivity cell-margins layout-png plots clean
 
 all: build test
 
@@ -32,6 +32,14 @@ build/keyram_array_extracted.spice: build/gds/keyram_array.gds scripts/drop_dumm
 	signoff extract signoff/keyram_array.toml keyram_array > build/keyram_array.extract.log
 	python3 scripts/drop_dummies.py build/extracted/keyram_array.spice $@
 
+# the datasheet's plots: ramps and access over the corners from their own runs, FHD from make sweep's
+plots:
+	test -d build/signoff/sweep/spec/reproducibility || { echo "plots: run make sweep first"; exit 1; }
+	signoff sim $(CONFIG) powerup access --corner tt,ss,ff,sf,fs --samples 2 --out build/signoff/plots
+	python3 scripts/datasheet_plots.py --powerup build/signoff/plots/spec/powerup \
+	  --access build/signoff/plots/spec/access --reproducibility build/signoff/sweep/spec/reproducibility \
+	  --output doc
+
 layout-png: build/gds/keyram_array.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/keyram_array.gds keyram_array doc/keyram_array_layout.png
 
@@ -51,11 +59,24 @@ check: build test
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# more seeds than CI, recorded with failures
+# more seeds than CI, recorded with failures; SWEEP_JOBS samples at a time, each with its power-ups
+# on KEYRAM_WORKERS cores
+SWEEP_JOBS ?= 2
 sweep:
 	mkdir -p doc/runs
-	signoff sim $(CONFIG) reproducibility --corner tt --samples $(SWEEP_SAMPLES) --seed 5 \
+	signoff sim $(CONFIG) reproducibility --corner tt --samples $(SWEEP_SAMPLES) --seed 5 -j $(SWEEP_JOBS) \
 	  --out build/signoff/sweep 2>&1 | tee doc/runs/sweep_reproducibility.txt
+
+# each block's shortest bench at slow and cold, fast and hot at low supply, and passives against
+# transistors, on two samples; the corners are in signoff/keyram_crossings.toml. The function bench,
+# the shortest that writes, runs at the three corners that CI does not: CI runs it at ss.
+CROSSING_JOBS ?= 4
+crossings:
+	mkdir -p doc/runs
+	signoff sim signoff/keyram_crossings.toml powerup access noise --corner ss,ff_low,ss_bcs,ff_wcs \
+	  --samples 2 -j $(CROSSING_JOBS) --out build/signoff/crossings 2>&1 | tee doc/runs/crossings.txt
+	signoff sim signoff/keyram_crossings.toml function --corner ff_low,ss_bcs,ff_wcs \
+	  --samples 2 -j $(CROSSING_JOBS) --out build/signoff/crossings_function 2>&1 | tee -a doc/runs/crossings.txt
 
 # halving the maximum step must change no start-up bit, at enrollment and at every supply and temperature corner
 step-check:

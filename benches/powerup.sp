@@ -89,5 +89,8 @@ echo "ones_pct = $&ones_pct"
 echo "clear_residue_mv = $&residue_mv"
 echo "clear_split_mv = $&split_mv"
 echo "t_ready_us = $&t_ready_us"
+
+* ramp for the datasheet's plot
+wrdata ramp.txt v(xcore.vdda) v(pwr_en)
 .endc
 .end
