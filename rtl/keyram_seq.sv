@@ -51,8 +51,9 @@ module keyram_seq #(
     logic [WAIT_WIDTH-1:0] wait_count;
     logic [3:0] row;
 
-    logic [15:0] reference [16];
-    logic [15:0] flags [16];
+    // word r of each store is bits 16 r + 15 down to 16 r
+    logic [255:0] reference;
+    logic [255:0] flags;
 
     logic ready_meta, ready_sync;
     logic mid_meta, mid_sync;
@@ -186,25 +187,22 @@ module keyram_seq #(
     end
 
     // reference and flag words
+    // Both stores rotate by one word at every capture, so the row being read is always in the
+    // lowest word and the compare needs no row multiplexer.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int i = 0; i < 16; i++) begin
-                reference[i] <= '0;
-                flags[i] <= '0;
-            end
+            reference <= '0;
+            flags <= '0;
         end else if (state == IDLE && start) begin
-            for (int i = 0; i < 16; i++)
-                flags[i] <= '0;
+            flags <= '0;
         end else if (state == READ_CAPTURE) begin
-            if (pass == 2'd0)
-                reference[row] <= q;
-            else
-                flags[row] <= flags[row] | (q ^ reference[row]);
+            reference <= {(pass == 2'd0) ? q : reference[15:0], reference[255:16]};
+            flags <= {(pass == 2'd0) ? flags[15:0] : flags[15:0] | (q ^ reference[15:0]), flags[255:16]};
         end
     end
 
-    assign reference_word = reference[row_select];
-    assign flag_word = flags[row_select];
+    assign reference_word = reference[16*row_select +: 16];
+    assign flag_word = flags[16*row_select +: 16];
 
     // The macro takes CS and A on the rising edge with 0.5 ns of hold, so they are launched
     // on the falling edge, half a period clear of it.
