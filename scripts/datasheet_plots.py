@@ -86,8 +86,9 @@ def fhd_table(folders):
     runs = [run for folder in folders for run in sorted(folder.glob("*_sample_*"))]
     if not runs:
         raise PlotError(f"no reproducibility runs in {', '.join(str(folder) for folder in folders)}")
+    # a command bench's output is command.log
     for run in runs:
-        log = run / "run.log"
+        log = run / "command.log"
         for name in SUPPLY_CORNERS:
             table[name].append(figure(log, f"fhd_{name}_pct"))
     return table

@@ -88,14 +88,14 @@ class Tables(unittest.TestCase):
     def test_fhd_over_samples(self):
         corners = "".join(f"fhd_{name}_pct = {value}\n" for name, value in
                           (("lc", 0.4), ("lh", 2.7), ("hc", 0.0), ("hh", 2.3)))
-        write(self.folder / "tt_sample_1" / "run.log", corners)
-        write(self.folder / "tt_sample_2" / "run.log", corners.replace("2.7", "1.2"))
+        write(self.folder / "tt_sample_1" / "command.log", corners)
+        write(self.folder / "tt_sample_2" / "command.log", corners.replace("2.7", "1.2"))
         table = plots.fhd_table([self.folder])
         self.assertEqual(table["lh"], [2.7, 1.2])
         self.assertEqual(table["hc"], [0.0, 0.0])
 
     def test_fhd_run_without_a_corner_fails(self):
-        write(self.folder / "tt_sample_1" / "run.log", "fhd_lc_pct = 0.4\n")
+        write(self.folder / "tt_sample_1" / "command.log", "fhd_lc_pct = 0.4\n")
         with self.assertRaises(plots.PlotError):
             plots.fhd_table([self.folder])
 

@@ -96,74 +96,10 @@ Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt), `make se
 (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in 0.98 ns at sf,
 -40 C, 1.08 V), the function bench's clocked tolerances (doc/runs/function_tolerances.txt).
 
-## Ports
+## Ports, timing and operation
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| PWR_EN | in | array supply on; its falling edge discharges VDDA |
-| READY | out | VDDA within about 30 mV of VDD, after three rising CLK edges; held low while MARGIN_EN is high |
-| MID | out | VDDA above about half of VDD |
-| CLK | in | read and write clock, 50 MHz; an access runs in the high phase |
-| CS, WE | in | access enable, write enable |
-| A[3:0] | in | row address |
-| D[15:0] | in | write data |
-| Q[15:0] | out | read data, held until the next read |
-| CLEAR | in | with PWR_EN low and VDDA discharged: every wordline on from VDD, both bitlines of every column low; PWR_EN rises at least 260 ns after CLEAR falls |
-| MARGIN_EN, MARGIN_POL | in | margining on; polarity 0 holds BL high and puts BLB on the bitline tap |
-| WL_ALL | in | every wordline on, at VWL |
-
-CS, WE, A and D pass latches that are transparent while CLK is low and hold while it is high.
-
-| Input | Setup before CLK rises | Hold after CLK rises |
-|---|---|---|
-| CS, WE, A[3:0], D[15:0] | 1 ns | 0.5 ns |
-
-The function bench changes A and D 0.5 ns after every rising edge and sets them up 19.5 ns ahead
-of the next. Neither time was searched for; the table gives what the benches exercise, with 1 ns
-of setup as a bound over the hold-delay and latch stages at ss.
-
-| Timing | Value | Run |
-|---|---|---|
-| CLEAR falling to PWR_EN rising | at least 260 ns; the wordlines follow VWL down in about 200 ns | every power-up bench (`benches/startup.inc`) |
-| PWR_EN rising to RDY_RAW | 1.9 to 2.1 us at tt, up to about 3 us at ss, -40 C | powerup bench, `t_ready_us` |
-
-## Operation
-
-A normal power-up starts from a cleared array. PWR_EN rises, the Miller loop ramps VDDA in about
-0.8 us at tt, the wordlines stay low and the bitlines follow VDDA through the precharge devices,
-so only the cells' own mismatch decides. NMOS followers in the precharge hold both bitlines on
-VDDA while it is still below a PMOS threshold. READY rises three clock cycles after the header gate
-leaves its plateau, which happens only once VDDA has reached VDD within the header's drop.
-
-A read runs in the high phase of CLK: precharge off, the addressed wordline on, SAE from a delay
-chain, and Q latched. A write pulls one bitline of each column low through the write drivers while
-the wordline is on. The low phase restores the bitlines.
-
-Power-down lowers PWR_EN, and the switch discharges VDDA. CLEAR then removes the charge left on
-the cell nodes, which would otherwise bias the next start-up towards the old values. From CLEAR
-until PWR_EN the decoder keeps every row selected. After CLEAR falls the wordlines follow VWL down
-through a slow sink while the bitlines are still held low, so that the release leaves the cell
-nodes close to ground and to each other. Each access device still lets go of its bitline at a
-wordline voltage set by its own threshold, and the rest of the swing couples into the node, so
-some millivolts remain (results, `residue` and `split`). While VDD first comes up with PWR_EN low,
-the header conducts through its Miller capacitor and VDDA pulses to about 0.4 V; a clear must
-follow that pulse.
-
-Margining takes three power-ups, each after a clear: a normal one, one with MARGIN_POL low and one
-with MARGIN_POL high. In a skewed power-up MARGIN_EN and WL_ALL are high and the precharge
-devices are off. Every wordline sits at the wordline tap (0.68 VDDA measured at the
-WL_ALL release), and the margin block drives one bitline of each column from VDDA and the other
-from the bitline tap (0.43 VDDA) through equal transmission gates, so the skew acts while the cells
-decide. A cell whose value differs from the normal start-up in either
-pass is flagged. The order after a skewed power-up must be kept:
-
-1. WL_ALL low once MID is high;
-2. then MARGIN_EN low, which turns the divider and the taps off;
-3. then the bitlines are restored by the precharge devices;
-4. then READY rises, three clock cycles later, and the 16 reads follow.
-
-With MARGIN_EN low the divider draws no current and its tap devices are off.
+The port table, the timing, the operation of power-up, read, write, clear and margining, the
+margining sequencer and the real-number model are described in the datasheet, `doc/datasheet.rst`.
 
 ## Not met
 
