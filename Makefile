@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim check sweep step-check margin-search sensitivity cell-margins layout-png clean
+.PHONY: all build test sim flow check sweep step-check margin-search sensitivity cell-margins layout-png clean
 
 all: build test
 
@@ -40,6 +40,10 @@ test:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# the sequencer through the stock ORFS flow, with rtl/keyram_seq.sv in place
+flow:
+	python3 scripts/flow_bench.py --out build/flow
 
 check: build test
 	status=0; \
