@@ -160,3 +160,166 @@ for polarity 0), plus a seeded Gaussian draw of the noise sigma. Every condition
 macro's cells would be undefined (a power-up without a clear, CLEAR with PWR_EN high, MARGIN_EN
 released while WL_ALL is high, a read before READY, a setup or hold violation) sets the affected
 data to x and counts in ``misuse_count`` or ``timing_violations``.
+
+Characteristics
+---------------
+
+The figures come from ``.ci/run`` on a clean clone, 2026-12-24, of the circuits committed in
+06267e9 (CI below), unless another run is named. Transistor figures simulate the extracted array
+(capacitance only) and every other block as a schematic with junction areas. Seeds are the
+sign-off's fixed mismatch samples. The sweep is ``make sweep`` (eight more seeds at tt) and the
+crossings are ``make crossings`` (``doc/runs/crossings.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 30 16 8 10
+
+   * - Parameter
+     - Limit
+     - Value
+     - Conditions
+     - Seeds
+     - Source, run
+   * - start-up values read out, then a written pattern read back
+     - 0 wrong bits
+     - 0 at every corner
+     - tt, ss, ff, sf, fs; crossings
+     - 2
+     - transistors, CI
+   * - WL to Q access
+     - at most 6 ns
+     - 1.59 ns (ff, -40 C) to 4.12 ns (ss, 125 C)
+     - 5 corners x -40, 27, 125 C
+     - none
+     - transistors, CI
+   * - read power at 50 MHz
+     - at most 150 uW
+     - 135.0 and 135.2 uW
+     - tt
+     - 2
+     - transistors, CI
+   * - VDDA ramp, 10 to 90%
+     - 0.5 to 2 us
+     - 0.69 (ff) to 1.33 us (ss), 0.92 to 0.94 us at tt
+     - 5 corners; crossings 0.72 to 1.33 us
+     - 2, 4 at tt
+     - transistors, CI
+   * - VDDA fall during the ramp
+     - at most 50 mV
+     - under 0.2 mV
+     - 5 corners
+     - 2, 4 at tt
+     - transistors, CI
+   * - fraction of ones
+     - 35 to 65%
+     - 50.0, 54.7, 51.2, 49.2%
+     - tt
+     - 4
+     - extracted array, CI
+   * - FHD between two seeds
+     - 35 to 65%
+     - 55.1 and 49.6%
+     - tt
+     - 2
+     - transistors, CI
+   * - noiseless FHD against enrollment
+     - at most 10%
+     - 2.73 and 2.34% (worst corner)
+     - 1.08 and 1.32 V at -40 and 125 C
+     - 2
+     - transistors, CI
+   * - margining coverage of flipped cells
+     - at least 90%
+     - 87.5 and 83.3% (not met)
+     - tt
+     - 2
+     - transistors, CI
+   * - cells flagged by margining
+     - at most 20%
+     - 4.7 and 7.8%
+     - tt
+     - 2
+     - transistors, CI
+   * - start-up bits that differ without the margin block
+     - 0
+     - 0 and 0
+     - tt
+     - 2
+     - transistors, CI
+   * - divider current with the mode off
+     - at most 10 nA
+     - 0.015 to 0.070 nA (tt, ss, sf), 1.9 to 3.9 nA (fs, ff)
+     - 5 corners
+     - 2, 4 at tt
+     - transistors, CI
+   * - cell input-referred noise (stretch)
+     - at most 3 mV
+     - 0.49 mV, estimate from ``.noise``
+     - tt, 125 C
+     - none
+     - extracted cell, CI
+   * - N+ within 20 um of a substrate tie (LU.b), wide-metal spacing
+     - 0
+     - 0 and 0
+     - drawn array
+     - none
+     - layout, CI
+   * - sequencer bench checks, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - Icarus
+     - none
+     - model and RTL, ``signoff sim`` on 71350dd
+   * - sequencer setup and hold slack, 5% derate
+     - at least 0 ns
+     - 1.19 ns (slow), 0.12 ns (fast)
+     - slow and fast libraries
+     - none
+     - stock flow, ``signoff sim`` on 71350dd
+   * - sequencer routing violations
+     - 0
+     - 0
+     - 
+     - none
+     - stock flow, ``signoff sim`` on 71350dd
+
+Transistor FHD counts only the flips that supply and temperature cause, since ngspice's devices
+are silent in a transient. The noise share of the drift comes from the real-number model.
+
+Over the eight seeds of the sweep (``doc/runs/sweep_reproducibility.txt``) the noiseless FHD is
+0.39 to 2.34%, at most 6 cells flip at one supply and temperature corner, 30 of 32 flipped cells
+are flagged (93.8%) while 4.3% of the cells are flagged, and margining coverage is below 90% on
+two of the eight seeds (7 of 8 and 1 of 2 flipped cells flagged). Every row held at the crossings
+(``doc/runs/crossings.txt``): slow and cold, fast and hot at 1.08 V, and each process extreme
+with the other extreme of the passives.
+
+Area
+----
+
+The drawn array, with its ring of dummy cells and its substrate and well ties, is 125.1 um x
+78.0 um (9,758 um2). The periphery is not drawn. The sequencer in the stock flow takes 2,599
+cells and 54,813 um2 of cell area. Of its 550 registers, 512 hold the reference and flag stores.
+
+Plots
+-----
+
+``make plots`` draws the first three from ``signoff sim`` of the powerup and access benches at the
+five corners and from the sweep's runs. The plots below were drawn on 2026-12-25 from runs on
+the circuits of 06267e9.
+
+.. image:: ramp.png
+
+VDDA after PWR_EN rises, sample 1 at each corner (powerup bench).
+
+.. image:: fhd_corners.png
+
+Noiseless FHD against enrollment at each supply and temperature corner, the eight seeds of the
+sweep. The dashed line is the specification's 10%, the dotted one the 2% design budget.
+
+.. image:: access.png
+
+WL to Q access at each corner and temperature (access bench). The dashed line is the 6 ns limit.
+
+.. image:: keyram_array_layout.png
+
+The drawn array (``make layout-png``).

@@ -121,9 +121,11 @@ Second review
        every cell through an underdriven wordline against a tapped bitline.
      - high
      - The order is WL_ALL low, then MARGIN_EN low, then the bitlines are restored, then the
-       reads. The sequencer, not built yet, must keep it.
+       reads. The sequencer keeps it, and the real-number model makes its array unknown when
+       MARGIN_EN falls while WL_ALL is still high.
      - function_margin bench (skewed power-up, then 16 reads against the cell nodes), own row
-       ``margining_readout``; the sequencer is listed in signoff/pending
+       ``margining_readout``; sequencer bench (row ``sequencer_bench``), whose planted fault
+       releases MARGIN_EN first and is caught
 
 Review of the first circuit
 ---------------------------
@@ -249,8 +251,11 @@ Review of the amended plan
        MID.
      - medium
      - The benches release WL_ALL once MID is high and MARGIN_EN about 30 ns later, through
-       kit-device gates that stand for the sequencer, and print VDDA at the release.
-     - ``vdda_release_pol0_mv`` and ``vdda_release_pol1_mv`` of the reproducibility bench
+       kit-device gates that stand for the sequencer, and print VDDA at the release. The
+       sequencer releases WL_ALL once MID has passed its two-flop synchroniser and MARGIN_EN
+       two cycles later.
+     - ``vdda_release_pol0_mv`` and ``vdda_release_pol1_mv`` of the reproducibility bench;
+       sequencer bench
    * - K5
      - READY needs a clock, so a window after READY has no value with the clock stopped.
      - medium

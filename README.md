@@ -41,10 +41,11 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 7594574 on 2026-12-24 (`signoff run` on
-both configurations), at the sign-off's fixed mismatch samples. Every bench of the
-macro simulates the extracted array (capacitance only) with every other block as a schematic with
-junction areas; no figure comes from the model, which is not built yet.
+The transistor figures below come from `.ci/run` on a clean clone, 2026-12-24 (`signoff run` on
+both configurations), of the circuits and benches committed in 06267e9, at the sign-off's fixed
+mismatch samples. Every bench of the macro simulates the extracted array (capacitance only) with
+every other block as a schematic with junction areas. The rows marked 2) come from
+`signoff sim signoff/keyram.toml flow sequencer --corner tt` on 71350dd, 2026-12-24.
 
 | Row | Limit | Figure | Corners | Seeds | Bench |
 |---|---|---|---|---|---|
@@ -64,7 +65,9 @@ junction areas; no figure comes from the model, which is not built yet.
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
 | model_agreement, fhd_hot_model | 97%, 5% | not built | | | |
-| sequencer and flow rows | | not built | | | |
+| sequencer_bench, sequencer_reset | 0 checks, 0 outputs | 0 and 0 (Icarus, the sequencer against the real-number model; 2) | none | none | sequencer |
+| sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 1.19 ns setup (slow), 0.12 ns hold (fast), 5% derate; 2) | slow and fast libraries | none | flow |
+| sequencer_route | 0 violations | 0; 2,599 cells, 54,813 um2 of cells; 2) | | none | flow |
 
 The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with a read current of
 42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
@@ -108,15 +111,18 @@ Every item below is listed in `signoff/pending`, which CI prints.
 - margining_coverage: 87.5 and 83.3% against 90%. With the wordline tap at 0.68 VDDA the access
   devices stay in weak inversion while the cells decide, and the skew flags only 5 to 8% of the
   cells where 14 to 16% were aimed at. Three searches are recorded in doc/runs/margin_search.txt.
-- The noiseless drift at 125 C is 2.3 to 2.7% (6 and 7 flips) against the 2% design budget; the
-  specification's 10% is met.
+  Over the eight seeds of `make sweep` coverage is 90% or more on six and 30 of 32 flipped cells
+  are flagged (doc/runs/sweep_reproducibility.txt).
+- The noiseless drift at 125 C is 2.3 to 2.7% (6 and 7 flips) on the CI seeds and up to 2.34% on
+  the sweep, against the 2% design budget; the specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
   apart, against the aim of ground and about 1 mV.
-- Run budgets (below), `make sweep` and the crossing runs: the sweep and the crossings have not
-  been run. The halving check of the present 5 ns step (against 2.5 ns) changed no start-up
-  value on both CI seeds (doc/runs/step_check.txt).
-- The real-number model with its agreement, the sequencer with its bench, reset test and flow, their
-  planted faults and the datasheet are not built yet.
+- Run budgets (below).
+
+Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
+cold, fast and hot at 1.08 V, and each process extreme with the other extreme of the passives;
+the halving check of the 5 ns power-up step (doc/runs/step_check.txt), which changed no start-up
+value on both CI seeds.
 
 ## Run budgets
 
