@@ -283,4 +283,16 @@ against 5 ns (doc/runs/step_check.txt).
 With the detector's feedback and the 5 ns step, the ten powerup runs of the stack-gate fault (five
 corners, two seeds, ``signoff run signoff/keyram.toml --only faults``) all ran through, and the
 mode-off current at ff is 15.6 and 16.5 nA against 10, so the row catches the fault; the
-clean-clone ``.ci/run`` of 7594574 reports the fault caught (faults: 1 of 1 passed).
+clean-clone ``.ci/run`` of the circuits committed in 06267e9 reports the fault caught (faults: 1
+of 1 passed).
+
+Sequencer stores synthesised to constants
+-----------------------------------------
+
+The first sequencer held its reference and flag words in unpacked arrays of 16-bit words. Icarus
+ran it correctly, but Yosys with read_slang and synth turned the reference_word and flag_word
+outputs into constant x without a warning. The stores are now two packed 256-bit vectors that
+rotate by one word at every read, so the row being read is always in the lowest word and the
+compare needs no row multiplexer. Synthesis keeps all 512 store registers, and the stock flow
+times and routes them.
+

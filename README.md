@@ -144,9 +144,12 @@ are listed in `signoff/pending`.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with
-ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with KLayout's module in
-`$PYTHON_EXE` for the own layout rules. Only a run whose last line is SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with KLayout's module in
+`$PYTHON_EXE` for the own layout rules, Icarus Verilog 13 for the model and the sequencer, and
+Yosys with read_slang and OpenROAD-flow-scripts in `$FLOW_HOME` for the sequencer's flow.
+Matplotlib (`python3 -m pip install matplotlib`) is needed only by `make plots`. Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
 
 Set up (draw and extract the array, check that the generated netlists match their generator):
 
@@ -162,4 +165,6 @@ are make targets whose output is kept in `doc/runs/`: `make step-check` (the sta
 the maximum time step halved), `make margin-search` (m and k of the margin divider on seeds that CI
 does not score), `make sweep` (the reproducibility bench over eight more seeds), `make sensitivity`
 (each cell device's weight in the start-up decision), `make cell-margins` (read margin at fs, write
-time at sf) and `make layout-png`.
+time at sf), `make crossings` (each block's shortest bench at the crossing corners of
+`signoff/keyram_crossings.toml`), `make flow` (the sequencer through the stock flow into
+`build/flow`), `make plots` (the datasheet's plots) and `make layout-png`.
