@@ -194,7 +194,7 @@ def set_divider(netlist, m, k):
     return netlist[:start] + block + netlist[end:]
 
 
-def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0"):
+def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
     """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell.
 
     Output starts at START, which changes nothing in the simulation itself.
@@ -204,7 +204,7 @@ def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0"):
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
-    text, count = re.subn(rf"^\.tran\s+1n\s+\{{stop\}}\s+0\s+{MAXIMUM_STEP}\s*$", f".tran 1n {STOP} {start} {maximum_step}", text,
+    text, count = re.subn(rf"^\.tran\s+1n\s+\{{stop\}}\s+0\s+{MAXIMUM_STEP}\s*$", f".tran 1n {stop} {start} {maximum_step}", text,
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 {MAXIMUM_STEP}'")
@@ -290,7 +290,7 @@ class PowerUp:
     """One power-up deck: conditions, mode and netlist edits."""
 
     def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
-                 maximum_step=MAXIMUM_STEP, edit=None):
+                 maximum_step=MAXIMUM_STEP, edit=None, stop=STOP, extra=""):
         self.name = name
         self.header = header
         self.margin_en = margin_en
@@ -299,6 +299,8 @@ class PowerUp:
         self.macro = macro
         self.maximum_step = maximum_step
         self.edit = edit
+        self.stop = stop
+        self.extra = extra
 
     def deck(self, netlist):
         if self.edit:
@@ -312,10 +314,10 @@ class PowerUp:
         supply = f"{core}.vdda"
         release = RELEASE.format(supply=supply, core=core) if self.margin_en else ""
         taps = f" v({core}.wltap) v({core}.xmargin.bltap)" if self.margin_en else ""
-        control = CONTROL.format(array=array, supply=supply, release=release, taps=taps)
+        control = CONTROL.format(array=array, supply=supply, release=release + self.extra, taps=taps)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
-                f"{stimulus(self.maximum_step, self.macro)}\n{control}")
+                f"{stimulus(self.maximum_step, self.macro, stop=self.stop)}\n{control}")
 
 
 def write_deck(folder, power_up, netlist):
