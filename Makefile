@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim check sweep step-check margin-search sensitivity cell-margins layout-png clean
+.PHONY: all build test sim check sweep step-check margin-search sensitivity cell-margins model-train layout-png clean
 
 all: build test
 
@@ -73,6 +73,11 @@ margin-search:
 sensitivity:
 	mkdir -p doc/runs
 	python3 scripts/sensitivity.py --output doc/runs/sensitivity.txt
+
+# weights of the model's imbalance terms, fitted on seeds that CI does not score
+model-train:
+	mkdir -p doc/runs
+	python3 scripts/model_train.py --output doc/runs/model_training.txt
 
 # read noise margin at fs and write time at sf of one cell, outside CI
 cell-margins:

@@ -31,10 +31,14 @@ LEVELS = (0.3, 0.35, 0.4, 0.45, 0.5)
 # threshold offset on one reference device that sets its transconductance, in V
 PROBE = 0.005
 
-# The cells decide below 0.6 V of VDDA, so the power-up stops well after that; a cell whose
-# nodes are not split by most of the supply there fails the bench.
-STOP = "2000n"
+# The power-up runs as long as the start-up bench's, because a near-tie cell at ss and -40 C
+# is still unsplit at 2 us. A cell whose nodes are not split by most of the supply at the end
+# fails the bench.
+STOP = startup_bench.STOP
 SETTLED = 0.8
+
+# share of the level at which a forced cell counts as latched
+LATCHED = 0.5
 
 # noise draws of the model, fixed per condition
 NOISE_SEEDS = {"enrollment": 101, "hot": 202}
@@ -198,12 +202,12 @@ def parse_dc(log, name="dc", levels=LEVELS):
     """Per-cell terms in V of threshold offset on the Q side device, turned to point towards Q = 1.
 
     Returns the terms keyed by (term, level) as lists in row-major order, and the largest Q to QB
-    split seen while a row was forced.
+    split seen at each level while a row was forced.
     """
     lines = [line for line in log.splitlines() if line.strip()]
     reference = {}
     currents = {}
-    split = 0.0
+    split = {level: 0.0 for level in levels}
     for number, line in enumerate(lines):
         fields = line.split()
         if not fields or fields[0] not in ("reference", "term"):
@@ -229,7 +233,8 @@ def parse_dc(log, name="dc", levels=LEVELS):
                     if (row, c) in cells:
                         raise ModelError(f"{name}: row {row} of {key} printed twice")
                     cells[row, c] = values[2 * c] - values[2 * c + 1]
-                    split = max(split, abs(values[2 * COLUMNS + 2 * c] - values[2 * COLUMNS + 2 * c + 1]))
+                    difference = abs(values[2 * COLUMNS + 2 * c] - values[2 * COLUMNS + 2 * c + 1])
+                    split[key[1]] = max(split.get(key[1], 0.0), difference)
                 continue
         except ValueError:
             pass
@@ -312,6 +317,12 @@ def measure_terms(folder, name, header, netlist, vdd, levels=LEVELS):
     return parse_dc(log, name, levels)
 
 
+def check_split(split, level, name):
+    """A cell whose forced nodes part by half the level has latched, and its terms mean nothing."""
+    if split[level] > LATCHED * level:
+        raise ModelError(f"{name}: a forced cell latched, Q and QB {1e3 * split[level]:.0f} mV apart at {level:g} V")
+
+
 def noise_sigma(folder, name, header, netlist):
     """Input-referred noise of one cell inverter at its trip point times the root of two, in V."""
     lines, q, qb = noise_bench.target(netlist)
@@ -344,7 +355,11 @@ def fit(terms, bits, levels=LEVELS):
     The pull-down weight is the unit, the pull-up weight and the offset are searched on a grid.
     Ties go to the point whose disagreeing cells lie closest to their tie.
     """
-    stats.check_length(bits)
+    if not bits or len(bits) % stats.CELLS:
+        raise stats.BitsError(f"expected whole arrays of {stats.CELLS} cells, got {len(bits)}")
+    for key in (("pull_up", level) for level in levels):
+        if len(terms.get(key, ())) != len(bits) or len(terms.get(("pull_down", key[1]), ())) != len(bits):
+            raise ModelError(f"terms at {key[1]:g} V do not cover the {len(bits)} cells")
     best = None
     pull_ups = [step / 20 for step in range(-40, 41)]
     offsets = [step / 4 for step in range(-40, 41)]
@@ -491,9 +506,17 @@ def bench(folder, header, netlist, process, vdd, temp, table):
     chosen = {name: weights_for(table, process, *at[name], name) for name in at}
     headers = {name: startup_bench.header_at(header, *at[name]) for name in at}
 
-    terms = {name: measure_terms(folder, f"dc_{name}", headers[name], netlist, at[name][0], (chosen[name].level,))
-             for name in at}
-    sigmas = {name: noise_sigma(folder, f"noise_{name}", headers[name], netlist) for name in ("enrollment", "hot")}
+    # a condition that two names share is measured once
+    terms, sigmas, measured = {}, {}, {}
+    for name in at:
+        key = (at[name], chosen[name].level)
+        if key not in measured:
+            measured[key] = measure_terms(folder, f"dc_{name}", headers[name], netlist, at[name][0],
+                                          (chosen[name].level,))
+        terms[name] = measured[key]
+        check_split(terms[name][1], chosen[name].level, f"dc_{name}")
+    for name in ("enrollment", "hot"):
+        sigmas[name] = noise_sigma(folder, f"noise_{name}", headers[name], netlist)
     bits = power_up(folder, header, netlist, vdd)
 
     imbalance = {name: chosen[name].imbalance(terms[name][0]) for name in at}
@@ -512,7 +535,7 @@ def bench(folder, header, netlist, process, vdd, temp, table):
     print(f"noise_sigma_hot_mv = {1e3 * sigmas['hot']:.4g}")
     print(f"noise_sigma_enrollment_mv = {1e3 * sigmas['enrollment']:.4g}")
     print(f"imbalance_sigma_mv = {1e3 * spread(imbalance['corner']):.4g}")
-    print(f"dc_split_mv = {1e3 * max(terms[name][1] for name in at):.4g}")
+    print(f"dc_split_mv = {1e3 * max(max(terms[name][1].values()) for name in at):.4g}")
     print("note: agree_pct compares the model with noise off against a transistor power-up; fhd_hot_pct"
           " is the model's, with noise sigma an estimate from .noise of one cell inverter")
 
@@ -526,7 +549,7 @@ def train(folder, header, netlist, vdd):
     """Terms at every level and the transistor bits of the training seed, for scripts/model_train.py."""
     terms, split = measure_terms(folder, "dc_corner", header, netlist, vdd)
     bits = power_up(folder, header, netlist, vdd)
-    record = {"bits": bits, "dc_split": split,
+    record = {"bits": bits, "dc_split": {f"{level:g}": value for level, value in split.items()},
               "terms": {f"{term} {level}": values for (term, level), values in terms.items()}}
     with open(os.path.join(folder, "training.json"), "w") as handle:
         json.dump(record, handle)
@@ -537,7 +560,8 @@ def train(folder, header, netlist, vdd):
     print(f"train_pull_up = {pull_up:g}")
     print(f"train_offset_mv = {offset_mv:g}")
     print(f"ones_pct = {stats.fraction_ones_pct(bits):.4g}")
-    print(f"dc_split_mv = {1e3 * split:.4g}")
+    for level, value in split.items():
+        print(f"dc_split_{round(1000 * level)}_mv = {1e3 * value:.4g}")
 
 
 def main():

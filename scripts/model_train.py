@@ -31,10 +31,10 @@ class TrainError(RuntimeError):
 
 def needed(corners):
     """Every condition the model bench uses: the corner, enrollment and 125 C, per process."""
-    wanted = []
+    wanted = [(corner, *CORNERS[corner][1:]) for corner in corners]
     for corner in corners:
-        process, vdd, temp = CORNERS[corner]
-        for vdd_at, temp_at in ((vdd, temp), model.ENROLLMENT, (vdd, model.HOT)):
+        vdd = CORNERS[corner][1]
+        for vdd_at, temp_at in (model.ENROLLMENT, (vdd, model.HOT)):
             if (corner, vdd_at, temp_at) not in wanted:
                 wanted.append((corner, vdd_at, temp_at))
     return wanted
@@ -124,10 +124,14 @@ def simulate(corner, vdd, temp, folder, jobs):
     process, corner_vdd, corner_temp = CORNERS[corner]
     if (vdd, temp) != (corner_vdd, corner_temp):
         command += ["--at", f"vdd={vdd}", "--at", f"temp={temp}"]
+    # signoff sim exits non-zero here whatever happens, since training prints none of the rows'
+    # figures; both samples must leave their records
     result = subprocess.run(command, cwd=ROOT, env={**os.environ, "KEYRAM_MODEL_TRAIN": "1"},
                             capture_output=True, text=True)
-    if result.returncode != 0:
-        raise TrainError(f"{' '.join(command)} failed:\n{(result.stdout + result.stderr)[-2000:]}")
+    records = glob.glob(os.path.join(folder, "spec", "model", "*", "training.json"))
+    if len(records) != 2:
+        raise TrainError(f"{' '.join(command)} left {len(records)} of 2 training records:\n"
+                         f"{(result.stdout + result.stderr)[-2000:]}")
 
 
 def main(argv=None):
@@ -136,7 +140,7 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss,ff,sf,fs")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "signoff", "model_train"))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--reuse", action="store_true", help="fit the records already in FOLDER")
+    parser.add_argument("--reuse", action="store_true", help="keep the records already in FOLDER and simulate only what is missing")
     parser.add_argument("--weights", default=model.WEIGHTS)
     parser.add_argument("--output")
     args = parser.parse_args(argv)
@@ -147,7 +151,7 @@ def main(argv=None):
         for corner, vdd, temp in needed(args.corners.split(",")):
             process = CORNERS[corner][0]
             folder = os.path.join(args.folder, f"{process}_{vdd:g}v_{temp:g}c".replace("-", "m"))
-            if not args.reuse:
+            if not (args.reuse and glob.glob(os.path.join(folder, "spec", "model", "*", "training.json"))):
                 simulate(corner, vdd, temp, folder, args.jobs)
             samples = load(folder)
             level, pull_up, pull_down, offset_mv = model.fit(*joined(samples))

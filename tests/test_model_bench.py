@@ -33,7 +33,10 @@ class DcTerms(unittest.TestCase):
         self.assertAlmostEqual(terms["pull_down", 0.4][16 * 8 + 1], 0.0005, places=9)
         # pull-up slope -2 uA/V and a difference of 2 nA: a stronger Q side pull-up of 1 mV
         self.assertTrue(all(abs(value - 0.001) < 1e-9 for value in terms["pull_up", 0.4]))
-        self.assertAlmostEqual(split, 0.002, places=9)
+        self.assertAlmostEqual(split[0.4], 0.002, places=9)
+        bench.check_split(split, 0.4, "dc")
+        with self.assertRaises(bench.ModelError):
+            bench.check_split({0.4: 0.25}, 0.4, "dc")
 
     def test_bad_logs_fail(self):
         for name in ("model_dc_missing_row.txt", "model_dc_garbled.txt"):
@@ -165,7 +168,7 @@ class Sensitivity(unittest.TestCase):
             train.parse_sensitivity("temp_c  vdd_v  pull_up_q\n")
 
     def test_conditions(self):
-        self.assertEqual(train.needed(["tt", "ff"]), [("tt", 1.2, 27), ("tt", 1.2, 125), ("ff", 1.32, 125),
+        self.assertEqual(train.needed(["tt", "ff"]), [("tt", 1.2, 27), ("ff", 1.32, 125), ("tt", 1.2, 125),
                                                        ("ff", 1.2, 27)])
 
 
