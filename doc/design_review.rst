@@ -42,7 +42,8 @@ First review
      - high
      - The model takes two measured imbalance terms, the pull-up pair and the pull-down pair,
        with weights fitted on a training seed that is never scored.
-     - model bench, not built yet (listed in signoff/pending)
+     - model bench (``agree_pct``) on the four scored samples, and the fit on samples 90001
+       and 90002 (doc/runs/model_training.txt)
    * - R4
      - With few flips per seed, coverage rests on a handful of cells, and a seed with no flip
        divides zero by zero.
@@ -69,7 +70,7 @@ First review
      - medium
      - Transistor FHD counts systematic flips only and says so. The noise figure is an
        estimate from ``.noise``.
-     - noise bench (``vn_mv``); model bench for the noisy FHD, not built yet
+     - noise bench (``vn_mv``); model bench for the noisy FHD (``fhd_hot_pct``)
    * - R7
      - The CPU time of the start-up benches was undercounted, and access ramped VDDA needlessly.
      - medium

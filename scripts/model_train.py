@@ -143,6 +143,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="keep the records already in FOLDER and simulate only what is missing")
     parser.add_argument("--weights", default=model.WEIGHTS)
     parser.add_argument("--output")
+    parser.add_argument("--note", action="append", default=[], help="a line for the record")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -191,6 +192,7 @@ def main(argv=None):
         *lines,
         "",
         f"{len(lines)} conditions in {time.monotonic() - started:.0f} s",
+        *args.note,
         ""])
     print(text)
     if args.output:
