@@ -161,6 +161,28 @@ macro's cells would be undefined (a power-up without a clear, CLEAR with PWR_EN 
 released while WL_ALL is high, a read before READY, a setup or hold violation) sets the affected
 data to x and counts in ``misuse_count`` or ``timing_violations``.
 
+The imbalance of each cell is measured on the netlist and seed of the transistor power-up by
+``scripts/model_bench.py``. The array is the first instance of its DC deck, as it is in
+``keyram_core``, so every device draws the mismatch that it draws in the power-up. Each row in
+turn has its wordline at VDD, VDDA at a decision level L and both bitlines of every column forced
+to a common level V. The difference of a column's two bitline currents is that cell's current
+imbalance: at V = 0 only the pull-ups conduct, at V = L only the pull-downs. A nominal cell with a
+5 mV threshold step on its Q side refers each current to volts of pull-down threshold, and
+
+    imbalance = pull-down term + w_pu x pull-up term + offset
+
+L, w_pu and the offset are fitted for each process, supply and temperature on samples 90001 and
+90002, which CI does not score (``make model-train``, ``doc/runs/model_training.txt``), and kept in
+the generated ``benches/model_weights.txt``. The fit agreed with the transistor power-ups of
+those samples on 98.0 to 100% of bits at every condition, and over both samples together at
+least as well as the weights of the sensitivity run. The noise sigma is the square root of 2 times the
+input-referred ``.noise`` of one cell inverter at its trip point, an estimate, since ngspice has
+no transient noise.
+
+The model bench (``model``) prints ``agree_pct``, the share of bits of the model with noise off
+that equal a transistor power-up of the same sample and corner, and ``fhd_hot_pct``, the model's
+FHD at 125 C with noise against an enrollment at 1.2 V and 27 C with noise.
+
 Characteristics
 ---------------
 
