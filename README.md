@@ -44,7 +44,9 @@ WLTAP in margining. Everything else runs from VDD.
 The figures below come from `.ci/run` on a clean clone of 7594574 on 2026-12-24 (`signoff run` on
 both configurations), at the sign-off's fixed mismatch samples. Every bench of the
 macro simulates the extracted array (capacitance only) with every other block as a schematic with
-junction areas; no figure comes from the model, which is not built yet.
+junction areas. The model rows come from `signoff sim signoff/keyram.toml model --samples 4` at tt
+and ss on 2026-12-25, with `rtl/keyram_model.sv` in place; `agree_pct` compares the model with
+transistors, and `fhd_hot_pct` is the model's own figure.
 
 | Row | Limit | Figure | Corners | Seeds | Bench |
 |---|---|---|---|---|---|
@@ -63,12 +65,19 @@ junction areas; no figure comes from the model, which is not built yet.
 | margining_off_current | at most 10 nA | taken in the divider's top segment: 0.015 to 0.070 nA at tt, ss, sf; 1.9 to 3.9 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
-| model_agreement, fhd_hot_model | 97%, 5% | not built | | | |
+| model_agreement | at least 97% | tt: 98.44, 99.61, 99.61, 98.05%; ss: 96.09, 96.88, 98.05% (not met), sample 4 stopped with 'timestep too small' at 2.90 us | tt, ss; not run at ff, sf, fs | 4 | model |
+| fhd_hot_model (stretch) | at most 5% | tt: 4.30, 3.13, 3.52, 4.69%; ss: 8.20, 5.47, 4.30% (model, noise an estimate) | tt, ss | 4 | model |
+| model_agreement_typical | at least 97% | the tt figures of samples 1 and 2 | tt | 2 | model |
 | sequencer and flow rows | | not built | | | |
 
 The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with a read current of
 42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
 with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
+
+The planted fault of the macro's model (`tests/faults/bitline_follower_gate.patch`, the BLB
+follower gated from PCBLB) leaves the DC imbalance unchanged and moves the power-up to 95.3 and
+97.3% ones, so `model_agreement_typical` falls to 56.25 and 57.81% (`signoff sim` on a patched
+copy, tt, samples 1 and 2).
 
 Figures printed beside the locked ones:
 
@@ -165,6 +174,41 @@ pass is flagged. The order after a skewed power-up must be kept:
 
 With MARGIN_EN low the divider draws no current and its tap devices are off.
 
+## Model imbalance
+
+The real-number model (`rtl/keyram_model.sv`) holds one imbalance a cell, in volts, and powers
+up each bit to the sign of imbalance plus skew plus seeded Gaussian noise. Its imbalance file has
+one line a cell, `row column volts`, with a positive value where the cell starts with Q = 1, which
+reads as 1 on Q[column] at address row.
+
+`scripts/model_bench.py` measures the imbalance on the netlist and seed of the transistor
+power-up. The array is the first instance of its DC deck, as it is in `keyram_core`, so every
+device draws the mismatch that it draws in the power-up. Each row in turn has its wordline at VDD,
+VDDA at a decision level L and both bitlines of every column at a common level V, and the
+difference of a column's two bitline currents is that cell's current imbalance. At V = 0 the
+pull-ups alone conduct, at V = L the pull-downs. A nominal cell after the array, with a 5 mV
+threshold step on its Q side devices, gives the transconductance that turns each current into a
+threshold offset. The imbalance is
+
+    imbalance = pull-down term + w_pu * pull-up term + offset
+
+in volts of pull-down threshold. L, w_pu and the offset are fitted for every process, supply and
+temperature that the bench uses, on samples 90001 and 90002, which CI does not score
+(`make model-train`, `doc/runs/model_training.txt`), and kept in the generated
+`benches/model_weights.txt`. The trainer also tries the weights of `doc/runs/sensitivity.txt`
+with no offset and keeps whichever agrees better.
+
+| Figure | Meaning |
+|---|---|
+| agree_pct | model bits with noise off equal to a transistor power-up of `keyram_core`, same seed and corner |
+| fhd_hot_pct | model FHD at 125 C and the corner's supply against an enrollment at 1.2 V and 27 C, both with noise |
+| noise_sigma_hot_mv, noise_sigma_enrollment_mv | noise sigma, the square root of 2 times the input-referred `.noise` of one cell inverter at its trip point (an estimate) |
+| imbalance_sigma_mv | spread of the corner's imbalance |
+| dc_split_mv | largest Q to QB split of a forced cell; a split above half of L fails the bench as a latched cell |
+
+The power-up is the start-up bench's own deck and window, and it fails when any cell's nodes are
+split by less than 0.8 VDD at its end.
+
 ## Not met
 
 Every item below is listed in `signoff/pending`, which CI prints.
@@ -179,8 +223,13 @@ Every item below is listed in `signoff/pending`, which CI prints.
 - Run budgets (below), `make sweep` and the crossing runs: the sweep and the crossings have not
   been run. The halving check of the present 5 ns step (against 2.5 ns) changed no start-up
   value on both CI seeds (doc/runs/step_check.txt).
-- The real-number model with its agreement, the sequencer with its bench, reset test and flow, their
-  planted faults and the datasheet are not built yet.
+- model_agreement: 98.05 to 99.61% at tt, but 96.09 and 96.88% on ss samples 1 and 2 (98.05% on
+  sample 3), although the fit on the unscored samples agreed on 98.05 and 99.22% at ss. The ss
+  power-up of sample 4 and the sf training power-up of sample 90001 at 1.2 V and 27 C stopped with
+  'timestep too small' on node clear (2.90 and 2.36 us). Only the first attempt, the fitted two-term
+  imbalance, is recorded (doc/runs/model_training.txt). ff, sf and fs are trained but not scored here.
+- The sequencer with its bench, reset test and flow, its planted fault and the datasheet are not
+  built yet.
 
 ## Run budgets
 
@@ -193,6 +242,7 @@ has one thread.
 | one whole-macro function run | 6 core-minutes | 15.3 to 17.9 (3.8 to 6.1 the power-up at the 5 ns step, 10.6 to 12.1 the clocked part) |
 | one access run | 1 core-minute | about 1 |
 | one read power run | | about 9 (not timed in this run) |
+| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 3.3 (791 s of CPU for the four tt runs, two at a time), 2.5 to 5 minutes each on the loaded machine |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 59 minutes and 428 core-minutes (spec check 50 minutes, faults 7) |
 
 About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
@@ -220,4 +270,5 @@ are make targets whose output is kept in `doc/runs/`: `make step-check` (the sta
 the maximum time step halved), `make margin-search` (m and k of the margin divider on seeds that CI
 does not score), `make sweep` (the reproducibility bench over eight more seeds), `make sensitivity`
 (each cell device's weight in the start-up decision), `make cell-margins` (read margin at fs, write
-time at sf) and `make layout-png`.
+time at sf), `make model-train` (the weights of the model's imbalance terms, fitted on seeds that
+CI does not score) and `make layout-png`.
