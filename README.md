@@ -73,6 +73,11 @@ The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with
 42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
 with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
 
+The planted fault of the macro's model (`tests/faults/bitline_follower_gate.patch`, the BLB
+follower gated from PCBLB) leaves the DC imbalance unchanged and moves the power-up to 95.3 and
+97.3% ones, so `model_agreement_typical` falls to 56.25 and 57.81% (`signoff sim` on a patched
+copy, tt, samples 1 and 2).
+
 Figures printed beside the locked ones:
 
 | Figure | Bench | Value | Aim |
@@ -103,6 +108,41 @@ Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt), `make se
 
 The port table, the timing, the operation of power-up, read, write, clear and margining, the
 margining sequencer and the real-number model are described in the datasheet, `doc/datasheet.rst`.
+
+## Model imbalance
+
+The real-number model (`rtl/keyram_model.sv`) holds one imbalance a cell, in volts, and powers
+up each bit to the sign of imbalance plus skew plus seeded Gaussian noise. Its imbalance file has
+one line a cell, `row column volts`, with a positive value where the cell starts with Q = 1, which
+reads as 1 on Q[column] at address row.
+
+`scripts/model_bench.py` measures the imbalance on the netlist and seed of the transistor
+power-up. The array is the first instance of its DC deck, as it is in `keyram_core`, so every
+device draws the mismatch that it draws in the power-up. Each row in turn has its wordline at VDD,
+VDDA at a decision level L and both bitlines of every column at a common level V, and the
+difference of a column's two bitline currents is that cell's current imbalance. At V = 0 the
+pull-ups alone conduct, at V = L the pull-downs. A nominal cell after the array, with a 5 mV
+threshold step on its Q side devices, gives the transconductance that turns each current into a
+threshold offset. The imbalance is
+
+    imbalance = pull-down term + w_pu * pull-up term + offset
+
+in volts of pull-down threshold. L, w_pu and the offset are fitted for every process, supply and
+temperature that the bench uses, on samples 90001 and 90002, which CI does not score
+(`make model-train`, `doc/runs/model_training.txt`), and kept in the generated
+`benches/model_weights.txt`. The trainer also tries the weights of `doc/runs/sensitivity.txt`
+with no offset and keeps whichever agrees better.
+
+| Figure | Meaning |
+|---|---|
+| agree_pct | model bits with noise off equal to a transistor power-up of `keyram_core`, same seed and corner |
+| fhd_hot_pct | model FHD at 125 C and the corner's supply against an enrollment at 1.2 V and 27 C, both with noise |
+| noise_sigma_hot_mv, noise_sigma_enrollment_mv | noise sigma, the square root of 2 times the input-referred `.noise` of one cell inverter at its trip point (an estimate) |
+| imbalance_sigma_mv | spread of the corner's imbalance |
+| dc_split_mv | largest Q to QB split of a forced cell; a split above half of L fails the bench as a latched cell |
+
+The power-up is the start-up bench's own deck and window, and it fails when any cell's nodes are
+split by less than 0.8 VDD at its end.
 
 ## Not met
 
@@ -135,6 +175,7 @@ has one thread.
 | one whole-macro function run | 6 core-minutes | 15.3 to 17.9 (3.8 to 6.1 the power-up at the 5 ns step, 10.6 to 12.1 the clocked part) |
 | one access run | 1 core-minute | about 1 |
 | one read power run | | about 9 (not timed in this run) |
+| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 3.3 (791 s of CPU for the four tt runs, two at a time), 2.5 to 5 minutes each on the loaded machine |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 59 minutes and 428 core-minutes (spec check 50 minutes, faults 7) |
 
 About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
