@@ -296,3 +296,14 @@ rotate by one word at every read, so the row being read is always in the lowest 
 compare needs no row multiplexer. Synthesis keeps all 512 store registers, and the stock flow
 times and routes them.
 
+Model bench power-up that stops at ss
+-------------------------------------
+
+The model bench's transistor power-up of keyram_core at ss, sample 4, stopped with 'timestep too
+small' on node clear at 2.90 us, where RDY_RAW rises at ss (2.85 to 2.91 us in the powerup bench),
+and the sf training power-up of sample 90001 at 1.2 V and 27 C stopped the same way at 2.36 us.
+These are the same deck and controls as the start-up bench's power-up, after the ready detector's
+feedback and the 5 ns step, so the stop that those fixes removed from the scored function,
+powerup and fault runs is still met on other draws. The cause is not found, and no fix is made;
+model_agreement is listed in signoff/pending with the stopped run.
+

@@ -45,7 +45,9 @@ The transistor figures below come from `.ci/run` on a clean clone, 2026-12-24 (`
 both configurations), of the circuits and benches committed in 06267e9, at the sign-off's fixed
 mismatch samples. Every bench of the macro simulates the extracted array (capacitance only) with
 every other block as a schematic with junction areas. The rows marked 2) come from
-`signoff sim signoff/keyram.toml flow sequencer --corner tt` on 71350dd, 2026-12-24.
+`signoff sim signoff/keyram.toml flow sequencer --corner tt` on 71350dd, 2026-12-24. The rows marked 3) come from
+`signoff sim signoff/keyram.toml model --corner tt,ss,ff,sf,fs --samples 4` on the sources of
+ea332f5, 2026-12-25 (model figures: the real-number model against transistor power-ups).
 
 | Row | Limit | Figure | Corners | Seeds | Bench |
 |---|---|---|---|---|---|
@@ -64,7 +66,9 @@ every other block as a schematic with junction areas. The rows marked 2) come fr
 | margining_off_current | at most 10 nA | taken in the divider's top segment: 0.015 to 0.070 nA at tt, ss, sf; 1.9 to 3.9 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
-| model_agreement, fhd_hot_model | 97%, 5% | not built | | | |
+| model_agreement | at least 97% | 98.05 to 99.61% at tt; 94.14 to 98.83% elsewhere, under 97% on 7 of the 15 samples measured at ss, ff, sf and fs, and one ss power-up stops (not met); 3) | all five | 4 | model |
+| model_agreement_typical (own) | at least 97% | 98.44 and 99.61%; 3) | tt | 2 | model |
+| fhd_hot_model (stretch) | at most 5% | 1.95 to 8.20%, 3.13 to 4.69% at tt (model, noise an estimate); 3) | all five | 4 | model |
 | sequencer_bench, sequencer_reset | 0 checks, 0 outputs | 0 and 0 (Icarus, the sequencer against the real-number model; 2) | none | none | sequencer |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 1.19 ns setup (slow), 0.12 ns hold (fast), 5% derate; 2) | slow and fast libraries | none | flow |
 | sequencer_route | 0 violations | 0; 2,599 cells, 54,813 um2 of cells; 2) | | none | flow |
@@ -109,41 +113,6 @@ Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt), `make se
 The port table, the timing, the operation of power-up, read, write, clear and margining, the
 margining sequencer and the real-number model are described in the datasheet, `doc/datasheet.rst`.
 
-## Model imbalance
-
-The real-number model (`rtl/keyram_model.sv`) holds one imbalance a cell, in volts, and powers
-up each bit to the sign of imbalance plus skew plus seeded Gaussian noise. Its imbalance file has
-one line a cell, `row column volts`, with a positive value where the cell starts with Q = 1, which
-reads as 1 on Q[column] at address row.
-
-`scripts/model_bench.py` measures the imbalance on the netlist and seed of the transistor
-power-up. The array is the first instance of its DC deck, as it is in `keyram_core`, so every
-device draws the mismatch that it draws in the power-up. Each row in turn has its wordline at VDD,
-VDDA at a decision level L and both bitlines of every column at a common level V, and the
-difference of a column's two bitline currents is that cell's current imbalance. At V = 0 the
-pull-ups alone conduct, at V = L the pull-downs. A nominal cell after the array, with a 5 mV
-threshold step on its Q side devices, gives the transconductance that turns each current into a
-threshold offset. The imbalance is
-
-    imbalance = pull-down term + w_pu * pull-up term + offset
-
-in volts of pull-down threshold. L, w_pu and the offset are fitted for every process, supply and
-temperature that the bench uses, on samples 90001 and 90002, which CI does not score
-(`make model-train`, `doc/runs/model_training.txt`), and kept in the generated
-`benches/model_weights.txt`. The trainer also tries the weights of `doc/runs/sensitivity.txt`
-with no offset and keeps whichever agrees better.
-
-| Figure | Meaning |
-|---|---|
-| agree_pct | model bits with noise off equal to a transistor power-up of `keyram_core`, same seed and corner |
-| fhd_hot_pct | model FHD at 125 C and the corner's supply against an enrollment at 1.2 V and 27 C, both with noise |
-| noise_sigma_hot_mv, noise_sigma_enrollment_mv | noise sigma, the square root of 2 times the input-referred `.noise` of one cell inverter at its trip point (an estimate) |
-| imbalance_sigma_mv | spread of the corner's imbalance |
-| dc_split_mv | largest Q to QB split of a forced cell; a split above half of L fails the bench as a latched cell |
-
-The power-up is the start-up bench's own deck and window, and it fails when any cell's nodes are
-split by less than 0.8 VDD at its end.
-
 ## Not met
 
 Every item below is listed in `signoff/pending`, which CI prints.
@@ -157,6 +126,11 @@ Every item below is listed in `signoff/pending`, which CI prints.
   the sweep, against the 2% design budget; the specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
   apart, against the aim of ground and about 1 mV.
+- model_agreement: 98.05 to 99.61% at tt, but 94.14 to 98.83% at the other corners, where 7 of the
+  15 samples measured there are under 97%, and the ss power-up of sample 4 stops with 'timestep
+  too small' on node clear at 2.90 us, as RDY_RAW rises. The weights were fitted on two unscored
+  samples, where they agreed on 98.05 to 100% (doc/runs/model_training.txt); one attempt is
+  recorded.
 - Run budgets (below).
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
