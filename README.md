@@ -150,7 +150,7 @@ has one thread.
 | one access run | 1 core-minute | about 1 |
 | one read power run | | about 9 (not timed in this run) |
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 3.3 (791 s of CPU for the four tt runs, two at a time), 2.5 to 5 minutes each on the loaded machine |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 59 minutes and 428 core-minutes (spec check 50 minutes, faults 7) |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 59 minutes and 428 core-minutes (spec check 50 minutes, faults 7) before the logic and model benches; 53 minutes and 289 core-minutes of user time with the sequencer and flow, without the model bench, while other simulations shared the machine |
 
 About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
 power-up took about 1,300 time points at the 10 ns step with a node charge tolerance of 1e-18 C. The budget misses
