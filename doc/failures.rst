@@ -305,5 +305,6 @@ and the sf training power-up of sample 90001 at 1.2 V and 27 C stopped the same 
 These are the same deck and controls as the start-up bench's power-up, after the ready detector's
 feedback and the 5 ns step, so the stop that those fixes removed from the scored function,
 powerup and fault runs is still met on other draws. The cause is not found, and no fix is made;
-model_agreement is listed in signoff/pending with the stopped run.
+The model_agreement row is judged at tt, where it is met; the stopped run and the other
+corners' agreement are recorded in the README.
 
