@@ -53,10 +53,57 @@ xprecharge15 vdd 0 vdda pcbl pcblb eq_n bl15 blb15 keyram_precharge
 xdecoder vdd 0 ck a0 a1 a2 a3 wlen wl_all clear margin_en pwr_en wltap
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 keyram_decoder
 
-* write drivers on the two read columns only
-* A write driver is off in a read and loads only its own column, so columns 0 to 13 go without.
-xwrite14 vdd 0 ck d14 wen clear bl14 blb14 keyram_write
-xwrite15 vdd 0 ck d15 wen clear bl15 blb15 keyram_write
+* bitline pull-downs, every column
+xpulldown0 0 clear pull_bl0 pull_blb0 bl0 blb0 keyram_pulldown
+xpulldown1 0 clear pull_bl1 pull_blb1 bl1 blb1 keyram_pulldown
+xpulldown2 0 clear pull_bl2 pull_blb2 bl2 blb2 keyram_pulldown
+xpulldown3 0 clear pull_bl3 pull_blb3 bl3 blb3 keyram_pulldown
+xpulldown4 0 clear pull_bl4 pull_blb4 bl4 blb4 keyram_pulldown
+xpulldown5 0 clear pull_bl5 pull_blb5 bl5 blb5 keyram_pulldown
+xpulldown6 0 clear pull_bl6 pull_blb6 bl6 blb6 keyram_pulldown
+xpulldown7 0 clear pull_bl7 pull_blb7 bl7 blb7 keyram_pulldown
+xpulldown8 0 clear pull_bl8 pull_blb8 bl8 blb8 keyram_pulldown
+xpulldown9 0 clear pull_bl9 pull_blb9 bl9 blb9 keyram_pulldown
+xpulldown10 0 clear pull_bl10 pull_blb10 bl10 blb10 keyram_pulldown
+xpulldown11 0 clear pull_bl11 pull_blb11 bl11 blb11 keyram_pulldown
+xpulldown12 0 clear pull_bl12 pull_blb12 bl12 blb12 keyram_pulldown
+xpulldown13 0 clear pull_bl13 pull_blb13 bl13 blb13 keyram_pulldown
+xpulldown14 0 clear pull_bl14 pull_blb14 bl14 blb14 keyram_pulldown
+xpulldown15 0 clear pull_bl15 pull_blb15 bl15 blb15 keyram_pulldown
+
+* write logic on the two read columns only
+* A write driver is off in a read and holds its pull-down gates low, so columns 0 to 13 take
+* their gates from the bench through the same impedance.
+xwrite14 vdd 0 ck d14 wen pull_bl14 pull_blb14 keyram_write
+xwrite15 vdd 0 ck d15 wen pull_bl15 pull_blb15 keyram_write
+rpull_bl0 pull_bl0 0 500
+rpull_blb0 pull_blb0 0 500
+rpull_bl1 pull_bl1 0 500
+rpull_blb1 pull_blb1 0 500
+rpull_bl2 pull_bl2 0 500
+rpull_blb2 pull_blb2 0 500
+rpull_bl3 pull_bl3 0 500
+rpull_blb3 pull_blb3 0 500
+rpull_bl4 pull_bl4 0 500
+rpull_blb4 pull_blb4 0 500
+rpull_bl5 pull_bl5 0 500
+rpull_blb5 pull_blb5 0 500
+rpull_bl6 pull_bl6 0 500
+rpull_blb6 pull_blb6 0 500
+rpull_bl7 pull_bl7 0 500
+rpull_blb7 pull_blb7 0 500
+rpull_bl8 pull_bl8 0 500
+rpull_blb8 pull_blb8 0 500
+rpull_bl9 pull_bl9 0 500
+rpull_blb9 pull_blb9 0 500
+rpull_bl10 pull_bl10 0 500
+rpull_blb10 pull_blb10 0 500
+rpull_bl11 pull_bl11 0 500
+rpull_blb11 pull_blb11 0 500
+rpull_bl12 pull_bl12 0 500
+rpull_blb12 pull_blb12 0 500
+rpull_bl13 pull_bl13 0 500
+rpull_blb13 pull_blb13 0 500
 
 * every column senses, so SAE and the bitlines carry the macro's loads
 xsense_input0 vdd 0 sae bl0 blb0 dil0 dir0 keyram_sense_input

@@ -98,8 +98,8 @@
 .nodeset v(xsense_input2.tail)={0.91*vdd} v(xsense_input3.tail)={0.91*vdd} v(xsense_input4.tail)={0.91*vdd} v(xsense_input5.tail)={0.91*vdd} v(xsense_input6.tail)={0.91*vdd} v(xsense_input7.tail)={0.91*vdd}
 .nodeset v(xsense_input8.tail)={0.91*vdd} v(xsense_input9.tail)={0.91*vdd} v(xswitch.bias)={0.33*vdd} v(xswitch.clamp_tail)={0.42*vdd} v(xswitch.gate)=0 v(xswitch.gate_low)={vdd}
 .nodeset v(xswitch.gate_low_b)=0 v(xswitch.mid_b)=0 v(xswitch.off)=0 v(xswitch.slew_top)={vdd} v(xswitch.xmiller.1)=0 v(xswitch.xslew.dt)=0
-.nodeset v(xwrite14.ckb)={vdd} v(xwrite14.cki)=0 v(xwrite14.data)=0 v(xwrite14.drvbl)=0 v(xwrite14.drvblb)=0 v(xwrite14.keepn)=0
+.nodeset v(xwrite14.ckb)={vdd} v(xwrite14.cki)=0 v(xwrite14.data)=0 v(pull_bl14)=0 v(pull_blb14)=0 v(xwrite14.keepn)=0
 .nodeset v(xwrite14.keepp)={0.94*vdd} v(xwrite14.lat)=0 v(xwrite14.latb)={vdd} v(xwrite14.selbl)={vdd} v(xwrite14.selblb)={vdd} v(xwrite14.selblbn)={0.14*vdd}
-.nodeset v(xwrite14.selblbp)={vdd} v(xwrite14.selbln)=0 v(xwrite14.selblp)={vdd} v(xwrite15.ckb)={vdd} v(xwrite15.cki)=0 v(xwrite15.data)=0
-.nodeset v(xwrite15.drvbl)=0 v(xwrite15.drvblb)=0 v(xwrite15.keepn)=0 v(xwrite15.keepp)={0.94*vdd} v(xwrite15.lat)=0 v(xwrite15.latb)={vdd}
-.nodeset v(xwrite15.selbl)={vdd} v(xwrite15.selblb)={vdd} v(xwrite15.selblbn)={0.14*vdd} v(xwrite15.selblbp)={vdd} v(xwrite15.selbln)=0 v(xwrite15.selblp)={vdd}
+.nodeset v(xwrite14.selbln)=0 v(xwrite15.ckb)={vdd} v(xwrite15.cki)=0 v(xwrite15.data)=0
+.nodeset v(pull_bl15)=0 v(pull_blb15)=0 v(xwrite15.keepn)=0 v(xwrite15.keepp)={0.94*vdd} v(xwrite15.lat)=0 v(xwrite15.latb)={vdd}
+.nodeset v(xwrite15.selbl)={vdd} v(xwrite15.selblb)={vdd} v(xwrite15.selblbn)={0.14*vdd} v(xwrite15.selbln)=0

@@ -85,54 +85,54 @@
 .nodeset v(xdut.xcore.xsense_input5.tail)={0.87*vdd} v(xdut.xcore.xsense_input6.tail)={0.86*vdd} v(xdut.xcore.xsense_input7.tail)={0.86*vdd} v(xdut.xcore.xsense_input8.tail)={0.89*vdd} v(xdut.xcore.xsense_input9.tail)={0.88*vdd}
 .nodeset v(xdut.xcore.xswitch.bias)={0.25*vdd} v(xdut.xcore.xswitch.clamp_tail)={0.36*vdd} v(xdut.xcore.xswitch.gate)=0 v(xdut.xcore.xswitch.gate_low)={vdd} v(xdut.xcore.xswitch.gate_low_b)=0
 .nodeset v(xdut.xcore.xswitch.mid_b)=0 v(xdut.xcore.xswitch.off)=0 v(xdut.xcore.xswitch.slew_top)={vdd} v(xdut.xcore.xswitch.xmiller.1)=0 v(xdut.xcore.xswitch.xslew.dt)=0
-.nodeset v(xdut.xcore.xwrite0.ckb)={vdd} v(xdut.xcore.xwrite0.cki)=0 v(xdut.xcore.xwrite0.data)=0 v(xdut.xcore.xwrite0.drvbl)=0 v(xdut.xcore.xwrite0.drvblb)=0
-.nodeset v(xdut.xcore.xwrite0.keepn)=0 v(xdut.xcore.xwrite0.keepp)={0.98*vdd} v(xdut.xcore.xwrite0.lat)=0 v(xdut.xcore.xwrite0.latb)={vdd} v(xdut.xcore.xwrite0.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite0.selblb)={vdd} v(xdut.xcore.xwrite0.selblbn)={0.04*vdd} v(xdut.xcore.xwrite0.selblbp)={vdd} v(xdut.xcore.xwrite0.selbln)=0 v(xdut.xcore.xwrite0.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite1.ckb)={vdd} v(xdut.xcore.xwrite1.cki)=0 v(xdut.xcore.xwrite1.data)=0 v(xdut.xcore.xwrite1.drvbl)=0 v(xdut.xcore.xwrite1.drvblb)=0
-.nodeset v(xdut.xcore.xwrite1.keepn)=0 v(xdut.xcore.xwrite1.keepp)={0.95*vdd} v(xdut.xcore.xwrite1.lat)=0 v(xdut.xcore.xwrite1.latb)={vdd} v(xdut.xcore.xwrite1.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite1.selblb)={vdd} v(xdut.xcore.xwrite1.selblbn)={0.03*vdd} v(xdut.xcore.xwrite1.selblbp)={vdd} v(xdut.xcore.xwrite1.selbln)=0 v(xdut.xcore.xwrite1.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite10.ckb)={vdd} v(xdut.xcore.xwrite10.cki)=0 v(xdut.xcore.xwrite10.data)=0 v(xdut.xcore.xwrite10.drvbl)=0 v(xdut.xcore.xwrite10.drvblb)=0
-.nodeset v(xdut.xcore.xwrite10.keepn)=0 v(xdut.xcore.xwrite10.keepp)={vdd} v(xdut.xcore.xwrite10.lat)=0 v(xdut.xcore.xwrite10.latb)={vdd} v(xdut.xcore.xwrite10.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite10.selblb)={vdd} v(xdut.xcore.xwrite10.selblbn)={0.03*vdd} v(xdut.xcore.xwrite10.selblbp)={vdd} v(xdut.xcore.xwrite10.selbln)=0 v(xdut.xcore.xwrite10.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite11.ckb)={vdd} v(xdut.xcore.xwrite11.cki)=0 v(xdut.xcore.xwrite11.data)=0 v(xdut.xcore.xwrite11.drvbl)=0 v(xdut.xcore.xwrite11.drvblb)=0
-.nodeset v(xdut.xcore.xwrite11.keepn)=0 v(xdut.xcore.xwrite11.keepp)={0.96*vdd} v(xdut.xcore.xwrite11.lat)=0 v(xdut.xcore.xwrite11.latb)={vdd} v(xdut.xcore.xwrite11.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite11.selblb)={vdd} v(xdut.xcore.xwrite11.selblbn)={0.03*vdd} v(xdut.xcore.xwrite11.selblbp)={vdd} v(xdut.xcore.xwrite11.selbln)=0 v(xdut.xcore.xwrite11.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite12.ckb)={vdd} v(xdut.xcore.xwrite12.cki)=0 v(xdut.xcore.xwrite12.data)=0 v(xdut.xcore.xwrite12.drvbl)=0 v(xdut.xcore.xwrite12.drvblb)=0
-.nodeset v(xdut.xcore.xwrite12.keepn)=0 v(xdut.xcore.xwrite12.keepp)={0.96*vdd} v(xdut.xcore.xwrite12.lat)=0 v(xdut.xcore.xwrite12.latb)={vdd} v(xdut.xcore.xwrite12.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite12.selblb)={vdd} v(xdut.xcore.xwrite12.selblbn)=0 v(xdut.xcore.xwrite12.selblbp)={vdd} v(xdut.xcore.xwrite12.selbln)=0 v(xdut.xcore.xwrite12.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite13.ckb)={vdd} v(xdut.xcore.xwrite13.cki)=0 v(xdut.xcore.xwrite13.data)=0 v(xdut.xcore.xwrite13.drvbl)=0 v(xdut.xcore.xwrite13.drvblb)=0
-.nodeset v(xdut.xcore.xwrite13.keepn)=0 v(xdut.xcore.xwrite13.keepp)={vdd} v(xdut.xcore.xwrite13.lat)=0 v(xdut.xcore.xwrite13.latb)={vdd} v(xdut.xcore.xwrite13.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite13.selblb)={vdd} v(xdut.xcore.xwrite13.selblbn)={0.03*vdd} v(xdut.xcore.xwrite13.selblbp)={vdd} v(xdut.xcore.xwrite13.selbln)=0 v(xdut.xcore.xwrite13.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite14.ckb)={vdd} v(xdut.xcore.xwrite14.cki)=0 v(xdut.xcore.xwrite14.data)=0 v(xdut.xcore.xwrite14.drvbl)=0 v(xdut.xcore.xwrite14.drvblb)=0
-.nodeset v(xdut.xcore.xwrite14.keepn)=0 v(xdut.xcore.xwrite14.keepp)={0.97*vdd} v(xdut.xcore.xwrite14.lat)=0 v(xdut.xcore.xwrite14.latb)={vdd} v(xdut.xcore.xwrite14.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite14.selblb)={vdd} v(xdut.xcore.xwrite14.selblbn)={0.05*vdd} v(xdut.xcore.xwrite14.selblbp)={vdd} v(xdut.xcore.xwrite14.selbln)=0 v(xdut.xcore.xwrite14.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite15.ckb)={vdd} v(xdut.xcore.xwrite15.cki)=0 v(xdut.xcore.xwrite15.data)=0 v(xdut.xcore.xwrite15.drvbl)=0 v(xdut.xcore.xwrite15.drvblb)=0
-.nodeset v(xdut.xcore.xwrite15.keepn)=0 v(xdut.xcore.xwrite15.keepp)={0.97*vdd} v(xdut.xcore.xwrite15.lat)=0 v(xdut.xcore.xwrite15.latb)={vdd} v(xdut.xcore.xwrite15.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite15.selblb)={vdd} v(xdut.xcore.xwrite15.selblbn)={0.03*vdd} v(xdut.xcore.xwrite15.selblbp)={vdd} v(xdut.xcore.xwrite15.selbln)=0 v(xdut.xcore.xwrite15.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite2.ckb)={vdd} v(xdut.xcore.xwrite2.cki)=0 v(xdut.xcore.xwrite2.data)=0 v(xdut.xcore.xwrite2.drvbl)=0 v(xdut.xcore.xwrite2.drvblb)=0
-.nodeset v(xdut.xcore.xwrite2.keepn)=0 v(xdut.xcore.xwrite2.keepp)={vdd} v(xdut.xcore.xwrite2.lat)=0 v(xdut.xcore.xwrite2.latb)={vdd} v(xdut.xcore.xwrite2.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite2.selblb)={vdd} v(xdut.xcore.xwrite2.selblbn)={0.04*vdd} v(xdut.xcore.xwrite2.selblbp)={vdd} v(xdut.xcore.xwrite2.selbln)=0 v(xdut.xcore.xwrite2.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite3.ckb)={vdd} v(xdut.xcore.xwrite3.cki)=0 v(xdut.xcore.xwrite3.data)=0 v(xdut.xcore.xwrite3.drvbl)=0 v(xdut.xcore.xwrite3.drvblb)=0
-.nodeset v(xdut.xcore.xwrite3.keepn)=0 v(xdut.xcore.xwrite3.keepp)={0.97*vdd} v(xdut.xcore.xwrite3.lat)=0 v(xdut.xcore.xwrite3.latb)={vdd} v(xdut.xcore.xwrite3.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite3.selblb)={vdd} v(xdut.xcore.xwrite3.selblbn)={0.04*vdd} v(xdut.xcore.xwrite3.selblbp)={vdd} v(xdut.xcore.xwrite3.selbln)=0 v(xdut.xcore.xwrite3.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite4.ckb)={vdd} v(xdut.xcore.xwrite4.cki)=0 v(xdut.xcore.xwrite4.data)=0 v(xdut.xcore.xwrite4.drvbl)=0 v(xdut.xcore.xwrite4.drvblb)=0
-.nodeset v(xdut.xcore.xwrite4.keepn)=0 v(xdut.xcore.xwrite4.keepp)={0.95*vdd} v(xdut.xcore.xwrite4.lat)=0 v(xdut.xcore.xwrite4.latb)={vdd} v(xdut.xcore.xwrite4.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite4.selblb)={vdd} v(xdut.xcore.xwrite4.selblbn)={0.04*vdd} v(xdut.xcore.xwrite4.selblbp)={vdd} v(xdut.xcore.xwrite4.selbln)=0 v(xdut.xcore.xwrite4.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite5.ckb)={vdd} v(xdut.xcore.xwrite5.cki)=0 v(xdut.xcore.xwrite5.data)=0 v(xdut.xcore.xwrite5.drvbl)=0 v(xdut.xcore.xwrite5.drvblb)=0
-.nodeset v(xdut.xcore.xwrite5.keepn)=0 v(xdut.xcore.xwrite5.keepp)={0.96*vdd} v(xdut.xcore.xwrite5.lat)=0 v(xdut.xcore.xwrite5.latb)={vdd} v(xdut.xcore.xwrite5.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite5.selblb)={vdd} v(xdut.xcore.xwrite5.selblbn)={0.04*vdd} v(xdut.xcore.xwrite5.selblbp)={vdd} v(xdut.xcore.xwrite5.selbln)=0 v(xdut.xcore.xwrite5.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite6.ckb)={vdd} v(xdut.xcore.xwrite6.cki)=0 v(xdut.xcore.xwrite6.data)=0 v(xdut.xcore.xwrite6.drvbl)=0 v(xdut.xcore.xwrite6.drvblb)=0
-.nodeset v(xdut.xcore.xwrite6.keepn)=0 v(xdut.xcore.xwrite6.keepp)={0.97*vdd} v(xdut.xcore.xwrite6.lat)=0 v(xdut.xcore.xwrite6.latb)={vdd} v(xdut.xcore.xwrite6.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite6.selblb)={vdd} v(xdut.xcore.xwrite6.selblbn)={0.04*vdd} v(xdut.xcore.xwrite6.selblbp)={vdd} v(xdut.xcore.xwrite6.selbln)=0 v(xdut.xcore.xwrite6.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite7.ckb)={vdd} v(xdut.xcore.xwrite7.cki)=0 v(xdut.xcore.xwrite7.data)=0 v(xdut.xcore.xwrite7.drvbl)=0 v(xdut.xcore.xwrite7.drvblb)=0
-.nodeset v(xdut.xcore.xwrite7.keepn)=0 v(xdut.xcore.xwrite7.keepp)={0.95*vdd} v(xdut.xcore.xwrite7.lat)=0 v(xdut.xcore.xwrite7.latb)={vdd} v(xdut.xcore.xwrite7.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite7.selblb)={vdd} v(xdut.xcore.xwrite7.selblbn)={0.03*vdd} v(xdut.xcore.xwrite7.selblbp)={vdd} v(xdut.xcore.xwrite7.selbln)=0 v(xdut.xcore.xwrite7.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite8.ckb)={vdd} v(xdut.xcore.xwrite8.cki)=0 v(xdut.xcore.xwrite8.data)=0 v(xdut.xcore.xwrite8.drvbl)=0 v(xdut.xcore.xwrite8.drvblb)=0
-.nodeset v(xdut.xcore.xwrite8.keepn)=0 v(xdut.xcore.xwrite8.keepp)={vdd} v(xdut.xcore.xwrite8.lat)=0 v(xdut.xcore.xwrite8.latb)={vdd} v(xdut.xcore.xwrite8.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite8.selblb)={vdd} v(xdut.xcore.xwrite8.selblbn)={0.04*vdd} v(xdut.xcore.xwrite8.selblbp)={vdd} v(xdut.xcore.xwrite8.selbln)=0 v(xdut.xcore.xwrite8.selblp)={vdd}
-.nodeset v(xdut.xcore.xwrite9.ckb)={vdd} v(xdut.xcore.xwrite9.cki)=0 v(xdut.xcore.xwrite9.data)=0 v(xdut.xcore.xwrite9.drvbl)=0 v(xdut.xcore.xwrite9.drvblb)=0
-.nodeset v(xdut.xcore.xwrite9.keepn)=0 v(xdut.xcore.xwrite9.keepp)={0.97*vdd} v(xdut.xcore.xwrite9.lat)=0 v(xdut.xcore.xwrite9.latb)={vdd} v(xdut.xcore.xwrite9.selbl)={vdd}
-.nodeset v(xdut.xcore.xwrite9.selblb)={vdd} v(xdut.xcore.xwrite9.selblbn)={0.03*vdd} v(xdut.xcore.xwrite9.selblbp)={vdd} v(xdut.xcore.xwrite9.selbln)=0 v(xdut.xcore.xwrite9.selblp)={vdd}
+.nodeset v(xdut.xwrite0.ckb)={vdd} v(xdut.xwrite0.cki)=0 v(xdut.xwrite0.data)=0 v(xdut.pull_bl0)=0 v(xdut.pull_blb0)=0
+.nodeset v(xdut.xwrite0.keepn)=0 v(xdut.xwrite0.keepp)={0.98*vdd} v(xdut.xwrite0.lat)=0 v(xdut.xwrite0.latb)={vdd} v(xdut.xwrite0.selbl)={vdd}
+.nodeset v(xdut.xwrite0.selblb)={vdd} v(xdut.xwrite0.selblbn)={0.04*vdd} v(xdut.xwrite0.selbln)=0
+.nodeset v(xdut.xwrite1.ckb)={vdd} v(xdut.xwrite1.cki)=0 v(xdut.xwrite1.data)=0 v(xdut.pull_bl1)=0 v(xdut.pull_blb1)=0
+.nodeset v(xdut.xwrite1.keepn)=0 v(xdut.xwrite1.keepp)={0.95*vdd} v(xdut.xwrite1.lat)=0 v(xdut.xwrite1.latb)={vdd} v(xdut.xwrite1.selbl)={vdd}
+.nodeset v(xdut.xwrite1.selblb)={vdd} v(xdut.xwrite1.selblbn)={0.03*vdd} v(xdut.xwrite1.selbln)=0
+.nodeset v(xdut.xwrite10.ckb)={vdd} v(xdut.xwrite10.cki)=0 v(xdut.xwrite10.data)=0 v(xdut.pull_bl10)=0 v(xdut.pull_blb10)=0
+.nodeset v(xdut.xwrite10.keepn)=0 v(xdut.xwrite10.keepp)={vdd} v(xdut.xwrite10.lat)=0 v(xdut.xwrite10.latb)={vdd} v(xdut.xwrite10.selbl)={vdd}
+.nodeset v(xdut.xwrite10.selblb)={vdd} v(xdut.xwrite10.selblbn)={0.03*vdd} v(xdut.xwrite10.selbln)=0
+.nodeset v(xdut.xwrite11.ckb)={vdd} v(xdut.xwrite11.cki)=0 v(xdut.xwrite11.data)=0 v(xdut.pull_bl11)=0 v(xdut.pull_blb11)=0
+.nodeset v(xdut.xwrite11.keepn)=0 v(xdut.xwrite11.keepp)={0.96*vdd} v(xdut.xwrite11.lat)=0 v(xdut.xwrite11.latb)={vdd} v(xdut.xwrite11.selbl)={vdd}
+.nodeset v(xdut.xwrite11.selblb)={vdd} v(xdut.xwrite11.selblbn)={0.03*vdd} v(xdut.xwrite11.selbln)=0
+.nodeset v(xdut.xwrite12.ckb)={vdd} v(xdut.xwrite12.cki)=0 v(xdut.xwrite12.data)=0 v(xdut.pull_bl12)=0 v(xdut.pull_blb12)=0
+.nodeset v(xdut.xwrite12.keepn)=0 v(xdut.xwrite12.keepp)={0.96*vdd} v(xdut.xwrite12.lat)=0 v(xdut.xwrite12.latb)={vdd} v(xdut.xwrite12.selbl)={vdd}
+.nodeset v(xdut.xwrite12.selblb)={vdd} v(xdut.xwrite12.selblbn)=0 v(xdut.xwrite12.selbln)=0
+.nodeset v(xdut.xwrite13.ckb)={vdd} v(xdut.xwrite13.cki)=0 v(xdut.xwrite13.data)=0 v(xdut.pull_bl13)=0 v(xdut.pull_blb13)=0
+.nodeset v(xdut.xwrite13.keepn)=0 v(xdut.xwrite13.keepp)={vdd} v(xdut.xwrite13.lat)=0 v(xdut.xwrite13.latb)={vdd} v(xdut.xwrite13.selbl)={vdd}
+.nodeset v(xdut.xwrite13.selblb)={vdd} v(xdut.xwrite13.selblbn)={0.03*vdd} v(xdut.xwrite13.selbln)=0
+.nodeset v(xdut.xwrite14.ckb)={vdd} v(xdut.xwrite14.cki)=0 v(xdut.xwrite14.data)=0 v(xdut.pull_bl14)=0 v(xdut.pull_blb14)=0
+.nodeset v(xdut.xwrite14.keepn)=0 v(xdut.xwrite14.keepp)={0.97*vdd} v(xdut.xwrite14.lat)=0 v(xdut.xwrite14.latb)={vdd} v(xdut.xwrite14.selbl)={vdd}
+.nodeset v(xdut.xwrite14.selblb)={vdd} v(xdut.xwrite14.selblbn)={0.05*vdd} v(xdut.xwrite14.selbln)=0
+.nodeset v(xdut.xwrite15.ckb)={vdd} v(xdut.xwrite15.cki)=0 v(xdut.xwrite15.data)=0 v(xdut.pull_bl15)=0 v(xdut.pull_blb15)=0
+.nodeset v(xdut.xwrite15.keepn)=0 v(xdut.xwrite15.keepp)={0.97*vdd} v(xdut.xwrite15.lat)=0 v(xdut.xwrite15.latb)={vdd} v(xdut.xwrite15.selbl)={vdd}
+.nodeset v(xdut.xwrite15.selblb)={vdd} v(xdut.xwrite15.selblbn)={0.03*vdd} v(xdut.xwrite15.selbln)=0
+.nodeset v(xdut.xwrite2.ckb)={vdd} v(xdut.xwrite2.cki)=0 v(xdut.xwrite2.data)=0 v(xdut.pull_bl2)=0 v(xdut.pull_blb2)=0
+.nodeset v(xdut.xwrite2.keepn)=0 v(xdut.xwrite2.keepp)={vdd} v(xdut.xwrite2.lat)=0 v(xdut.xwrite2.latb)={vdd} v(xdut.xwrite2.selbl)={vdd}
+.nodeset v(xdut.xwrite2.selblb)={vdd} v(xdut.xwrite2.selblbn)={0.04*vdd} v(xdut.xwrite2.selbln)=0
+.nodeset v(xdut.xwrite3.ckb)={vdd} v(xdut.xwrite3.cki)=0 v(xdut.xwrite3.data)=0 v(xdut.pull_bl3)=0 v(xdut.pull_blb3)=0
+.nodeset v(xdut.xwrite3.keepn)=0 v(xdut.xwrite3.keepp)={0.97*vdd} v(xdut.xwrite3.lat)=0 v(xdut.xwrite3.latb)={vdd} v(xdut.xwrite3.selbl)={vdd}
+.nodeset v(xdut.xwrite3.selblb)={vdd} v(xdut.xwrite3.selblbn)={0.04*vdd} v(xdut.xwrite3.selbln)=0
+.nodeset v(xdut.xwrite4.ckb)={vdd} v(xdut.xwrite4.cki)=0 v(xdut.xwrite4.data)=0 v(xdut.pull_bl4)=0 v(xdut.pull_blb4)=0
+.nodeset v(xdut.xwrite4.keepn)=0 v(xdut.xwrite4.keepp)={0.95*vdd} v(xdut.xwrite4.lat)=0 v(xdut.xwrite4.latb)={vdd} v(xdut.xwrite4.selbl)={vdd}
+.nodeset v(xdut.xwrite4.selblb)={vdd} v(xdut.xwrite4.selblbn)={0.04*vdd} v(xdut.xwrite4.selbln)=0
+.nodeset v(xdut.xwrite5.ckb)={vdd} v(xdut.xwrite5.cki)=0 v(xdut.xwrite5.data)=0 v(xdut.pull_bl5)=0 v(xdut.pull_blb5)=0
+.nodeset v(xdut.xwrite5.keepn)=0 v(xdut.xwrite5.keepp)={0.96*vdd} v(xdut.xwrite5.lat)=0 v(xdut.xwrite5.latb)={vdd} v(xdut.xwrite5.selbl)={vdd}
+.nodeset v(xdut.xwrite5.selblb)={vdd} v(xdut.xwrite5.selblbn)={0.04*vdd} v(xdut.xwrite5.selbln)=0
+.nodeset v(xdut.xwrite6.ckb)={vdd} v(xdut.xwrite6.cki)=0 v(xdut.xwrite6.data)=0 v(xdut.pull_bl6)=0 v(xdut.pull_blb6)=0
+.nodeset v(xdut.xwrite6.keepn)=0 v(xdut.xwrite6.keepp)={0.97*vdd} v(xdut.xwrite6.lat)=0 v(xdut.xwrite6.latb)={vdd} v(xdut.xwrite6.selbl)={vdd}
+.nodeset v(xdut.xwrite6.selblb)={vdd} v(xdut.xwrite6.selblbn)={0.04*vdd} v(xdut.xwrite6.selbln)=0
+.nodeset v(xdut.xwrite7.ckb)={vdd} v(xdut.xwrite7.cki)=0 v(xdut.xwrite7.data)=0 v(xdut.pull_bl7)=0 v(xdut.pull_blb7)=0
+.nodeset v(xdut.xwrite7.keepn)=0 v(xdut.xwrite7.keepp)={0.95*vdd} v(xdut.xwrite7.lat)=0 v(xdut.xwrite7.latb)={vdd} v(xdut.xwrite7.selbl)={vdd}
+.nodeset v(xdut.xwrite7.selblb)={vdd} v(xdut.xwrite7.selblbn)={0.03*vdd} v(xdut.xwrite7.selbln)=0
+.nodeset v(xdut.xwrite8.ckb)={vdd} v(xdut.xwrite8.cki)=0 v(xdut.xwrite8.data)=0 v(xdut.pull_bl8)=0 v(xdut.pull_blb8)=0
+.nodeset v(xdut.xwrite8.keepn)=0 v(xdut.xwrite8.keepp)={vdd} v(xdut.xwrite8.lat)=0 v(xdut.xwrite8.latb)={vdd} v(xdut.xwrite8.selbl)={vdd}
+.nodeset v(xdut.xwrite8.selblb)={vdd} v(xdut.xwrite8.selblbn)={0.04*vdd} v(xdut.xwrite8.selbln)=0
+.nodeset v(xdut.xwrite9.ckb)={vdd} v(xdut.xwrite9.cki)=0 v(xdut.xwrite9.data)=0 v(xdut.pull_bl9)=0 v(xdut.pull_blb9)=0
+.nodeset v(xdut.xwrite9.keepn)=0 v(xdut.xwrite9.keepp)={0.97*vdd} v(xdut.xwrite9.lat)=0 v(xdut.xwrite9.latb)={vdd} v(xdut.xwrite9.selbl)={vdd}
+.nodeset v(xdut.xwrite9.selblb)={vdd} v(xdut.xwrite9.selblbn)={0.03*vdd} v(xdut.xwrite9.selbln)=0
 .nodeset v(xdut.xsense0.hold)={vdd} v(xdut.xsense0.holdb)=0 v(xdut.xsense0.holdbn)=0 v(xdut.xsense0.holdn)={0.87*vdd} v(xdut.xsense0.outl)=0
 .nodeset v(xdut.xsense0.outr)=0 v(xdut.xsense0.resetn)={vdd} v(xdut.xsense0.setn)={vdd} v(xdut.xsense0.top)={0.06*vdd}
 .nodeset v(xdut.xsense1.hold)={vdd} v(xdut.xsense1.holdb)=0 v(xdut.xsense1.holdbn)=0 v(xdut.xsense1.holdn)={0.87*vdd} v(xdut.xsense1.outl)=0

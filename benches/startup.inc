@@ -45,9 +45,44 @@ rd13 d13 0 500
 rd14 d14 0 500
 rd15 d15 0 500
 
+* outputs of the write drivers, low outside a write
+rpull_bl0 pull_bl0 0 500
+rpull_bl1 pull_bl1 0 500
+rpull_bl2 pull_bl2 0 500
+rpull_bl3 pull_bl3 0 500
+rpull_bl4 pull_bl4 0 500
+rpull_bl5 pull_bl5 0 500
+rpull_bl6 pull_bl6 0 500
+rpull_bl7 pull_bl7 0 500
+rpull_bl8 pull_bl8 0 500
+rpull_bl9 pull_bl9 0 500
+rpull_bl10 pull_bl10 0 500
+rpull_bl11 pull_bl11 0 500
+rpull_bl12 pull_bl12 0 500
+rpull_bl13 pull_bl13 0 500
+rpull_bl14 pull_bl14 0 500
+rpull_bl15 pull_bl15 0 500
+rpull_blb0 pull_blb0 0 500
+rpull_blb1 pull_blb1 0 500
+rpull_blb2 pull_blb2 0 500
+rpull_blb3 pull_blb3 0 500
+rpull_blb4 pull_blb4 0 500
+rpull_blb5 pull_blb5 0 500
+rpull_blb6 pull_blb6 0 500
+rpull_blb7 pull_blb7 0 500
+rpull_blb8 pull_blb8 0 500
+rpull_blb9 pull_blb9 0 500
+rpull_blb10 pull_blb10 0 500
+rpull_blb11 pull_blb11 0 500
+rpull_blb12 pull_blb12 0 500
+rpull_blb13 pull_blb13 0 500
+rpull_blb14 pull_blb14 0 500
+rpull_blb15 pull_blb15 0 500
+
 xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
-+ ck wlen pcbl pcblb eq_n sae wen a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ ck wlen pcbl pcblb eq_n sae a0 a1 a2 a3
++ pull_bl0 pull_bl1 pull_bl2 pull_bl3 pull_bl4 pull_bl5 pull_bl6 pull_bl7 pull_bl8 pull_bl9 pull_bl10 pull_bl11 pull_bl12 pull_bl13 pull_bl14 pull_bl15
++ pull_blb0 pull_blb1 pull_blb2 pull_blb3 pull_blb4 pull_blb5 pull_blb6 pull_blb7 pull_blb8 pull_blb9 pull_blb10 pull_blb11 pull_blb12 pull_blb13 pull_blb14 pull_blb15
 + dil0 dil1 dil2 dil3 dil4 dil5 dil6 dil7 dil8 dil9 dil10 dil11 dil12 dil13 dil14 dil15
 + dir0 dir1 dir2 dir3 dir4 dir5 dir6 dir7 dir8 dir9 dir10 dir11 dir12 dir13 dir14 dir15 keyram_core
 

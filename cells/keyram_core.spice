@@ -1,6 +1,7 @@
 .subckt keyram_core VDD VSS PWR_EN MID RDY_RAW CLEAR MARGIN_EN MARGIN_POL WL_ALL
-+ CK WLEN PCBL PCBLB EQ_N SAE WEN A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ CK WLEN PCBL PCBLB EQ_N SAE A0 A1 A2 A3
++ PULL_BL0 PULL_BL1 PULL_BL2 PULL_BL3 PULL_BL4 PULL_BL5 PULL_BL6 PULL_BL7 PULL_BL8 PULL_BL9 PULL_BL10 PULL_BL11 PULL_BL12 PULL_BL13 PULL_BL14 PULL_BL15
++ PULL_BLB0 PULL_BLB1 PULL_BLB2 PULL_BLB3 PULL_BLB4 PULL_BLB5 PULL_BLB6 PULL_BLB7 PULL_BLB8 PULL_BLB9 PULL_BLB10 PULL_BLB11 PULL_BLB12 PULL_BLB13 PULL_BLB14 PULL_BLB15
 + DIL0 DIL1 DIL2 DIL3 DIL4 DIL5 DIL6 DIL7 DIL8 DIL9 DIL10 DIL11 DIL12 DIL13 DIL14 DIL15
 + DIR0 DIR1 DIR2 DIR3 DIR4 DIR5 DIR6 DIR7 DIR8 DIR9 DIR10 DIR11 DIR12 DIR13 DIR14 DIR15
 
@@ -32,23 +33,24 @@ xprecharge15 VDD VSS VDDA PCBL PCBLB EQ_N BL15 BLB15 keyram_precharge
 xdecoder VDD VSS CK A0 A1 A2 A3 WLEN WL_ALL CLEAR MARGIN_EN PWR_EN WLTAP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 keyram_decoder
 
-* write drivers
-xwrite0 VDD VSS CK D0 WEN CLEAR BL0 BLB0 keyram_write
-xwrite1 VDD VSS CK D1 WEN CLEAR BL1 BLB1 keyram_write
-xwrite2 VDD VSS CK D2 WEN CLEAR BL2 BLB2 keyram_write
-xwrite3 VDD VSS CK D3 WEN CLEAR BL3 BLB3 keyram_write
-xwrite4 VDD VSS CK D4 WEN CLEAR BL4 BLB4 keyram_write
-xwrite5 VDD VSS CK D5 WEN CLEAR BL5 BLB5 keyram_write
-xwrite6 VDD VSS CK D6 WEN CLEAR BL6 BLB6 keyram_write
-xwrite7 VDD VSS CK D7 WEN CLEAR BL7 BLB7 keyram_write
-xwrite8 VDD VSS CK D8 WEN CLEAR BL8 BLB8 keyram_write
-xwrite9 VDD VSS CK D9 WEN CLEAR BL9 BLB9 keyram_write
-xwrite10 VDD VSS CK D10 WEN CLEAR BL10 BLB10 keyram_write
-xwrite11 VDD VSS CK D11 WEN CLEAR BL11 BLB11 keyram_write
-xwrite12 VDD VSS CK D12 WEN CLEAR BL12 BLB12 keyram_write
-xwrite13 VDD VSS CK D13 WEN CLEAR BL13 BLB13 keyram_write
-xwrite14 VDD VSS CK D14 WEN CLEAR BL14 BLB14 keyram_write
-xwrite15 VDD VSS CK D15 WEN CLEAR BL15 BLB15 keyram_write
+* bitline pull-downs
+* The write logic that drives them sits in the top cell, so that no power-up simulates it.
+xpulldown0 VSS CLEAR PULL_BL0 PULL_BLB0 BL0 BLB0 keyram_pulldown
+xpulldown1 VSS CLEAR PULL_BL1 PULL_BLB1 BL1 BLB1 keyram_pulldown
+xpulldown2 VSS CLEAR PULL_BL2 PULL_BLB2 BL2 BLB2 keyram_pulldown
+xpulldown3 VSS CLEAR PULL_BL3 PULL_BLB3 BL3 BLB3 keyram_pulldown
+xpulldown4 VSS CLEAR PULL_BL4 PULL_BLB4 BL4 BLB4 keyram_pulldown
+xpulldown5 VSS CLEAR PULL_BL5 PULL_BLB5 BL5 BLB5 keyram_pulldown
+xpulldown6 VSS CLEAR PULL_BL6 PULL_BLB6 BL6 BLB6 keyram_pulldown
+xpulldown7 VSS CLEAR PULL_BL7 PULL_BLB7 BL7 BLB7 keyram_pulldown
+xpulldown8 VSS CLEAR PULL_BL8 PULL_BLB8 BL8 BLB8 keyram_pulldown
+xpulldown9 VSS CLEAR PULL_BL9 PULL_BLB9 BL9 BLB9 keyram_pulldown
+xpulldown10 VSS CLEAR PULL_BL10 PULL_BLB10 BL10 BLB10 keyram_pulldown
+xpulldown11 VSS CLEAR PULL_BL11 PULL_BLB11 BL11 BLB11 keyram_pulldown
+xpulldown12 VSS CLEAR PULL_BL12 PULL_BLB12 BL12 BLB12 keyram_pulldown
+xpulldown13 VSS CLEAR PULL_BL13 PULL_BLB13 BL13 BLB13 keyram_pulldown
+xpulldown14 VSS CLEAR PULL_BL14 PULL_BLB14 BL14 BLB14 keyram_pulldown
+xpulldown15 VSS CLEAR PULL_BL15 PULL_BLB15 BL15 BLB15 keyram_pulldown
 
 * sense amplifier inputs
 xsense_input0 VDD VSS SAE BL0 BLB0 DIL0 DIR0 keyram_sense_input
