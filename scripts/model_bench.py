@@ -31,9 +31,9 @@ LEVELS = (0.3, 0.35, 0.4, 0.45, 0.5)
 # threshold offset on one reference device that sets its transconductance, in V
 PROBE = 0.005
 
-# The power-up runs as long as the start-up bench's, because a near-tie cell at ss and -40 C
-# is still unsplit at 2 us. A cell whose nodes are not split by most of the supply at the end
-# fails the bench.
+# The power-up runs over the function bench's window, not the start-up bench's shorter one,
+# because a near-tie cell at ss and -40 C is still unsplit at 2 us. A cell whose nodes are not
+# split by most of the supply at the end fails the bench.
 STOP = startup_bench.STOP
 SETTLED = 0.8
 

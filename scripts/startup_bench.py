@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -23,12 +24,17 @@ CORNERS = {"lc": (1.08, -40), "lh": (1.08, 125), "hc": (1.32, -40), "hh": (1.32,
 # partner seed of the uniqueness bench, far from the seeds of the samples
 PARTNER_SEED = 99991
 
-# RDY_RAW comes near 3.3 us at ss; the function bench reads after it, and every power-up takes
-# the same window, so that the macro's power-up here is the function bench's.
+# RDY_RAW comes near 3.3 us at ss, and the function bench reads after it. The start-up benches
+# need only settled cells, which they have once VDDA passes 90% near 1.8 us at tt, so their
+# power-ups stop at 2.6 us; every cell is checked to be settled there.
 STOP = "3600n"
+STARTUP_STOP = "2600n"
 MAXIMUM_STEP = "5n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
+
+# charge tolerance of the step check's reference runs, a tenth of the shared one
+TIGHT_CHGTOL = "1e-18"
 
 # The divider's enable stack, about 0.7 kohm on, as a length of its 2 um rppd segments.
 STACK_LENGTH = 5.3
@@ -55,6 +61,7 @@ meas tran t_enable when v(pwr_en)=$&level50 rise=1
 let at_enable = floor(t_enable / step)
 let residue = 0
 let split = 0
+let unsettled = 0
 let r = 0
 while r lt 16
   let c = 0
@@ -63,6 +70,7 @@ while r lt 16
     let qb = v({array}.xc{{$&r}}_{{$&c}}_qb)
     let residue = max(residue, max(abs(q[at_enable]), abs(qb[at_enable])))
     let split = max(split, abs(q[at_enable] - qb[at_enable]))
+    let unsettled = unsettled + (abs(q[last] - qb[last]) lt level50)
     let bit = q[last] gt qb[last]
     echo "cell $&r $&c $&bit"
     let c = c + 1
@@ -73,6 +81,7 @@ let residue_mv = 1000 * residue
 let split_mv = 1000 * split
 echo "residue_mv = $&residue_mv"
 echo "split_mv = $&split_mv"
+echo "unsettled = $&unsettled"
 {release}.endc
 .end
 """
@@ -194,13 +203,19 @@ def set_divider(netlist, m, k):
     return netlist[:start] + block + netlist[end:]
 
 
-def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
+def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP, chgtol=None):
     """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell.
 
-    Output starts at START, which changes nothing in the simulation itself.
+    Output starts at START, which changes nothing in the simulation itself. CHGTOL replaces the
+    shared charge tolerance, for the comparison with tighter controls only.
     """
     text = read(STIMULUS)
-    text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: read(CONTROLS), text,
+    controls = read(CONTROLS)
+    if chgtol is not None:
+        controls, count = re.subn(r"\bchgtol=\S+", f"chgtol={chgtol}", controls)
+        if count != 1:
+            raise BenchError(f"{CONTROLS}: expected one chgtol")
+    text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: controls, text,
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
@@ -211,6 +226,9 @@ def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
     if macro:
         start, end = instance_span(text, "xcore")
         text = text[:start] + text[end:]
+        text, count = re.subn(r"^rpull_blb?\d+\s.*\n", "", text, flags=re.MULTILINE)
+        if count == 0:
+            raise BenchError(f"{STIMULUS}: no write driver outputs (rpull_bl...) to remove")
         start, end = instance_span(text, "xcontrol")
         outputs = " ".join(f"q{bit}" for bit in range(16))
         data = " ".join(f"d{bit}" for bit in range(16))
@@ -218,6 +236,10 @@ def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
                f"+ clear margin_en margin_pol wl_all keyram\n")
         loads = "".join(f"cq{bit} q{bit} 0 10f\n" for bit in range(16))
         text = text[:start] + top + loads + text[end:]
+    else:
+        text, count = re.subn(r"^rd\d+\s.*\n", "", text, flags=re.MULTILINE)
+        if count == 0:
+            raise BenchError(f"{STIMULUS}: no data inputs (rd...) to remove")
     return text
 
 
@@ -290,7 +312,7 @@ class PowerUp:
     """One power-up deck: conditions, mode and netlist edits."""
 
     def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
-                 maximum_step=MAXIMUM_STEP, edit=None, stop=STOP, extra=""):
+                 maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra="", chgtol=None):
         self.name = name
         self.header = header
         self.margin_en = margin_en
@@ -301,6 +323,7 @@ class PowerUp:
         self.edit = edit
         self.stop = stop
         self.extra = extra
+        self.chgtol = chgtol
 
     def deck(self, netlist):
         if self.edit:
@@ -317,7 +340,7 @@ class PowerUp:
         control = CONTROL.format(array=array, supply=supply, release=release + self.extra, taps=taps)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
-                f"{stimulus(self.maximum_step, self.macro, stop=self.stop)}\n{control}")
+                f"{stimulus(self.maximum_step, self.macro, stop=self.stop, chgtol=self.chgtol)}\n{control}")
 
 
 def write_deck(folder, power_up, netlist):
@@ -346,15 +369,23 @@ def run(path, power_up):
     with open(os.path.join(path, f"{power_up.name}.bits"), "w") as handle:
         handle.write(stats.format_bits(bits))
     figures = {figure: parse_figure(result.stdout, figure, power_up.name) for figure in ("residue_mv", "split_mv")}
+    unsettled = parse_figure(result.stdout, "unsettled", power_up.name)
+    if unsettled:
+        raise BenchError(f"{power_up.name}: {unsettled:g} cells split by less than half the supply at the end, see {path}/run.log")
     if power_up.margin_en:
         for figure in ("vdda_release_mv", "tap_m", "tap_k"):
             figures[figure] = parse_figure(result.stdout, figure, power_up.name)
     return bits, figures
 
 
+# power-ups simulated by this process, for the CPU time per power-up
+SIMULATED = []
+
+
 def run_all(folder, power_ups, netlist):
     """Every power-up as its own process, one thread each; results by name."""
     paths = {power_up.name: write_deck(folder, power_up, netlist) for power_up in power_ups}
+    SIMULATED.extend(paths)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {power_up.name: pool.submit(run, paths[power_up.name], power_up) for power_up in power_ups}
         return {name: future.result() for name, future in futures.items()}
@@ -372,20 +403,23 @@ def uniqueness(folder, header, netlist, seed):
 
 
 def step_check(folder, header, netlist):
-    """Halving the maximum time step must change no start-up bit, at enrollment and at each corner."""
+    """Halving the maximum time step, or taking the tighter charge tolerance, must change no
+    start-up bit, at enrollment and at each corner."""
     conditions = {"enrollment": ENROLLMENT, **CORNERS}
     power_ups = []
     for name, (vdd, temp) in conditions.items():
         at = header_at(header, vdd, temp)
         power_ups.append(PowerUp(f"{name}_step", at))
         power_ups.append(PowerUp(f"{name}_half_step", at, maximum_step=halved(MAXIMUM_STEP)))
+        power_ups.append(PowerUp(f"{name}_tight", at, chgtol=TIGHT_CHGTOL))
     results = run_all(folder, power_ups, netlist)
-    total = 0
-    for name in conditions:
-        differ = len(stats.differing(results[f"{name}_step"][0], results[f"{name}_half_step"][0]))
-        total += differ
-        print(f"step_diff_{name}_bits = {differ}")
-    print(f"step_diff_bits = {total}")
+    for check in ("half_step", "tight"):
+        total = 0
+        for name in conditions:
+            differ = len(stats.differing(results[f"{name}_step"][0], results[f"{name}_{check}"][0]))
+            total += differ
+            print(f"{check}_diff_{name}_bits = {differ}")
+        print(f"{check}_diff_bits = {total}")
 
 
 def halved(step):
@@ -498,6 +532,9 @@ def main():
             uniqueness(folder, header, netlist, int(environment("SIGNOFF_SEED")))
         else:
             reproducibility(folder, header, netlist)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"power_ups = {len(SIMULATED)}")
+        print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
     except (BenchError, stats.BitsError) as error:
         sys.exit(f"startup_bench: {error}")
 

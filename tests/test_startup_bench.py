@@ -1,4 +1,6 @@
 import os
+import shutil
+import tempfile
 import sys
 import unittest
 
@@ -117,15 +119,20 @@ class Stimulus(unittest.TestCase):
         self.saved = bench.STIMULUS, bench.CONTROLS
         bench.STIMULUS = os.path.join(HERE, "cases", "stimulus_small.inc")
         bench.CONTROLS = os.path.join(HERE, "..", "benches", "powerup_controls.inc")
+        self.folder = tempfile.mkdtemp()
 
     def tearDown(self):
         bench.STIMULUS, bench.CONTROLS = self.saved
+        shutil.rmtree(self.folder)
 
     def test_controls_inlined_and_step_set(self):
         text = bench.stimulus("2n")
-        self.assertIn("chgtol=1e-18", text)
+        self.assertIn(".options chgtol=", text)
         self.assertNotIn(".include", text)
         self.assertIn(f".tran 1n {bench.STOP} 0 2n\n", text)
+        self.assertNotIn("rd0 ", text)
+        self.assertIn("rpull_bl0 pull_bl0 0 500\n", text)
+        self.assertIn("rpull_blb0 pull_blb0 0 500\n", text)
 
     def test_macro_replaces_core_and_control(self):
         text = bench.stimulus(macro=True)
@@ -135,6 +142,26 @@ class Stimulus(unittest.TestCase):
         self.assertIn("+ q0 q1 q2", text)
         self.assertIn("cq15 q15 0 10f", text)
         self.assertIn("cmid mid 0 10f", text)
+        self.assertIn("rd1 d1 0 500\n", text)
+        self.assertNotIn("rpull_", text)
+
+    def test_charge_tolerance_replaced(self):
+        text = bench.stimulus(chgtol="1e-19")
+        self.assertIn("chgtol=1e-19 ", text)
+        self.assertEqual(text.count("chgtol="), 1)
+
+    def test_missing_tie_offs_fail(self):
+        for macro in (False, True):
+            with self.subTest(macro=macro):
+                bench.STIMULUS = os.path.join(HERE, "cases", "stimulus_small.inc")
+                text = bench.read(bench.STIMULUS)
+                cut = os.path.join(self.folder, "cut.inc")
+                prefix = "rpull_" if macro else "rd"
+                with open(cut, "w") as handle:
+                    handle.write("".join(line for line in text.splitlines(True) if not line.startswith(prefix)))
+                bench.STIMULUS = cut
+                with self.assertRaises(bench.BenchError):
+                    bench.stimulus(macro=macro)
 
     def test_halved_step(self):
         self.assertEqual(bench.halved("4n"), "2n")
