@@ -88,12 +88,16 @@ step-check:
 	KEYRAM_STEP_CHECK=1 signoff sim $(CONFIG) uniqueness --corner tt --samples 2 \
 	  --out build/signoff/step_check 2>&1 | tee doc/runs/step_check.txt
 
-# m and k of the margin divider, on seeds that CI does not score; the zero-skew share for each m
-MARGIN_GRID ?= 0.75:0.7 0.75:0.55 0.85:0.8 0.85:0.65 0.95:0.85
+# m and k of the margin divider on samples 30001 to 30004 (--seed 3), which CI does not score, with
+# the zero-skew share for each m; one sample at a time, its power-ups on KEYRAM_WORKERS cores.
+# The round's record in doc/runs/margin_search.txt is written from the samples' command logs.
+MARGIN_GRID ?= 0.75:0.4 0.75:0.34 0.75:0.3 0.75:0.27 0.75:0.2 0.68:0.31 0.68:0.27
+MARGIN_SAMPLES ?= 4
+MARGIN_OUT ?= build/signoff/margin_search
 margin-search:
-	mkdir -p doc/runs
-	KEYRAM_MARGIN_GRID="$(MARGIN_GRID)" signoff sim $(CONFIG) reproducibility --corner tt --samples 2 --seed 7 \
-	  --out build/signoff/margin_search 2>&1 | tee doc/runs/margin_search.txt
+	mkdir -p $(dir $(MARGIN_OUT))
+	KEYRAM_MARGIN_GRID="$(MARGIN_GRID)" signoff sim $(CONFIG) reproducibility --corner tt --samples $(MARGIN_SAMPLES) \
+	  --seed 3 -j 1 --out $(MARGIN_OUT) 2>&1 | tee $(MARGIN_OUT).txt
 
 sensitivity:
 	mkdir -p doc/runs

@@ -23,21 +23,39 @@ xtap_comp_ip TAP_COMP TAP_COMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * divider
-* The wordline tap sits above the bitline tap. An access device at the wordline tap is still in
-* weak inversion while the cells decide at a VDDA of 0.35 to 0.45 V, and only a bitline pulled well
-* below the node voltage moves its current, so the skew needs m high and k low. Segment ratio
-* top : middle : bottom with the enable stack is 0.25 : 0.20 : 0.55 at 8.0 kohm total, which
-* measures m = 0.68 and k = 0.43 at the WL_ALL release, the resistor heads counting on the short
-* segments. Retune by length only, so width and heads stay equal.
-xdiv_top VDDA WLTAP VSS rppd w=2u l=15.2u b=0  $ 0.25
-xdiv_mid WLTAP BLTAP VSS rppd w=2u l=12.16u b=0  $ 0.20
-xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=28.14u b=0  $ 0.55 with the stack
+* Unloaded, the taps sit at the length ratios, with the enable stack and bypass counted as 5.9 um
+* of the bottom segment. Under load the bitline tap sags, because the cells that have decided draw
+* read current from the tapped bitlines while the near-tie cells still decide (VDDA of 0.45 to
+* 0.6 V), so the string is 4.8 kohm in the mode until VDDA passes the detector's trip. Retune by
+* length only, so that width and heads stay equal.
+xdiv_top VDDA WLTAP VSS rppd w=2u l=9.12u b=0  $ m = 0.75
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=16.43u b=0  $ k = 0.30
+xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=5.05u b=0
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
 * Longer channels leak more here because of the halo implant.
 xdiv_en_a DIV_FOOT MARGIN_EN DIV_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 0.7 kohm on
-xdiv_en_b DIV_STACK MARGIN_EN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdiv_en_b DIV_STACK MARGIN_EN DIV_LIMIT VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* current limit
+* Above the trip the limit segment comes in series, so that the divider draws at most 181 uA
+* at 1.32 V, less than the 8.2 kohm string before it.
+xdiv_limit DIV_LIMIT VSS VSS rppd w=2u l=16.7u b=0  $ 2.2 kohm
+xdiv_bypass DIV_LIMIT STIFF VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ 0.1 kohm
+
+* vdda detector
+* STIFF is high in the mode while VDDA is below the trip, 0.77 V at tt and 1.2 V, past the WL_ALL
+* release near 0.55 V. The trip cannot rise above VDD less a PMOS threshold, and at ss, -40 C
+* and 1.08 V it comes down to 0.58 V.
+xdetect_pa DETECT_STACK ENABLE_B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdetect_pb DETECT VDDA DETECT_STACK VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdetect_na DETECT VDDA VSS VSS sg13_lv_nmos w=0.3u l=6u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ weak, sets the trip high
+xdetect_nb DETECT ENABLE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xdetect_ip DETECT_B DETECT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdetect_in DETECT_B DETECT VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xstiff_p STIFF DETECT_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xstiff_n STIFF DETECT_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * rails
 * Both bitlines of a column are driven through equal gates in margining, one from

@@ -186,6 +186,24 @@ and the search on unscored seeds set m = 0.68 and k = 0.43 (measured). On the CI
 4.7 and 7.8% and covers 7 of 8 and 5 of 6 flips, still short of 90%. A wordline at VDDA itself with
 a lower bitline tap is the next step.
 
+Bitline tap sags under the decided cells' read current
+------------------------------------------------------
+
+The margin divider's taps measured well below their length ratios at the WL_ALL release (0.43 for
+a bitline tap of 0.55, 0.19 for 0.30), which was first put down to the resistor heads. A slow
+ramp of the margin block alone gives taps within 0.003 of the length ratios, so the shortfall is
+load. Cells that have decided draw read current from the tapped bitlines through their access
+devices, whose gates sit at the wordline tap. In a power-up of sample 30001 at k = 0.30 nominal on
+the 8.2 kohm string that current was 3.6 uA at a VDDA of 0.45 V, 18 uA at 0.50 V and 34 uA at the
+release, against a divider current of 54 uA, so the tap fell by 2.0, 8.4 and 15.3% of the skew
+between the bitlines. The cells that margining must flag decide last: the 23 cells flagged in
+that run had decided at a VDDA of 0.43 to 0.57 V in the normal power-up, where the median cell
+decides at 0.41 V. The string is now 4.8 kohm while VDDA is below a detector's trip (0.77 V at tt)
+and gains a 2.2 kohm limit segment above it, so that the current at 1.32 V stays within the
+divider's 200 uA. On the same run the sag became 1.0% of the skew at 0.45 V, 5.4% at 0.50 V and
+11% at the release. The enable stack is unchanged, and the mode-off divider current with it
+(3.64 nA at ff, 125 C, sample 1, in a ramp of the margin block alone).
+
 Read power above its limit after the cell grew
 ----------------------------------------------
 

@@ -30,8 +30,8 @@ MAXIMUM_STEP = "5n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
 
-# The divider's enable stack, about 0.7 kohm on, as a length of its 2 um rppd segments.
-STACK_LENGTH = 5.3
+# The divider's enable stack and limit bypass, about 0.78 kohm on, as a length of its 2 um rppd segments.
+STACK_LENGTH = 5.9
 
 CONTROL = """
 .control
@@ -77,16 +77,59 @@ echo "split_mv = $&split_mv"
 .end
 """
 
-# VDDA where WL_ALL falls through half the supply, in a skewed power-up
+# both taps against VDDA while the cells decide and where WL_ALL falls through half the supply,
+# in a skewed power-up; VDDA's crossings are taken from PWR_EN on, past its coupling as VDD comes up
 RELEASE = """meas tran t_release when v(wl_all)=$&level50 fall=1
+meas tran t_350 when v({supply})=0.35 rise=1 td=$&t_enable
+meas tran t_450 when v({supply})=0.45 rise=1 td=$&t_enable
 let at_release = floor(t_release / step)
 let vdda_release_mv = 1000 * v({supply})[at_release]
-let tap_m = v({core}.wltap)[at_release] / v({supply})[at_release]
-let tap_k = v({core}.xmargin.bltap)[at_release] / v({supply})[at_release]
 echo "vdda_release_mv = $&vdda_release_mv"
-echo "tap_m = $&tap_m"
-echo "tap_k = $&tap_k"
+foreach moment 350 450 release
+  let at = floor(t_$moment / step)
+  let tap_m = v({core}.wltap)[at] / v({supply})[at]
+  let tap_k = v({core}.xmargin.bltap)[at] / v({supply})[at]
+  echo "tap_m_$moment = $&tap_m"
+  echo "tap_k_$moment = $&tap_k"
+end
 """
+
+MOMENTS = ("350", "450", "release")
+
+# The margin block alone with the bitlines open: its taps unloaded at the VDDA of each moment (the
+# release near 0.55 V), and the divider current at the top of the supply range. VDDA ramps slowly
+# from ground after VDD, so every step starts from a settled one.
+DIVIDER = """keyram divider taps unloaded
+{header}
+{netlist}
+vsupply vdd 0 pwl(0 0 10n {{vdd}})
+vdda_source vdda 0 pwl(0 0 100n 0 2100n 1.32 2200n 1.32)
+vmargin_en margin_en_in 0 pwl(0 0 10n {{vdd}})
+rmargin_en margin_en_in margin_en 500
+rmargin_pol margin_pol 0 500
+xmargin vdd vdda 0 margin_en margin_pol wltap
++ {bitlines} keyram_margin
+.options method=gear
+.tran 1n 2200n 0 5n
+.control
+run
+foreach level 350 450 550 1320
+  let level_v = $level / 1000
+  meas tran wltap_v find v(wltap) when v(vdda)=$&level_v rise=1
+  meas tran bltap_v find v(xmargin.bltap) when v(vdda)=$&level_v rise=1
+  meas tran supply_a find i(vdda_source) when v(vdda)=$&level_v rise=1
+  let tap_m = wltap_v / level_v
+  let tap_k = bltap_v / level_v
+  let current_ua = -1e6 * supply_a
+  echo "unloaded_m_$level = $&tap_m"
+  echo "unloaded_k_$level = $&tap_k"
+  echo "divider_ua_$level = $&current_ua"
+end
+.endc
+.end
+"""
+
+UNLOADED_LEVELS = {"350": "350", "450": "450", "release": "550"}
 
 
 class BenchError(RuntimeError):
@@ -347,9 +390,44 @@ def run(path, power_up):
         handle.write(stats.format_bits(bits))
     figures = {figure: parse_figure(result.stdout, figure, power_up.name) for figure in ("residue_mv", "split_mv")}
     if power_up.margin_en:
-        for figure in ("vdda_release_mv", "tap_m", "tap_k"):
+        names = ["vdda_release_mv"] + [f"tap_{tap}_{moment}" for moment in MOMENTS for tap in "mk"]
+        for figure in names:
             figures[figure] = parse_figure(result.stdout, figure, power_up.name)
     return bits, figures
+
+
+def unloaded_divider(folder, name, header, netlist):
+    """Taps of the divider with no cell load, by moment, and its current on at 1.32 V."""
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    bitlines = " ".join([f"bl{c}" for c in range(stats.COLUMNS)] + [f"blb{c}" for c in range(stats.COLUMNS)])
+    with open(os.path.join(path, "run.sp"), "w") as handle:
+        handle.write(DIVIDER.format(header=header, netlist=netlist, bitlines=bitlines))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(path, "run.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or failed(log):
+        raise BenchError(f"{name}: {failed(log) or f'ngspice exited with {result.returncode}'}, see {path}/run.log")
+    return parse_divider(result.stdout, name)
+
+
+def parse_divider(log, name="divider"):
+    taps = {}
+    for moment, level in UNLOADED_LEVELS.items():
+        for tap in "mk":
+            taps[f"tap_{tap}_{moment}"] = parse_figure(log, f"unloaded_{tap}_{level}", name)
+    taps["divider_on_ua"] = parse_figure(log, "divider_ua_1320", name)
+    if not all(0 < taps[f"tap_k_{moment}"] < taps[f"tap_m_{moment}"] < 1 for moment in MOMENTS):
+        raise BenchError(f"{name}: unloaded taps out of order or range: {taps}")
+    return taps
+
+
+def sag(measured, unloaded, moment):
+    """Fall of the bitline tap below its unloaded level, as a share of the skew between the bitlines."""
+    return 100.0 * (unloaded[f"tap_k_{moment}"] - measured[f"tap_k_{moment}"]) / (1 - unloaded[f"tap_k_{moment}"])
 
 
 def run_all(folder, power_ups, netlist):
@@ -403,6 +481,7 @@ def reproducibility(folder, header, netlist):
     power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity) for polarity in (0, 1)]
     power_ups.append(PowerUp("no_margin", nominal, bare=True))
     power_ups.append(PowerUp("macro", nominal, macro=True))
+    unloaded = unloaded_divider(folder, "divider", nominal, netlist)
     results = run_all(folder, power_ups, netlist)
 
     enrollment = results["enrollment"][0]
@@ -420,6 +499,7 @@ def reproducibility(folder, header, netlist):
     print(f"coverage_pct = {stats.coverage_pct(flipped, flagged):.4g}")
     print(f"flagged_pct = {stats.flagged_pct(flagged):.4g}")
     print(f"flagged_flips = {len(flipped & flagged)}")
+    print(f"masked_fhd_pct = {stats.masked_fhd(enrollment, corners, flagged)[1]:.4g}")
     print(f"mode_off_diff_bits = {len(stats.differing(enrollment, results['no_margin'][0]))}")
     print(f"macro_diff_bits = {len(stats.differing(enrollment, results['macro'][0]))}")
     print(f"ones_pct = {stats.fraction_ones_pct(enrollment):.4g}")
@@ -429,17 +509,28 @@ def reproducibility(folder, header, netlist):
     for polarity in (0, 1):
         measured = results[f"skew_pol{polarity}"][1]
         print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
-        print(f"tap_m_pol{polarity} = {measured['tap_m']:.4g}")
-        print(f"tap_k_pol{polarity} = {measured['tap_k']:.4g}")
+        print_taps(f"pol{polarity}", measured, unloaded)
+    print(f"divider_on_ua = {unloaded['divider_on_ua']:.4g}")
     print(f"worst_corner = {list(CORNERS).index(worst_name)}")
 
 
+def print_taps(prefix, measured, unloaded):
+    """Both taps against VDDA at each moment, and the bitline tap's sag in % of the skew."""
+    for moment in MOMENTS:
+        print(f"tap_m_{moment}_{prefix} = {measured[f'tap_m_{moment}']:.4g}")
+        print(f"tap_k_{moment}_{prefix} = {measured[f'tap_k_{moment}']:.4g}")
+        print(f"tap_sag_{moment}_{prefix}_pct = {sag(measured, unloaded, moment):.3g}")
+
+
 def margin_search(folder, header, netlist, grid):
-    """Flagged share and coverage for each (m, k) of the grid, and the zero-skew share for each m."""
+    """Flagged share, coverage and taps for each (m, k) of the grid, and the zero-skew share for each m."""
     nominal = header_at(header, *ENROLLMENT)
     power_ups = [PowerUp("enrollment", nominal)]
     power_ups += [PowerUp(name, header_at(header, vdd, temp)) for name, (vdd, temp) in CORNERS.items()]
+    unloaded = {}
     for number, (m, k) in enumerate(grid):
+        edited = set_divider(netlist, m, k)
+        unloaded[number] = unloaded_divider(folder, f"point{number}_divider", nominal, edited)
         for polarity in (0, 1):
             power_ups.append(PowerUp(f"point{number}_pol{polarity}", nominal, 1, polarity,
                                      edit=lambda text, m=m, k=k: set_divider(text, m, k)))
@@ -450,8 +541,12 @@ def margin_search(folder, header, netlist, grid):
     results = run_all(folder, power_ups, netlist)
 
     enrollment = results["enrollment"][0]
-    flipped = stats.flipped_cells(enrollment, [results[name][0] for name in CORNERS])
+    corners = {name: results[name][0] for name in CORNERS}
+    flipped = stats.flipped_cells(enrollment, corners.values())
     print(f"flips = {len(flipped)}")
+    for number, m in enumerate(taps):
+        print(f"zero{number}_m = {m:.4g}")
+        print(f"zero{number}_diff_pct = {stats.fhd_pct(enrollment, results[f'zero{number}'][0]):.4g}")
     for number, (m, k) in enumerate(grid):
         flagged = stats.flagged_cells(enrollment, [results[f"point{number}_pol{polarity}"][0] for polarity in (0, 1)])
         print(f"point{number}_m = {m:.4g}")
@@ -459,13 +554,12 @@ def margin_search(folder, header, netlist, grid):
         print(f"point{number}_flagged_pct = {stats.flagged_pct(flagged):.4g}")
         print(f"point{number}_coverage_pct = {stats.coverage_pct(flipped, flagged):.4g}")
         print(f"point{number}_flagged_flips = {len(flipped & flagged)}")
+        print(f"point{number}_masked_fhd_pct = {stats.masked_fhd(enrollment, corners, flagged)[1]:.4g}")
+        print(f"point{number}_divider_on_ua = {unloaded[number]['divider_on_ua']:.4g}")
+        for moment in MOMENTS:
+            print(f"point{number}_unloaded_k_{moment} = {unloaded[number][f'tap_k_{moment}']:.4g}")
         for polarity in (0, 1):
-            measured = results[f"point{number}_pol{polarity}"][1]
-            print(f"point{number}_pol{polarity}_tap_m = {measured['tap_m']:.4g}")
-            print(f"point{number}_pol{polarity}_tap_k = {measured['tap_k']:.4g}")
-    for number, m in enumerate(taps):
-        print(f"zero{number}_m = {m:.4g}")
-        print(f"zero{number}_diff_pct = {stats.fhd_pct(enrollment, results[f'zero{number}'][0]):.4g}")
+            print_taps(f"point{number}_pol{polarity}", results[f"point{number}_pol{polarity}"][1], unloaded[number])
 
 
 def parse_grid(text):

@@ -112,6 +112,23 @@ def flagged_pct(flagged):
     return 100.0 * len(flagged) / CELLS
 
 
+def masked_fhd(enrollment, corners, flagged):
+    """Largest FHD against enrollment over named corners, taken over the unflagged cells only;
+    returns (name, pct). With every cell flagged nothing is left to flip, and pct is 0.
+    """
+    if not corners:
+        raise BitsError("no corner to compare with enrollment")
+    if any(not isinstance(cell, int) or not 0 <= cell < CELLS for cell in flagged):
+        raise BitsError(f"flagged cells must be indices 0 to {CELLS - 1}")
+    kept = CELLS - len(set(flagged))
+    figures = {}
+    for name, bits in corners.items():
+        flips = differing(enrollment, bits) - set(flagged)
+        figures[name] = 100.0 * len(flips) / kept if kept else 0.0
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -141,6 +158,7 @@ def main():
             print(f"flips = {len(flipped)}")
             print(f"coverage_pct = {coverage_pct(flipped, flagged):.4g}")
             print(f"flagged_pct = {flagged_pct(flagged):.4g}")
+            print(f"masked_fhd_pct = {masked_fhd(enrollment, corners, flagged)[1]:.4g}")
     except BitsError as error:
         sys.exit(f"startup_stats: {error}")
 

@@ -112,6 +112,29 @@ class Divider(unittest.TestCase):
                 bench.parse_grid(text)
 
 
+class UnloadedDivider(unittest.TestCase):
+    def test_known_log(self):
+        taps = bench.parse_divider(case("divider_log_good.txt"))
+        self.assertEqual(taps["tap_m_350"], 0.7486)
+        self.assertEqual(taps["tap_k_450"], 0.3009)
+        self.assertEqual(taps["tap_k_release"], 0.3012)
+        self.assertEqual(taps["divider_on_ua"], 133.9)
+
+    def test_bad_logs_fail(self):
+        for name in ("divider_log_swapped.txt", "divider_log_missing.txt", "divider_log_garbled.txt"):
+            with self.subTest(name=name), self.assertRaises(bench.BenchError):
+                bench.parse_divider(case(name), name)
+
+    def test_sag_known_answer(self):
+        unloaded = {"tap_k_450": 0.30, "tap_k_release": 0.30}
+        measured = {"tap_k_450": 0.286, "tap_k_release": 0.23}
+        self.assertAlmostEqual(bench.sag(measured, unloaded, "450"), 2.0)
+        self.assertAlmostEqual(bench.sag(measured, unloaded, "release"), 10.0)
+
+    def test_sag_sign(self):
+        self.assertAlmostEqual(bench.sag({"tap_k_350": 0.35}, {"tap_k_350": 0.30}, "350"), -100.0 * 0.05 / 0.7)
+
+
 class Stimulus(unittest.TestCase):
     def setUp(self):
         self.saved = bench.STIMULUS, bench.CONTROLS

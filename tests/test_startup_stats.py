@@ -82,6 +82,61 @@ class Margining(unittest.TestCase):
         self.assertAlmostEqual(stats.flagged_pct(flagged), 100.0 * 2 / 256)
 
 
+class MaskedFhd(unittest.TestCase):
+    def test_known_answer(self):
+        enrollment = with_cells([])
+        corners = {"hot": with_cells([1, 2, 3, 4])}
+        name, pct = stats.masked_fhd(enrollment, corners, {1, 2, 9, 10, 11, 12})
+        self.assertEqual(name, "hot")
+        self.assertAlmostEqual(pct, 100.0 * 2 / 250)
+
+    def test_worst_in_both_orders(self):
+        enrollment = with_cells([])
+        few = with_cells([1, 2, 3])
+        many = with_cells([1, 2, 3, 4, 5])
+        flagged = {1, 2}
+        self.assertEqual(stats.masked_fhd(enrollment, {"cold": few, "hot": many}, flagged),
+                         ("hot", 100.0 * 3 / 254))
+        self.assertEqual(stats.masked_fhd(enrollment, {"hot": many, "cold": few}, flagged),
+                         ("hot", 100.0 * 3 / 254))
+        self.assertEqual(stats.masked_fhd(enrollment, {"cold": many, "hot": few}, flagged)[0], "cold")
+
+    def test_worst_is_taken_after_the_mask(self):
+        enrollment = with_cells([])
+        covered = with_cells(range(10))
+        missed = with_cells([20])
+        name, pct = stats.masked_fhd(enrollment, {"cold": covered, "hot": missed}, set(range(10)))
+        self.assertEqual(name, "hot")
+        self.assertAlmostEqual(pct, 100.0 / 246)
+
+    def test_every_flip_flagged(self):
+        enrollment = with_cells([0, 5])
+        corner = with_cells([5, 6])
+        self.assertEqual(stats.masked_fhd(enrollment, {"lh": corner}, {0, 6, 7}), ("lh", 0.0))
+
+    def test_no_unflagged_cell(self):
+        enrollment = with_cells([])
+        corner = with_cells(range(40))
+        self.assertEqual(stats.masked_fhd(enrollment, {"lh": corner}, set(range(stats.CELLS))), ("lh", 0.0))
+
+    def test_garbled_input_fails(self):
+        enrollment = with_cells([])
+        corner = with_cells([1])
+        for flagged in ({-1}, {stats.CELLS}, {"3"}):
+            with self.subTest(flagged=flagged), self.assertRaises(stats.BitsError):
+                stats.masked_fhd(enrollment, {"lh": corner}, flagged)
+        with self.assertRaises(stats.BitsError):
+            stats.masked_fhd(enrollment, {}, {1})
+        with self.assertRaises(stats.BitsError):
+            stats.masked_fhd(enrollment, {"lh": corner[:-1]}, {1})
+
+    def test_command_prints_masked_fhd(self):
+        result = subprocess.run([sys.executable, SCRIPT, "margining", "--enrollment", case("bits_rows0to3.txt"),
+                                 "--corner", case("bits_rows2to5.txt"), "--skewed", case("bits_rows0to3.txt")],
+                                capture_output=True, text=True, check=True)
+        self.assertIn("masked_fhd_pct = 25\n", result.stdout)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_file(self):
         with self.assertRaises(stats.BitsError):
