@@ -23,18 +23,19 @@ xtap_comp_ip TAP_COMP TAP_COMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * divider
-* Unloaded, the taps sit at the length ratios, with the enable stack and bypass counted as 5.9 um
-* of the bottom segment. Under load the bitline tap sags, because the cells that have decided draw
-* read current from the tapped bitlines while the near-tie cells still decide (VDDA of 0.45 to
-* 0.6 V), so the string is 4.8 kohm in the mode until VDDA passes the detector's trip. Retune by
-* length only, so that width and heads stay equal.
-xdiv_top VDDA WLTAP VSS rppd w=2u l=9.12u b=0  $ m = 0.75
-xdiv_mid WLTAP BLTAP VSS rppd w=2u l=16.43u b=0  $ k = 0.30
-xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=5.05u b=0
+* Unloaded, the taps sit at the length ratios, counting the enable stack and bypass as 5.9 um of
+* the bottom segment. Decided cells draw read current from the tapped bitlines while the near-tie
+* cells still decide (VDDA of 0.45 to 0.6 V), so the string is 4.8 kohm until the detector trips,
+* and m is 0.68, where that current is half of its value at 0.75. The flagged share follows m - k,
+* about 12% at 0.42. Measured at the WL_ALL release: m = 0.66, k = 0.22. Retune by length only.
+xdiv_top VDDA WLTAP VSS rppd w=2u l=11.68u b=0  $ m = 0.68
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=15.33u b=0  $ k = 0.26
+xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=3.59u b=0
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
-* Longer channels leak more here because of the halo implant.
+* Longer channels leak more here because of the halo implant. The stack is two thirds of the
+* bottom segment, so m - k moves from 0.43 at fs to 0.40 at sf and ss.
 xdiv_en_a DIV_FOOT MARGIN_EN DIV_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 0.7 kohm on
 xdiv_en_b DIV_STACK MARGIN_EN DIV_LIMIT VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
