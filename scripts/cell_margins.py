@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import shlex
-import subprocess
 import sys
 import time
 
@@ -162,18 +161,10 @@ def worst_lobe(nominal, variance):
 
 
 def run(folder, name, deck):
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write(startup_bench.spiceinit())
-    with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or startup_bench.failed(log) or "failed" in log.lower():
-        raise MarginError(f"ngspice failed, see {path}/run.log")
+    path = startup_bench.prepare(folder, name, deck)
+    log = startup_bench.simulate(path, name)
+    if "failed" in log.lower():
+        raise MarginError(f"a measurement failed, see {path}/run.log")
     return path, log
 
 

@@ -294,22 +294,7 @@ def power_up(folder, header, netlist, vdd):
 # measurement
 
 def run_ngspice(folder, name, deck):
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write(startup_bench.spiceinit())
-    with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
-    problem = startup_bench.failed(log)
-    if problem:
-        raise ModelError(f"{name}: {problem!r}, see {path}/run.log")
-    return result.stdout
+    return startup_bench.simulate(startup_bench.prepare(folder, name, deck), name)
 
 
 def measure_terms(folder, name, header, netlist, vdd, levels=LEVELS):

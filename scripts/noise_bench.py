@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import sensitivity
@@ -126,19 +125,8 @@ def main():
         header = startup_bench.read(startup_bench.environment("SIGNOFF_HEADER"))
         netlist = startup_bench.read(startup_bench.environment("SIGNOFF_NETLIST"))
         lines, q, qb = target(netlist)
-        folder = os.path.join(folder, "noise")
-        os.makedirs(folder, exist_ok=True)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(startup_bench.spiceinit())
-        with open(os.path.join(folder, "noise.sp"), "w") as handle:
-            handle.write(deck(header, cut(lines, q, qb)))
-        result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        with open(os.path.join(folder, "noise.log"), "w") as handle:
-            handle.write(log)
-        if result.returncode != 0 or startup_bench.failed(log):
-            raise NoiseError(f"ngspice failed, see {folder}/noise.log")
-        values = figures(log)
+        path = startup_bench.prepare(folder, "noise", deck(header, cut(lines, q, qb)))
+        values = figures(startup_bench.simulate(path, "noise"))
     except (NoiseError, sensitivity.SensitivityError, startup_bench.BenchError) as error:
         sys.exit(f"noise_bench: {error}")
     print(f"trip_mv = {values['trip_mv']:.5g}")

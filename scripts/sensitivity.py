@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shlex
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -238,22 +237,8 @@ class Runner:
         self.runs = 0
 
     def decide(self, name, deck, vdd):
-        path = os.path.join(self.folder, name)
-        os.makedirs(path, exist_ok=True)
-        with open(os.path.join(path, ".spiceinit"), "w") as handle:
-            handle.write(startup_bench.spiceinit())
-        with open(os.path.join(path, "run.sp"), "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        with open(os.path.join(path, "run.log"), "w") as handle:
-            handle.write(log)
         self.runs += 1
-        if result.returncode != 0 or startup_bench.failed(log):
-            raise SensitivityError(f"ngspice failed, see {path}/run.log")
-        if re.search(r"singular matrix|gmin stepping", log, flags=re.IGNORECASE):
-            raise SensitivityError(f"operating point needed gmin stepping, see {path}/run.log")
-        return parse_decision(log, vdd)
+        return parse_decision(startup_bench.simulate(startup_bench.prepare(self.folder, name, deck), name), vdd)
 
     def tie(self, cell, temp, vdd, label):
         """The reference offset that restores the tie with SHIFT_MV on label."""

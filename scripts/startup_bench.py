@@ -386,58 +386,59 @@ class PowerUp:
                 f"{stimulus(self.maximum_step, self.macro, stop=self.stop, chgtol=self.chgtol)}\n{control}")
 
 
-def write_deck(folder, power_up, netlist):
-    """The power-up's own folder with its deck; every deck is written before any run starts."""
-    path = os.path.join(folder, power_up.name)
+def prepare(folder, name, deck):
+    """A run's own folder with its .spiceinit and deck run.sp."""
+    path = os.path.join(folder, name)
     os.makedirs(path, exist_ok=True)
     with open(os.path.join(path, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(power_up.deck(netlist))
+        handle.write(deck)
     return path
 
 
-def run(path, power_up):
-    """Simulate one power-up deck; returns its start-up values and printed figures."""
+def simulate(path, name):
+    """ngspice on the folder's run.sp, its log kept as run.log; returns the output, and a non-zero
+    exit or a failure in the log ends the bench."""
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(path, "run.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
-        raise BenchError(f"{power_up.name}: ngspice exited with {result.returncode}, see {path}/run.log")
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
     problem = failed(log)
     if problem:
-        raise BenchError(f"{power_up.name}: {problem!r}, see {path}/run.log")
-    bits = parse_cells(result.stdout, power_up.name)
+        raise BenchError(f"{name}: {problem!r}, see {path}/run.log")
+    return result.stdout
+
+
+def write_deck(folder, power_up, netlist):
+    """The power-up's own folder with its deck; every deck is written before any run starts."""
+    return prepare(folder, power_up.name, power_up.deck(netlist))
+
+
+def run(path, power_up):
+    """Simulate one power-up deck; returns its start-up values and printed figures."""
+    output = simulate(path, power_up.name)
+    bits = parse_cells(output, power_up.name)
     with open(os.path.join(path, f"{power_up.name}.bits"), "w") as handle:
         handle.write(stats.format_bits(bits))
-    figures = {figure: parse_figure(result.stdout, figure, power_up.name) for figure in ("residue_mv", "split_mv")}
-    unsettled = parse_figure(result.stdout, "unsettled", power_up.name)
+    figures = {figure: parse_figure(output, figure, power_up.name) for figure in ("residue_mv", "split_mv")}
+    unsettled = parse_figure(output, "unsettled", power_up.name)
     if unsettled:
         raise BenchError(f"{power_up.name}: {unsettled:g} cells split by less than half the supply at the end, see {path}/run.log")
     if power_up.margin_en:
         names = ["vdda_release_mv"] + [f"tap_{tap}_{moment}" for moment in MOMENTS for tap in "mk"]
         for figure in names:
-            figures[figure] = parse_figure(result.stdout, figure, power_up.name)
+            figures[figure] = parse_figure(output, figure, power_up.name)
     return bits, figures
 
 
 def unloaded_divider(folder, name, header, netlist):
     """Taps of the divider with no cell load, by moment, and its current on at 1.32 V."""
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
     bitlines = " ".join([f"bl{c}" for c in range(stats.COLUMNS)] + [f"blb{c}" for c in range(stats.COLUMNS)])
-    with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(DIVIDER.format(header=header, netlist=netlist, bitlines=bitlines))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or failed(log):
-        raise BenchError(f"{name}: {failed(log) or f'ngspice exited with {result.returncode}'}, see {path}/run.log")
-    return parse_divider(result.stdout, name)
+    path = prepare(folder, name, DIVIDER.format(header=header, netlist=netlist, bitlines=bitlines))
+    return parse_divider(simulate(path, name), name)
 
 
 def parse_divider(log, name="divider"):
