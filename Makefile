@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check margin-search sensitivity cell-margins model-train layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train layout-png plots clean
 
 all: build test
 
@@ -87,6 +87,16 @@ step-check:
 	mkdir -p doc/runs
 	KEYRAM_STEP_CHECK=1 signoff sim $(CONFIG) uniqueness --corner tt --samples 2 \
 	  --out build/signoff/step_check 2>&1 | tee doc/runs/step_check.txt
+
+# every power-up at the slow corners must run to its end; the record keeps the failures too
+COMPLETION_JOBS ?= 2
+COMPLETION_OUT ?= build/signoff/powerup_completion
+powerup-completion:
+	mkdir -p doc/runs
+	{ echo "Output of 'make powerup-completion' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted cell or bench changes'), $$(date -u +%F):"; \
+	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	  signoff sim $(CONFIG) powerup --corner ss,sf --samples 8 -j $(COMPLETION_JOBS) --out $(COMPLETION_OUT) 2>&1; } \
+	  | tee doc/runs/powerup_completion.txt
 
 # m and k of the margin divider, on seeds that CI does not score; the zero-skew share for each m
 MARGIN_GRID ?= 0.75:0.7 0.75:0.55 0.85:0.8 0.85:0.65 0.95:0.85

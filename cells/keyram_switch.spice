@@ -38,16 +38,23 @@ xmid_n MID MID_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u p
 
 * gate low detector
 * Strong NMOS against a long weak PMOS puts the trip point at 0.2 to 0.4 V, well
-* below the miller plateau. The gate falls below 1 V/us there, so without feedback
-* GATE_LOW and GATE_LOW_B sat near mid-supply for nanoseconds and RDY_RAW crept up
-* into the ready flops and their clear. The feedback PMOS pulls GATE_LOW to VDD once
-* GATE_LOW_B starts to fall, so RDY_RAW switches once; the 4 um pull-down still
-* overrides it when PWR_EN falls and the gate is pulled up.
-xlow_p GATE_LOW GATE VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ weak pull-up
+* below the miller plateau. The feedback PMOS gives 40 to 110 mV of hysteresis on the
+* gate. Every node of the loop and RDY_RAW carries a capacitor, so that the loop's gain
+* over one 5 ns time step stays below one and no Newton step meets a loop that flips
+* within it; with a few femtofarads here the power-ups stopped at this edge.
+xlow_p GATE_LOW GATE VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ weak pull-up, 0.65 uA at ss with the gate at 0.3 V
 xlow_n GATE_LOW GATE VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ strong pull-down
-xlow_fb GATE_LOW GATE_LOW_B VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ feedback, 4x the pull-up, far below the pull-down
-xlow_b_p GATE_LOW_B GATE_LOW VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xlow_b_n GATE_LOW_B GATE_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xready_p RDY_RAW GATE_LOW_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xready_n RDY_RAW GATE_LOW_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xlow_c GATE_LOW VSS cap_cmim w=5.8u l=5.8u  $ 50 fF, dominant pole of the loop
+xlow_fb GATE_LOW GATE_LOW_B VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ at most 3.1 uS, 0.3 of 50 fF per 5 ns
+xlow_b_p GATE_LOW_B GATE_LOW VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ 9 to 18 uS with the NMOS at its trip
+xlow_b_n GATE_LOW_B GATE_LOW VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xlow_b_c GATE_LOW_B VSS cap_cmim w=5.2u l=5.2u  $ 40 fF, loop gain per 5 ns step at most 0.7 (ff)
+xlow_off GATE_LOW OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ held low while PWR_EN is low
+
+* ready output
+* RDY_RAW rises in 40 to 60 ns, so the ready gates behind it see it move by about
+* 0.1 V in one time step.
+xready_p RDY_RAW GATE_LOW_B VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ 0.6 to 2 uA over the corners
+xready_n RDY_RAW GATE_LOW_B VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xready_c RDY_RAW VSS cap_cmim w=8u l=8u  $ 96 fF
 .ends keyram_switch
