@@ -48,11 +48,11 @@ xlow_c GATE_LOW VSS cap_cmim w=5.8u l=5.8u  $ 50 fF, dominant pole of the loop
 xlow_fb GATE_LOW GATE_LOW_B VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ at most 3.1 uS, 0.3 of 50 fF per 5 ns
 xlow_b_p GATE_LOW_B GATE_LOW VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ 9 to 18 uS with the NMOS at its trip
 xlow_b_n GATE_LOW_B GATE_LOW VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-xlow_b_c GATE_LOW_B VSS cap_cmim w=5.2u l=5.2u  $ 40 fF, loop gain per 5 ns step at most 0.7 (ff)
+xlow_b_c GATE_LOW_B VSS cap_cmim w=5.2u l=5.2u  $ 40 fF, loop gain over a 5 ns step at most 0.55 (sf)
 xlow_off GATE_LOW OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ held low while PWR_EN is low
 
 * ready output
-* RDY_RAW rises in 40 to 60 ns, so the ready gates behind it see it move by about
+* RDY_RAW rises in 40 to 65 ns, so the ready gates behind it see it move by about
 * 0.1 V in one time step.
 xready_p RDY_RAW GATE_LOW_B VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u  $ 0.6 to 2 uA over the corners
 xready_n RDY_RAW GATE_LOW_B VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.045p ad=0.045p ps=0.9u pd=0.9u

@@ -304,7 +304,53 @@ small' on node clear at 2.90 us, where RDY_RAW rises at ss (2.85 to 2.91 us in t
 and the sf training power-up of sample 90001 at 1.2 V and 27 C stopped the same way at 2.36 us.
 These are the same deck and controls as the start-up bench's power-up, after the ready detector's
 feedback and the 5 ns step, so the stop that those fixes removed from the scored function,
-powerup and fault runs is still met on other draws. The cause is not found, and no fix is made;
-The model_agreement row is judged at tt, where it is met; the stopped run and the other
-corners' agreement are recorded in the README.
+powerup and fault runs is still met on other draws. The model_agreement row is judged at tt, where
+it is met; the stopped run and the other corners' agreement are recorded in the README. The cause,
+in the ready detector, is given in the next entry.
 
+Power-ups stopped at the ready detector's edge
+----------------------------------------------
+
+The stops at 2.3 to 2.9 us, as RDY_RAW rises, in the entries above had one cause in the ready
+detector. Its feedback PMOS (0.15/1 um) conducted only once GATE_LOW_B had fallen by a PMOS
+threshold, and then closed a loop over GATE_LOW, a node fed by 0.2 uA, and GATE_LOW_B, a node of a
+few femtofarads. GATE_LOW_B fell at about 75 mV/ns, and the time step that this ramp allowed, 1.5 to
+2 ns, carried it into the RDY_RAW inverter's window while the loop regenerated, with the ready gates
+of keyram_control behind RDY_RAW. Newton's method failed on that step. ngspice retries a failed step
+from the last iterate, and the PSP transistors, loaded through OSDI, are evaluated there with
+neither a predictor nor voltage limiting, so once that iterate held NaN every retry failed, down to
+a step of 6e-21 s. The node named in the message (clear, or pwr_en in a smaller deck) is only the
+first free node of the deck.
+
+The powerup bench at ss, sample 4 (``signoff sim signoff/keyram.toml powerup --corner ss --samples
+4`` on c99a6f4) stopped at 2.9007 us. Its deck rerun with the ready path saved shows accepted steps
+of 3.0, 1.9, 1.5, 1.5 and 2.0 ns before the stop, with GATE at 0.386 V, GATE_LOW at 0.557 V,
+GATE_LOW_B at 0.715 V, RDY_RAW at -0.6 mV and 0.3 nA in the feedback PMOS against 183 nA in the
+pull-up, and 1,313 Newton iterations spent on the last time point. A deck of the switch and the
+control block alone, with 2 pF and 200 kohm on VDDA, stopped the same way in 6 of 120 power-ups (ss
+and sf, seeds 1 to 60), in 5 of 120 with the Sparse solver, and in none with RDY_RAW disconnected
+from the control block. After such a stop every transistor's operating point reads NaN. In 55 of the
+120, runs that completed among them, a step was cut to an eighth as GATE_LOW_B entered the RDY_RAW
+inverter's window, and time points forced 20 ps apart through the edge let a stopped run complete. A
+Schmitt trigger on GATE or on GATE_LOW, four inverters without feedback, or 50 fF on GATE_LOW_B or
+on RDY_RAW alone still stopped 2 to 5 of 120 power-ups.
+
+Every node of the loop now carries a capacitor: 50 fF on GATE_LOW, whose pull-up grew to 0.15/2 um
+to keep the trip point, and 40 fF on GATE_LOW_B, with the inverter at 0.15/1 um and the feedback
+PMOS at 0.15/4 um. The loop's gain over one 5 ns step, the product of gm h / C at its two nodes, is
+at most about 0.55 (sf, from the transconductances at the inverter's trip), so no time step meets a
+loop that flips within it. RDY_RAW is driven by a 0.15/2 um PMOS into 96 fF and rises in 38 to
+63 ns, and an NMOS gated by OFF holds GATE_LOW low while PWR_EN is low. The detector trips with GATE at
+0.16 to 0.35 V, its hysteresis is 40 to 110 mV on the gate (a 0.54 V/us ramp, no mismatch), and
+RDY_RAW falls 11 to 17 ns after PWR_EN. The small deck completed 245 of 245 power-ups (190 at ss and
+sf, 55 over the five corners) with no cut step, and at a 10 ns maximum step 40 of 40 at ss and sf,
+where the former detector stopped 2 of the same 40 and had a cut step in 21.
+
+``make powerup-completion`` (doc/runs/powerup_completion.txt, fbc4b45) completed 16 of 16 power-ups
+at ss and sf, samples 1 to 8, with t_ready at 2.93 to 3.01 us at ss, where it was 2.85 to 2.91 us,
+and 2.37 to 2.43 us at sf. At tt, ff and fs on samples 1 and 2 (``signoff sim signoff/keyram.toml
+powerup --corner tt,ff,fs --samples 2``) the ramp is 0.92 to 0.94, 0.69 and 0.86 us, and t_ready
+2.33 to 2.36, 1.96 to 1.97 and 2.35 to 2.37 us. Copies of six of those decks (ss samples 1, 4 and 7,
+sf samples 1, 2 and 6) with a 10 ns maximum step also completed, with the same fraction of ones and
+t_ready within 0.4 ns. The shared power-up step stays at 5 ns; a return to 10 ns would first
+need the halving check of ``make step-check`` run at 10 against 5 ns.
