@@ -372,3 +372,42 @@ powerup --corner tt,ff,fs --samples 2``) the ramp is 0.92 to 0.94, 0.69 and 0.86
 sf samples 1, 2 and 6) with a 10 ns maximum step also completed, with the same fraction of ones and
 t_ready within 0.4 ns. The shared power-up step stays at 5 ns; a return to 10 ns would first
 need the halving check of ``make step-check`` run at 10 against 5 ns.
+
+Power-ups stopped at the MID edge and at the clear release
+----------------------------------------------------------
+
+With the charge tolerance at 1e-16 C, the reproducibility bench (``make sweep``, tt samples 50001
+to 50008) stopped 11 of 72 power-ups with 'timestep too small': ten skewed power-ups at 1.29 to
+1.33 us and the 1.32 V, -40 C power-up of sample 50007 at 40.27 ns. This entry records the cause
+as far as it is shown. Neither stop is fixed in the circuit, so the charge tolerance of every
+power-up is back at 1e-18 C, where these decks complete.
+
+In the skewed power-up of sample 50001 (polarity 0), rerun with the switch and the WL_ALL path
+saved, VDDA rises at about 0.85 mV/ns and the half-supply detector gains about 26, so MID_B falls
+at 25 to 35 mV/ns and MID, behind a full-strength inverter, rises 0.10, 0.25 and 0.46 V over three
+accepted steps of 1.1 ns. The stop follows the first step in which the NOR gate of the bench
+starts to pull WL_ALL down (1.195 V). The next step would carry the force path of the decoder,
+the predecoders, the row gates and all sixteen wordline drivers through their switching windows
+in one Newton solve.
+
+In the 1.32 V, -40 C power-up of sample 50007 the last accepted steps after the 40 ns breakpoint
+of the CLEAR source are 0.09 and 0.18 ns, with CLEAR at 1.02 V and nothing switched. The same deck
+at 1e-18 C shows what the failed step, to about 40.63 ns, spans: clear_b and the control block's
+hold_bl_b enter their windows at 40.43 ns, and the decoder's release chain (release_b, release,
+supply_ok, gate_supply, gate_sink, sink_on, busy_b) and the precharge hold (hold_bl, pcbl_b, PCBL
+and EQ_N) switch within the next 0.6 ns. No latch decides there; about a dozen minimum-size gates
+driven by a 1 ns edge switch within one step.
+
+A small deck (the switch, decoder, control block and sixteen bitline pull-downs, 2 pF and
+200 kohm on VDDA, 40 fF on every wordline, 100 fF on every bitline, the bench's two NOR gates)
+did not stop in 154 power-ups. In the 100 normal ones (five corners at 1.32 V and 1.08 V, -40 C,
+at 1.32 V, 125 C and at 1.2 V, 27 C, seeds 1 to 5, run to 80 ns) no step was cut at the clear
+release, because its first step after the 40 ns breakpoint is four times shorter than in the full
+deck. In 8 of the 54 skewed ones (ss, sf and tt at 1.2 V, 27 C, at 1.32 V, -40 C and at 1.08 V,
+125 C, seeds 1 to 6) a step was cut to an eighth at the MID edge. MID driven through 50 kohm of
+rppd into 500 fF, with the half-supply detector at 1.0/0.5 um and 0.8/0.5 um to keep VDDA at the
+release, did not help: 6 of the same 24 runs had a cut against 7 before. In an ss run with that
+MID, moving at 8 mV/ns, the cut came where WL_ALL fell through 0.87 V into the decoder's force
+NOR, so a slower MID only moves the fast edge to the next gate. The remaining fix has to keep the
+force path and the release chain from switching within one step, and the full array, which the
+small deck leaves out, has to be in the count.
