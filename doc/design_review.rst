@@ -263,3 +263,98 @@ Review of the amended plan
      - The powerup bench averages from a fixed time after RDY_RAW, and its run covers RDY_RAW
        plus 300 ns at the slowest corner.
      - ``margining_off_current`` and ``t_ready_us`` of the powerup bench
+
+Review of the corners landing
+-----------------------------
+
+The landing that closed the corners, the model and the logic was reviewed against a clean-clone
+CI run, its netlists, recorded runs and pending list, and probes on copies of its start-up bench.
+A second reviewer then checked the amended plan against the measured figures (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - With the wordline tap at 0.68 VDDA and the bitline tap at 0.43 VDDA at the WL_ALL
+       release, the access devices stay in weak inversion while the cells decide, and margining
+       flags 4.7 and 7.8% with coverage of 87.5 and 83.3%.
+     - high
+     - The skew acts through the tapped side's access device, whose gate-source voltage is
+       about (m - k) VDDA, so k was searched down to 0.20. The divider is set to m = 0.68 and
+       k = 0.26 nominal (0.66 and 0.22 at the release), and is stiffer (4.8 kohm) while VDDA is
+       below a detector's trip, so the tap sags less under the read current of the cells that
+       have already decided. The reproducibility bench prints the masked FHD.
+     - ``margining_coverage`` and ``margining_flagged`` in CI; ``make margin-search`` round 4
+       and ``make sweep`` (doc/runs)
+   * - M2
+     - CI took about 280 core-minutes, so a 2-core machine would pass the 120-minute limit.
+     - high
+     - The write data latches and select logic moved from keyram_core to the top cell, the
+       start-up benches stop their power-ups at 2.6 us with every cell checked settled, the
+       enable-stack fault is aimed at a short divider bench, and the clocked part of the
+       function bench was shortened under a recorded tolerance comparison.
+     - core-minutes of each bench and of CI in the README
+   * - M3
+     - SAE fires at a bitline split of 1.1 to 1.35 V at every corner, so access and read power
+       miss the plan's 3 ns and 100 uW.
+     - medium
+     - Planned with the read path: SAE from a replica column and a wordline that closes when
+       SAE fires.
+     - not built; listed in signoff/pending
+   * - M4
+     - Some ss and sf power-ups stop with 'timestep too small' as RDY_RAW rises.
+     - medium
+     - The ready detector's feedback loop flipped within one time step, a Newton iterate
+       diverged and the transistor models returned NaN, from which no retry recovers. The
+       loop nodes are sized so that the loop gain over one step stays below one, and RDY_RAW
+       rises in 40 to 60 ns.
+     - ``make powerup-completion`` (doc/runs/powerup_completion.txt)
+   * - M5
+     - The model agrees with the transistors at tt only; at the other corners 7 of 15 samples
+       fall under 97%.
+     - medium
+     - Planned with the read path: a third imbalance term fitted per corner.
+     - not built; listed in signoff/pending
+   * - M6
+     - No power-up starts from an imprinted array, so no run shows that the clear removes
+       remanence.
+     - medium
+     - Planned with the read path: a power-up from the imprinted complement and an own row
+       remanence_bits.
+     - not built; listed in signoff/pending
+   * - P1
+     - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
+       little for the faults, the model and the flow.
+     - high
+     - As M2; the faults rerun short benches, and no bench simulates devices idle in its run.
+     - core-minutes in the README
+   * - P2
+     - With the wordline on for the whole high phase, an earlier SAE saves no read power.
+     - medium
+     - Planned with the read path, as M3.
+     - not built
+   * - P3
+     - At m = 1 the access devices' own mismatch decides about 12% of the cells with no skew.
+     - medium
+     - k is lowered at m = 0.68; the zero-skew share was 0% at m = 0.68 and 0.75 on four
+       unscored samples, and every skewed power-up prints both taps at VDDA of 0.35 V, 0.45 V
+       and the release, with the bitline tap's sag.
+     - ``make margin-search`` round 4; ``tap_*`` figures of the reproducibility bench
+   * - P4
+     - If VWL returns to VDD before WL_ALL falls, every pass writes the cells.
+     - medium
+     - None needed: the sequencer releases WL_ALL before MARGIN_EN, and its planted fault
+       reverses the order.
+     - ``sequencer_bench`` and its fault; ``margining_readout``
+   * - P5
+     - The access row asks for an extracted critical row and column, and only the array is
+       drawn.
+     - medium
+     - Planned: the column periphery and the wordline driver are drawn next.
+     - not built; listed in signoff/pending
