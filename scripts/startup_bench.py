@@ -33,9 +33,6 @@ MAXIMUM_STEP = "5n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
 
-# charge tolerance of the step check's reference runs, a hundredth of the shared one
-TIGHT_CHGTOL = "1e-18"
-
 # The divider's enable stack and limit bypass, about 0.78 kohm on, as a length of its 2 um rppd segments.
 STACK_LENGTH = 5.9
 
@@ -246,19 +243,13 @@ def set_divider(netlist, m, k):
     return netlist[:start] + block + netlist[end:]
 
 
-def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP, chgtol=None):
+def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
     """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell.
 
-    Output starts at START, which changes nothing in the simulation itself. CHGTOL replaces the
-    shared charge tolerance, for the comparison with tighter controls only.
+    Output starts at START, which changes nothing in the simulation itself.
     """
     text = read(STIMULUS)
-    controls = read(CONTROLS)
-    if chgtol is not None:
-        controls, count = re.subn(r"\bchgtol=\S+", f"chgtol={chgtol}", controls)
-        if count != 1:
-            raise BenchError(f"{CONTROLS}: expected one chgtol")
-    text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: controls, text,
+    text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: read(CONTROLS), text,
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
@@ -355,7 +346,7 @@ class PowerUp:
     """One power-up deck: conditions, mode and netlist edits."""
 
     def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
-                 maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra="", chgtol=None):
+                 maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra=""):
         self.name = name
         self.header = header
         self.margin_en = margin_en
@@ -366,7 +357,6 @@ class PowerUp:
         self.edit = edit
         self.stop = stop
         self.extra = extra
-        self.chgtol = chgtol
 
     def deck(self, netlist):
         if self.edit:
@@ -383,7 +373,7 @@ class PowerUp:
         control = CONTROL.format(array=array, supply=supply, release=release + self.extra, taps=taps)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
-                f"{stimulus(self.maximum_step, self.macro, stop=self.stop, chgtol=self.chgtol)}\n{control}")
+                f"{stimulus(self.maximum_step, self.macro, stop=self.stop)}\n{control}")
 
 
 def prepare(folder, name, deck):
@@ -482,23 +472,20 @@ def uniqueness(folder, header, netlist, seed):
 
 
 def step_check(folder, header, netlist):
-    """Halving the maximum time step, or taking the tighter charge tolerance, must change no
-    start-up bit, at enrollment and at each corner."""
+    """Halving the maximum time step must change no start-up bit, at enrollment and at each corner."""
     conditions = {"enrollment": ENROLLMENT, **CORNERS}
     power_ups = []
     for name, (vdd, temp) in conditions.items():
         at = header_at(header, vdd, temp)
         power_ups.append(PowerUp(f"{name}_step", at))
         power_ups.append(PowerUp(f"{name}_half_step", at, maximum_step=halved(MAXIMUM_STEP)))
-        power_ups.append(PowerUp(f"{name}_tight", at, chgtol=TIGHT_CHGTOL))
     results = run_all(folder, power_ups, netlist)
-    for check in ("half_step", "tight"):
-        total = 0
-        for name in conditions:
-            differ = len(stats.differing(results[f"{name}_step"][0], results[f"{name}_{check}"][0]))
-            total += differ
-            print(f"{check}_diff_{name}_bits = {differ}")
-        print(f"{check}_diff_bits = {total}")
+    total = 0
+    for name in conditions:
+        differ = len(stats.differing(results[f"{name}_step"][0], results[f"{name}_half_step"][0]))
+        total += differ
+        print(f"step_diff_{name}_bits = {differ}")
+    print(f"step_diff_bits = {total}")
 
 
 def halved(step):

@@ -168,11 +168,6 @@ class Stimulus(unittest.TestCase):
         self.assertIn("rd1 d1 0 500\n", text)
         self.assertNotIn("rpull_", text)
 
-    def test_charge_tolerance_replaced(self):
-        text = bench.stimulus(chgtol="1e-19")
-        self.assertIn("chgtol=1e-19 ", text)
-        self.assertEqual(text.count("chgtol="), 1)
-
     def test_missing_tie_offs_fail(self):
         for macro in (False, True):
             with self.subTest(macro=macro):
