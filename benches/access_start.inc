@@ -67,32 +67,32 @@
 .nodeset v(xprecharge15.pcbl_on)={vdd} v(xprecharge15.pcblb_on)={vdd} v(xprecharge2.pcbl_on)={vdd} v(xprecharge2.pcblb_on)={vdd} v(xprecharge3.pcbl_on)={vdd} v(xprecharge3.pcblb_on)={vdd}
 .nodeset v(xprecharge4.pcbl_on)={vdd} v(xprecharge4.pcblb_on)={vdd} v(xprecharge5.pcbl_on)={vdd} v(xprecharge5.pcblb_on)={vdd} v(xprecharge6.pcbl_on)={vdd} v(xprecharge6.pcblb_on)={vdd}
 .nodeset v(xprecharge7.pcbl_on)={vdd} v(xprecharge7.pcblb_on)={vdd} v(xprecharge8.pcbl_on)={vdd} v(xprecharge8.pcblb_on)={vdd} v(xprecharge9.pcbl_on)={vdd} v(xprecharge9.pcblb_on)={vdd}
-.nodeset v(xsense0.hold)=0 v(xsense0.holdb)={vdd} v(xsense0.holdbn)={0.81*vdd} v(xsense0.holdn)=0 v(xsense0.outl)=0 v(xsense0.outr)=0
-.nodeset v(xsense0.resetn)={vdd} v(xsense0.setn)={vdd} v(xsense0.top)={0.07*vdd} v(xsense1.hold)={vdd} v(xsense1.holdb)=0
+.nodeset v(xsense0.holdbn)={0.81*vdd} v(xsense0.holdn)=0 v(xsense0.outl)=0 v(xsense0.outr)=0
+.nodeset v(xsense0.resetn)={vdd} v(xsense0.setn)={vdd} v(xsense0.top)={0.07*vdd}
 .nodeset v(xsense1.holdbn)=0 v(xsense1.holdn)={0.81*vdd} v(xsense1.outl)=0 v(xsense1.outr)=0 v(xsense1.resetn)={vdd}
-.nodeset v(xsense1.setn)={vdd} v(xsense1.top)={0.07*vdd} v(xsense10.hold)=0 v(xsense10.holdb)={vdd} v(xsense10.holdbn)={0.81*vdd} v(xsense10.holdn)=0
+.nodeset v(xsense1.setn)={vdd} v(xsense1.top)={0.07*vdd} v(xsense10.holdbn)={0.81*vdd} v(xsense10.holdn)=0
 .nodeset v(xsense10.outl)=0 v(xsense10.outr)=0 v(xsense10.resetn)={vdd} v(xsense10.setn)={vdd} v(xsense10.top)={0.07*vdd}
-.nodeset v(xsense11.hold)={vdd} v(xsense11.holdb)=0 v(xsense11.holdbn)=0 v(xsense11.holdn)={0.81*vdd} v(xsense11.outl)=0 v(xsense11.outr)=0
-.nodeset v(xsense11.resetn)={vdd} v(xsense11.setn)={vdd} v(xsense11.top)={0.07*vdd} v(xsense12.hold)=0 v(xsense12.holdb)={vdd}
+.nodeset v(xsense11.holdbn)=0 v(xsense11.holdn)={0.81*vdd} v(xsense11.outl)=0 v(xsense11.outr)=0
+.nodeset v(xsense11.resetn)={vdd} v(xsense11.setn)={vdd} v(xsense11.top)={0.07*vdd}
 .nodeset v(xsense12.holdbn)={0.81*vdd} v(xsense12.holdn)=0 v(xsense12.outl)=0 v(xsense12.outr)=0 v(xsense12.resetn)={vdd}
-.nodeset v(xsense12.setn)={vdd} v(xsense12.top)={0.07*vdd} v(xsense13.hold)={vdd} v(xsense13.holdb)=0 v(xsense13.holdbn)=0 v(xsense13.holdn)={0.81*vdd}
+.nodeset v(xsense12.setn)={vdd} v(xsense12.top)={0.07*vdd} v(xsense13.holdbn)=0 v(xsense13.holdn)={0.81*vdd}
 .nodeset v(xsense13.outl)=0 v(xsense13.outr)=0 v(xsense13.resetn)={vdd} v(xsense13.setn)={vdd} v(xsense13.top)={0.07*vdd}
-.nodeset v(xsense14.hold)=0 v(xsense14.holdb)={vdd} v(xsense14.holdbn)={0.81*vdd} v(xsense14.holdn)=0 v(xsense14.outl)=0 v(xsense14.outr)=0
-.nodeset v(xsense14.resetn)={vdd} v(xsense14.setn)={vdd} v(xsense14.top)={0.07*vdd} v(xsense15.hold)={vdd} v(xsense15.holdb)=0
+.nodeset v(xsense14.holdbn)={0.81*vdd} v(xsense14.holdn)=0 v(xsense14.outl)=0 v(xsense14.outr)=0
+.nodeset v(xsense14.resetn)={vdd} v(xsense14.setn)={vdd} v(xsense14.top)={0.07*vdd}
 .nodeset v(xsense15.holdbn)=0 v(xsense15.holdn)={0.81*vdd} v(xsense15.outl)=0 v(xsense15.outr)=0 v(xsense15.resetn)={vdd}
-.nodeset v(xsense15.setn)={vdd} v(xsense15.top)={0.07*vdd} v(xsense2.hold)=0 v(xsense2.holdb)={vdd} v(xsense2.holdbn)={0.81*vdd} v(xsense2.holdn)=0
+.nodeset v(xsense15.setn)={vdd} v(xsense15.top)={0.07*vdd} v(xsense2.holdbn)={0.81*vdd} v(xsense2.holdn)=0
 .nodeset v(xsense2.outl)=0 v(xsense2.outr)=0 v(xsense2.resetn)={vdd} v(xsense2.setn)={vdd} v(xsense2.top)={0.07*vdd}
-.nodeset v(xsense3.hold)={vdd} v(xsense3.holdb)=0 v(xsense3.holdbn)=0 v(xsense3.holdn)={0.81*vdd} v(xsense3.outl)=0 v(xsense3.outr)=0
-.nodeset v(xsense3.resetn)={vdd} v(xsense3.setn)={vdd} v(xsense3.top)={0.07*vdd} v(xsense4.hold)=0 v(xsense4.holdb)={vdd}
+.nodeset v(xsense3.holdbn)=0 v(xsense3.holdn)={0.81*vdd} v(xsense3.outl)=0 v(xsense3.outr)=0
+.nodeset v(xsense3.resetn)={vdd} v(xsense3.setn)={vdd} v(xsense3.top)={0.07*vdd}
 .nodeset v(xsense4.holdbn)={0.81*vdd} v(xsense4.holdn)=0 v(xsense4.outl)=0 v(xsense4.outr)=0 v(xsense4.resetn)={vdd}
-.nodeset v(xsense4.setn)={vdd} v(xsense4.top)={0.07*vdd} v(xsense5.hold)={vdd} v(xsense5.holdb)=0 v(xsense5.holdbn)=0 v(xsense5.holdn)={0.81*vdd}
+.nodeset v(xsense4.setn)={vdd} v(xsense4.top)={0.07*vdd} v(xsense5.holdbn)=0 v(xsense5.holdn)={0.81*vdd}
 .nodeset v(xsense5.outl)=0 v(xsense5.outr)=0 v(xsense5.resetn)={vdd} v(xsense5.setn)={vdd} v(xsense5.top)={0.07*vdd}
-.nodeset v(xsense6.hold)=0 v(xsense6.holdb)={vdd} v(xsense6.holdbn)={0.81*vdd} v(xsense6.holdn)=0 v(xsense6.outl)=0 v(xsense6.outr)=0
-.nodeset v(xsense6.resetn)={vdd} v(xsense6.setn)={vdd} v(xsense6.top)={0.07*vdd} v(xsense7.hold)={vdd} v(xsense7.holdb)=0
+.nodeset v(xsense6.holdbn)={0.81*vdd} v(xsense6.holdn)=0 v(xsense6.outl)=0 v(xsense6.outr)=0
+.nodeset v(xsense6.resetn)={vdd} v(xsense6.setn)={vdd} v(xsense6.top)={0.07*vdd}
 .nodeset v(xsense7.holdbn)=0 v(xsense7.holdn)={0.81*vdd} v(xsense7.outl)=0 v(xsense7.outr)=0 v(xsense7.resetn)={vdd}
-.nodeset v(xsense7.setn)={vdd} v(xsense7.top)={0.07*vdd} v(xsense8.hold)=0 v(xsense8.holdb)={vdd} v(xsense8.holdbn)={0.81*vdd} v(xsense8.holdn)=0
+.nodeset v(xsense7.setn)={vdd} v(xsense7.top)={0.07*vdd} v(xsense8.holdbn)={0.81*vdd} v(xsense8.holdn)=0
 .nodeset v(xsense8.outl)=0 v(xsense8.outr)=0 v(xsense8.resetn)={vdd} v(xsense8.setn)={vdd} v(xsense8.top)={0.07*vdd}
-.nodeset v(xsense9.hold)={vdd} v(xsense9.holdb)=0 v(xsense9.holdbn)=0 v(xsense9.holdn)={0.81*vdd} v(xsense9.outl)=0 v(xsense9.outr)=0
+.nodeset v(xsense9.holdbn)=0 v(xsense9.holdn)={0.81*vdd} v(xsense9.outl)=0 v(xsense9.outr)=0
 .nodeset v(xsense9.resetn)={vdd} v(xsense9.setn)={vdd} v(xsense9.top)={0.07*vdd} v(xsense_input0.tail)={0.91*vdd} v(xsense_input1.tail)={0.91*vdd}
 .nodeset v(xsense_input10.tail)={0.91*vdd} v(xsense_input11.tail)={0.91*vdd} v(xsense_input12.tail)={0.91*vdd} v(xsense_input13.tail)={0.91*vdd} v(xsense_input14.tail)={0.91*vdd} v(xsense_input15.tail)={0.91*vdd}
 .nodeset v(xsense_input2.tail)={0.91*vdd} v(xsense_input3.tail)={0.91*vdd} v(xsense_input4.tail)={0.91*vdd} v(xsense_input5.tail)={0.91*vdd} v(xsense_input6.tail)={0.91*vdd} v(xsense_input7.tail)={0.91*vdd}
@@ -103,3 +103,13 @@
 .nodeset v(xwrite14.selbln)=0 v(xwrite15.ckb)={vdd} v(xwrite15.cki)=0 v(xwrite15.data)=0
 .nodeset v(pull_bl15)=0 v(pull_blb15)=0 v(xwrite15.keepn)=0 v(xwrite15.keepp)={0.94*vdd} v(xwrite15.lat)=0 v(xwrite15.latb)={vdd}
 .nodeset v(xwrite15.selbl)={vdd} v(xwrite15.selblb)={vdd} v(xwrite15.selblbn)={0.14*vdd} v(xwrite15.selbln)=0
+
+* output latches held at their start during the operating point
+* A nodeset alone let the gmin stepping at sf, -40 C settle column 14's latch high, so its read
+* of a 1 never moved Q14.
+.ic v(xsense0.hold)=0 v(xsense0.holdb)={vdd} v(xsense1.hold)={vdd} v(xsense1.holdb)=0 v(xsense2.hold)=0 v(xsense2.holdb)={vdd}
+.ic v(xsense3.hold)={vdd} v(xsense3.holdb)=0 v(xsense4.hold)=0 v(xsense4.holdb)={vdd} v(xsense5.hold)={vdd} v(xsense5.holdb)=0
+.ic v(xsense6.hold)=0 v(xsense6.holdb)={vdd} v(xsense7.hold)={vdd} v(xsense7.holdb)=0 v(xsense8.hold)=0 v(xsense8.holdb)={vdd}
+.ic v(xsense9.hold)={vdd} v(xsense9.holdb)=0 v(xsense10.hold)=0 v(xsense10.holdb)={vdd} v(xsense11.hold)={vdd} v(xsense11.holdb)=0
+.ic v(xsense12.hold)=0 v(xsense12.holdb)={vdd} v(xsense13.hold)={vdd} v(xsense13.holdb)=0 v(xsense14.hold)=0 v(xsense14.holdb)={vdd}
+.ic v(xsense15.hold)={vdd} v(xsense15.holdb)=0

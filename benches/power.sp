@@ -1,5 +1,8 @@
 keyram read power: 16 reads at 50 MHz of a checkerboard, array supply settled
-.options method=gear reltol=1e-3
+* the clocked function run's tolerances (doc/runs/function_tolerances.txt)
+* With the default chgtol, a run at tt stopped with 'timestep too small' as SAE rose in the
+* fourteenth read, as the clocked function runs did before their chgtol was set.
+.options method=gear reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=3e-16 trtol=14
 .include ../cells/keyram.spice
 .include ../cells/keyram_core.spice
 .include array_nodeset.inc
@@ -68,7 +71,7 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) i(vsupply) v(clk) q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 20p 321n 0 1n
+tran 20p 321n 0 5n
 meas tran supply_current avg i(vsupply) from=1n to=321n
 let read_uw = -1e6 * supply_current * v(vdd)[0]
 let half = v(vdd)[0] / 2

@@ -27,6 +27,9 @@ EDGE = 0.1e-9
 LATE = 0.5e-9
 SAMPLE = 19e-9
 
+# longest step of the clocked part; every edge is a breakpoint, so only idle stretches reach it
+MAXIMUM_STEP = "5n"
+
 # Edges count from 0. RDY_RAW is already high, so READY rises after edge 2 through three flops,
 # the driving logic sees it at edge 3 and issues the first access at edge 4.
 FIRST_ACCESS = 4
@@ -265,7 +268,7 @@ def clocked_control(accesses, cells=()):
     stop = stop_time(accesses)
     return (".control\n"
             f"save {' '.join(saves)}\n"
-            f"tran 0.1n {stop * 1e9:.4g}n 0 1n\n"
+            f"tran 0.1n {stop * 1e9:.4g}n 0 {MAXIMUM_STEP}\n"
             "set filetype=ascii\n"
             f"write accesses.raw {' '.join(saves)}\n"
             ".endc\n.end\n")

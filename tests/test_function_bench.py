@@ -196,6 +196,20 @@ class Stimulus(unittest.TestCase):
         self.assertIn("pwl(0 0 70.5n 0 70.6n {vdd} 130.5n {vdd} 130.6n 0)", lines["vcs"])
 
 
+class Control(unittest.TestCase):
+    def test_clocked_run_ends_after_the_last_access(self):
+        control = bench.clocked_control(bench.schedule("function"))
+        self.assertIn("tran 0.1n 490n 0 5n\n", control)
+        self.assertIn("tran 0.1n 410n 0 5n\n", bench.clocked_control(bench.schedule("function_margin")))
+
+    def test_written_vectors_are_saved(self):
+        control = bench.clocked_control(bench.schedule("function"), cells=["xdut.xcore.bl0"])
+        save, write = [line for line in control.splitlines() if line.startswith(("save", "write"))]
+        for node in ["ready", bench.VDDA, "q0", "q15", "xdut.xcore.bl0"]:
+            self.assertIn(f"v({node})", save.split())
+        self.assertEqual(save.split()[1:], write.split()[2:])
+
+
 class Logs(unittest.TestCase):
     def test_failures(self):
         for line in ("Warning: singular matrix:  check node xdut.bl3",
