@@ -298,8 +298,10 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - The write data latches and select logic moved from keyram_core to the top cell, the
        start-up benches stop their power-ups at 2.6 us with every cell checked settled, the
        enable-stack fault is aimed at a short divider bench, and the clocked part of the
-       function bench was shortened under a recorded tolerance comparison.
-     - core-minutes of each bench and of CI in the README
+       function bench and the read power bench take tolerances chosen by a recorded comparison,
+       with 17% fewer iterations. The per-run budgets and the 200 core-minutes of CI are still
+       missed and listed.
+     - core-minutes of each bench and of CI in the README; doc/runs/function_tolerances.txt
    * - M3
      - SAE fires at a bitline split of 1.1 to 1.35 V at every corner, so access and read power
        miss the plan's 3 ns and 100 uW.

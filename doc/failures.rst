@@ -364,7 +364,7 @@ RDY_RAW falls 11 to 17 ns after PWR_EN. The small deck completed 245 of 245 powe
 sf, 55 over the five corners) with no cut step, and at a 10 ns maximum step 40 of 40 at ss and sf,
 where the former detector stopped 2 of the same 40 and had a cut step in 21.
 
-``make powerup-completion`` (doc/runs/powerup_completion.txt, fbc4b45) completed 16 of 16 power-ups
+``make powerup-completion`` (doc/runs/powerup_completion.txt, fbc4b45, and again on 545eebc) completed 16 of 16 power-ups
 at ss and sf, samples 1 to 8, with t_ready at 2.93 to 3.01 us at ss, where it was 2.85 to 2.91 us,
 and 2.37 to 2.43 us at sf. At tt, ff and fs on samples 1 and 2 (``signoff sim signoff/keyram.toml
 powerup --corner tt,ff,fs --samples 2``) the ramp is 0.92 to 0.94, 0.69 and 0.86 us, and t_ready
@@ -411,3 +411,49 @@ MID, moving at 8 mV/ns, the cut came where WL_ALL fell through 0.87 V into the d
 NOR, so a slower MID only moves the fast edge to the next gate. The remaining fix has to keep the
 force path and the release chain from switching within one step, and the full array, which the
 small deck leaves out, has to be in the count.
+
+KLU with a pivot tolerance of 0.9 completed 2 of 6 of the stopped decks, so the linear solver is
+not the cause. A 10 ns maximum step with 1e-17 C stopped the 1.32 V, -40 C power-up of sample 1 at
+1.02 us, while the cells decided at a VDDA of 0.45 V with every step at the 10 ns limit. Both
+tolerances stay as they were, 1e-18 C and 5 ns, and with them ``make sweep`` on 545eebc ran all 72
+power-ups and ``make powerup-completion`` all 16 (doc/runs).
+
+Clocked function runs that stop at the sense edge
+-------------------------------------------------
+
+Looser tolerances for the clocked part stopped with 'timestep too small' 2 to 3.3 ns after a read
+edge, as SAE rose: gear with trtol 14 at a chgtol of 1 fC, or 28 at 0.15 fC, at ss, sample 1, and
+trapezoidal integration, plain or damped, at ss on one sample each. In every case the last accepted
+steps were 0.1 to 0.19 ns long, SAE rose by 0.6 V in one of them and the sense inputs DIL fell by
+0.4 V in the next, and no step converged after that. The Sparse solver and a higher iteration limit
+stopped at the same point. The clocked part now keeps a chgtol of 0.3 fC, below which the delay
+chain and the sense latches are followed in short steps, and relaxes only trtol, to 14; it
+completes at ss on both samples with 15 to 17% fewer iterations than before
+(doc/runs/function_tolerances.txt). Why no shorter step recovers is not shown.
+
+The comparison against tighter runs also showed that at the falling edge after a write the
+equaliser turns on while the write driver still holds the low bitline and the wordline is still
+high. At tt, sample 1, the other bitline falls from 0.77 to 0.14 V and the high node of the cell
+just written from 1.20 to 1.07 V before both recover. The clocked options, old and new, show a dip
+to about 0.4 V, so the function bench could miss this disturb if it grew at another corner. The
+overlap is in the control block and is not mended yet.
+
+Read power run stopped at the sense edge
+----------------------------------------
+
+The read power bench ran with gear, reltol 1e-3 and the default chgtol, and on a clean clone its
+run at tt, sample 1, stopped with 'timestep too small' at 263.7 ns, as SAE rose in the fourteenth
+read. The saved waveforms show the signature of the clocked function runs: steps of 0.07 to
+0.1 ns while the sense latches regenerate, each node moving by up to 0.4 V in a step, and no step
+converging after that. The bench now takes the clocked function run's tolerances (chgtol 0.3 fC,
+trtol 14, 5 ns maximum step), which were within 0.4% of the tight reference on read power
+(doc/runs/function_tolerances.txt).
+
+Access bench with an output latch in the read state
+---------------------------------------------------
+
+At sf, -40 C, the operating point of the access bench fell back to gmin stepping, which kept the
+nodesets of the array but not those of the output latches, and column 14's latch settled high.
+Its read of a 1 then never moved Q14, and the access figure was void. The starting states of the
+sixteen output latches are now initial conditions (benches/access_start.inc), so every Q moves in
+the read at every corner.
