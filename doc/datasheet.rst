@@ -24,7 +24,7 @@ Block diagram
      precharge x16 ──┤
      array 16 x 16 ──┼── BL[15:0], BLB[15:0]
      margin divider ─┤   (BLTAP, WLTAP, gated by MARGIN_EN)
-     write x16 ──────┤◄── D[15:0]
+     pull-down x16 ──┤◄── write x16 (data latches) ◄── D[15:0]
      sense x16 ──────┴──► Q[15:0]
 
 The array, the precharge devices and the margin divider run from the switched supply VDDA. The
@@ -66,8 +66,8 @@ setup of CS, WE, A, D to CLK rise   1 ns                         function bench,
 hold of CS, WE, A, D after CLK rise 0.5 ns                       function bench, every corner
 WL to Q access                      1.59 to 4.12 ns              access bench, 5 corners x 3 temps
 CLEAR falling to PWR_EN rising      at least 260 ns              every power-up bench
-PWR_EN rising to RDY_RAW            1.9 to 2.1 us (tt), up to    powerup bench, ``t_ready_us``
-                                    about 3 us (ss, -40 C)
+PWR_EN rising to RDY_RAW            2.0 to 2.1 us (tt), up to    powerup bench, ``t_ready_us``
+                                    2.7 us (ss, -40 C)
 RDY_RAW to READY                    three rising CLK edges       function bench
 VDDA ramp, 10 to 90%                0.69 to 1.33 us              powerup bench, every corner
 ==================================  ===========================  ====================================
@@ -112,9 +112,13 @@ Margining
 
 Margining takes three power-ups, each after a clear: a normal one, one with MARGIN_POL low and one
 with MARGIN_POL high. In a skewed power-up MARGIN_EN and WL_ALL are high and the precharge devices
-are off. Every wordline sits at the wordline tap (0.68 VDDA at the WL_ALL release), and the margin
-block drives one bitline of each column from VDDA and the other from the bitline tap (0.43 VDDA)
-through equal transmission gates, so the skew acts while the cells decide. A cell whose value
+are off. Every wordline sits at the wordline tap (0.66 VDDA at the WL_ALL release), and the margin
+block drives one bitline of each column from VDDA and the other from the bitline tap (0.22 VDDA)
+through equal transmission gates, so the skew acts while the cells decide. The skew acts through
+the access device on the tapped side, whose gate-source voltage is about (m - k) VDDA. While VDDA
+is below about 0.77 V the divider is a 4.8 kohm string, so that the read current of the cells that
+have already decided moves the bitline tap by under 1% of the skew at a VDDA of 0.45 V. Above that
+a limit segment comes in series, and the divider draws at most 181 uA at 1.32 V. A cell whose value
 differs from the normal start-up in either pass is flagged. After a skewed power-up the order is:
 
 1. WL_ALL low once MID is high,

@@ -11,9 +11,10 @@ reasons for its sizes beside the devices. The array is drawn by `layout/keyram_a
 the kit's device generators, a ring of dummy cells), and every bench of the macro simulates its
 Magic extraction (capacitance only). The schematic array netlist and the cells' starting values
 for the settled-array benches are typed out by `scripts/gen_array.py` and are generated files.
-`keyram_core` holds the array side (array, switch, precharge, decoder, write drivers, sense
-amplifier inputs, margin block last); the top cell `keyram` adds the control block and the sense
-latches. The benches in `benches/` are plain ngspice decks, or deck bodies that the scripts in
+`keyram_core` holds the array side (array, switch, precharge, decoder, bitline pull-downs, sense
+amplifier inputs, margin block last); the top cell `keyram` adds the control block, the write data
+latches with the drivers of the pull-downs, and the sense latches, so that no power-up simulates
+the write logic. The benches in `benches/` are plain ngspice decks, or deck bodies that the scripts in
 `scripts/` assemble where one bench needs several simulations.
 
 ## Block diagram
@@ -31,8 +32,9 @@ latches. The benches in `benches/` are plain ngspice decks, or deck bodies that 
    keyram_precharge x16 (VDDA) ─┐                                      │
    keyram_array 16 x 16 (VDDA) ─┼─ BL[15:0], BLB[15:0]                 │
    keyram_margin (VDDA, last) ──┤  gated rppd divider, BLTAP, WLTAP    │
-   keyram_write x16 (VDD) ──────┤  D latch, NMOS pull-downs            │
-   keyram_sense x16 (VDD) ──────┴─► Q[15:0]                            │
+   keyram_pulldown x16 ─────────┤  write and clear NMOS                │
+   keyram_write x16 (VDD) ──────┘  D latch, pull-down drivers          │
+   keyram_sense x16 (VDD) ──────── BL, BLB ─► Q[15:0]                  │
 ```
 
 Only the array side is switched. The array, precharge and the margin divider run from VDDA. The
@@ -117,11 +119,6 @@ margining sequencer and the real-number model are described in the datasheet, `d
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- margining_coverage: 87.5 and 83.3% against 90%. With the wordline tap at 0.68 VDDA the access
-  devices stay in weak inversion while the cells decide, and the skew flags only 5 to 8% of the
-  cells where 14 to 16% were aimed at. Three searches are recorded in doc/runs/margin_search.txt.
-  Over the eight seeds of `make sweep` coverage is 90% or more on six and 30 of 32 flipped cells
-  are flagged (doc/runs/sweep_reproducibility.txt).
 - The noiseless drift at 125 C is 2.3 to 2.7% (6 and 7 flips) on the CI seeds and up to 2.34% on
   the sweep, against the 2% design budget; the specification's 10% is met.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
