@@ -270,6 +270,16 @@ factor of 50 instead of the default 7 cut that stretch from 118 to 44 s, but the
 power-up then stopped with 'timestep too small' at 5.7 ns, so it is not kept. The budget stays
 missed and is listed.
 
+On the present core (tt, sample 1, first 700 ns, 78 s and 1,073 accepted points) the points still
+gather at the same three edges. At each, the sixteen wordline drivers, the sixteen precharge
+columns or the decoder's release chain switch one after another, since mismatch staggers them by
+picoseconds. A supply ramp of 50 instead of 10 ns left the count unchanged (1,085 points, 75 s),
+because each event takes its points at any edge rate. An operating point with VDD and CLEAR
+already high saved 30% of that stretch, but it needed gmin stepping after a singular matrix at a
+cell node, which voids a bench, so it is not kept either. An absolute current tolerance of 0.1 nA
+instead of 1 pA saved 16%, within reach of neither budget, and is not kept without the halving
+check.
+
 Power-up runs that stop with 'timestep too small'
 -------------------------------------------------
 

@@ -43,72 +43,82 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The transistor figures below come from `.ci/run` on a clean clone, 2026-12-24 (`signoff run` on
-both configurations), of the circuits and benches committed in 06267e9, at the sign-off's fixed
-mismatch samples. Every bench of the macro simulates the extracted array (capacitance only) with
-every other block as a schematic with junction areas. The rows marked 2) come from
-`signoff sim signoff/keyram.toml flow sequencer --corner tt` on 71350dd, 2026-12-24. The rows marked 3) come from
-`signoff sim signoff/keyram.toml model --corner tt,ss,ff,sf,fs --samples 4` on the sources of
-ea332f5, 2026-12-25 (model figures: the real-number model against transistor power-ups).
+The figures below come from `.ci/run` on a clean clone of 5abe23e, 2026-12-25 (`signoff run` on
+both configurations, SIGNOFF PASS on each), at the sign-off's fixed mismatch samples. Every bench
+of the macro simulates the extracted array (capacitance only) with every other block as a
+schematic with junction areas. The model rows compare the real-number model with transistor
+power-ups of the same seeds.
 
 | Row | Limit | Figure | Corners | Seeds | Bench |
 |---|---|---|---|---|---|
 | function_typical | 0 bits | 0 and 0 | tt | 2 | function |
 | function | 0 bits | 0 on both seeds at every corner | all five | 2 | function |
 | access | at most 6 ns | 1.59 (ff, -40 C) to 4.12 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
-| read_power | at most 150 uW | 135.0 and 135.2 uW | tt | 2 | power |
+| read_power | at most 150 uW | 135.91 and 135.97 uW, 0 read errors | tt | 2 | power |
 | ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
-| ramp_stability | at most 50 mV | under 0.2 mV from the 10% point on | all five | 2, 4 at tt | powerup |
+| ramp_stability | at most 50 mV | at most 0.17 mV from the 10% point on | all five | 2, 4 at tt | powerup |
 | fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
-| uniqueness | 35 to 65% | 55.1 and 49.6% | tt | 2 | uniqueness |
+| uniqueness | 35 to 65% | 55.08 and 49.61% | tt | 2 | uniqueness |
 | reproducibility | at most 10% | 2.73 and 2.34% (1.08 and 1.32 V at 125 C) | tt, four supply and temperature corners | 2 | reproducibility |
-| margining_coverage | at least 90% | 87.5 and 83.3% (not met) | tt | 2 | reproducibility |
-| margining_flagged | at most 20% | 4.7 and 7.8% | tt | 2 | reproducibility |
+| margining_coverage | at least 90% | 100 and 100% (8 of 8 and 6 of 6 flipped cells flagged) | tt | 2 | reproducibility |
+| margining_flagged | at most 20% | 12.50 and 15.23% | tt | 2 | reproducibility |
 | margining_off_bits | 0 bits | 0 and 0 | tt | 2 | reproducibility |
-| margining_off_current | at most 10 nA | taken in the divider's top segment: 0.015 to 0.070 nA at tt, ss, sf; 1.9 to 3.9 nA at fs and ff | all five | 2, 4 at tt | powerup |
+| margining_off_current | at most 10 nA | 0.012 to 0.077 nA at tt, ss, sf; 1.6 to 3.6 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
-| model_agreement | at least 97% | 98.05 to 99.61% (met); at ss, ff, sf and fs, outside the row, 94.14 to 98.83% and one ss power-up stops; 3) | tt | 4 | model |
-| model_agreement_typical (own) | at least 97% | 98.44 and 99.61%; 3) | tt | 2 | model |
-| fhd_hot_model (stretch) | at most 5% | 3.13 to 4.69% at tt (model, noise an estimate); 1.95 to 8.20% at the other corners; 3) | tt | 4 | model |
-| sequencer_bench, sequencer_reset | 0 checks, 0 outputs | 0 and 0 (Icarus, the sequencer against the real-number model; 2) | none | none | sequencer |
-| sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 1.19 ns setup (slow), 0.12 ns hold (fast), 5% derate; 2) | slow and fast libraries | none | flow |
-| sequencer_route | 0 violations | 0; 2,599 cells, 54,813 um2 of cells; 2) | | none | flow |
+| model_agreement | at least 97% | 98.44, 99.61, 99.61, 98.05% | tt | 4 | model |
+| fhd_hot_model (stretch) | at most 5% | 3.13 to 4.69% (model, noise sigma an estimate) | tt | 4 | model |
+| sequencer_bench, sequencer_reset | 0 checks, 0 outputs | 0 and 0 (Icarus, the sequencer against the real-number model) | none | none | sequencer |
+| sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 1.19 ns setup (slow), 0.12 ns hold (fast), 5% derate | slow and fast libraries | none | flow |
+| sequencer_route | 0 violations | 0; 2,599 cells, 54,813 um2 of cells | | none | flow |
+
+Own rows of the same run: late_address_and_data 0 and 0 bits; margining_first_read_supply 1080 mV
+and margining_readout 0 errors on both seeds at 1.08 V (function_margin); model_agreement_typical
+98.44 and 99.61%; divider_off_current 0.0016 to 3.68 nA over the five corners (the margin block
+alone on a settled array supply).
 
 The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with a read current of
 42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
 with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
 
-The planted fault of the macro's model (`tests/faults/bitline_follower_gate.patch`, the BLB
-follower gated from PCBLB) leaves the DC imbalance unchanged and moves the power-up to 95.3 and
-97.3% ones, so `model_agreement_typical` falls to 56.25 and 57.81% (`signoff sim` on a patched
-copy, tt, samples 1 and 2).
+The three planted faults of the macro were caught in the same run: the enable stack's gate tied
+to VDD (`tests/faults/divider_stack_gate.patch`) by divider_off_current, 16.3 nA at ff; MARGIN_EN
+released before WL_ALL in the sequencer (`margin_released_first.patch`) by sequencer_bench, 41
+failed checks; the BLB follower gated from PCBLB (`bitline_follower_gate.patch`), which leaves the
+DC imbalance unchanged and moves the power-up towards all ones, by model_agreement_typical, 57.03
+and 59.77%.
 
 Figures printed beside the locked ones:
 
 | Figure | Bench | Value | Aim |
 |---|---|---|---|
 | flips per corner (lc, lh, hc, hh) | reproducibility | 1, 7, 1, 7 and 0, 6, 0, 6 cells | at most 5 (2%) each |
+| masked_fhd_pct | reproducibility | 0 and 0%: no unflagged cell flips at any corner | 0 |
 | fhd at -40 C | reproducibility | 0.39% and 0% | at most 2% |
-| residue at the ramp start, enrollment | reproducibility | 6.5 and 6.4 mV below ground, Q to QB 1.5 mV | ground, about 1 mV |
-| residue at the ramp start, -40 C / 125 C | reproducibility | 8.0 to 8.4 / 2.5 to 2.9 mV, Q to QB 1.4 to 1.6 / 1.1 to 1.3 mV | ground, about 1 mV |
-| clear residue over the process corners | powerup | 0.6 (ff) to 10 mV (ss), Q to QB 0.6 to 1.7 mV | ground, about 1 mV |
+| residue at the ramp start, enrollment | reproducibility | 6.7 and 6.6 mV below ground, Q to QB 1.6 and 1.5 mV | ground, about 1 mV |
+| residue at the ramp start, -40 C / 125 C | reproducibility | 8.4 to 8.5 / 2.6 to 2.9 mV, Q to QB 1.4 to 1.5 / 1.1 to 1.3 mV | ground, about 1 mV |
+| clear residue over the process corners | powerup | 0.6 (ff) to 10.0 mV (ss), Q to QB 0.6 to 1.8 mV | ground, about 1 mV |
 | macro_diff_bits | reproducibility | 0 and 0: the top cell's power-up equals the core bench's | 0 |
-| vdda_release_pol0_mv, vdda_release_pol1_mv | reproducibility | 552 to 557 mV; the cells decide at 0.35 to 0.45 V | above the decision |
-| tap_m, tap_k | reproducibility | 0.68 to 0.69, 0.42 to 0.44 | |
+| vdda_release_pol0_mv, vdda_release_pol1_mv | reproducibility | 551 to 558 mV; the cells decide at 0.35 to 0.45 V | above the decision |
+| taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.68, 0.68, 0.66 and 0.26, 0.26, 0.22 | |
+| bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | 0.05 to 0.22%, 0.52 to 0.79%, 5.7 to 6.3% of the skew | small while the cells decide |
 | vdda_at_read_mv | function | within 0.2 mV of VDD at every corner | within 30 mV of VDD |
-| split_mv | access | 1094 to 1347 mV at SAE | at least 100 mV at sf |
-| late_address_and_data | function | 0 and 0 bits | 0 |
-| margining_first_read_supply, margining_readout | function_margin at 1.08 V | 1080 mV, 0 errors on both seeds | |
+| split_mv | access | 1093 to 1346 mV at SAE | at least 100 mV at sf |
 
 Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
 noise is absent from ngspice transients, and its share comes with the model.
 
-Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt), `make sensitivity`
-(doc/runs/sensitivity.txt: the pull-down pair decides, with pull-up weights of +0.18 at -40 C and
--0.20 to -0.22 at 125 C and access weights under 0.004), `make cell-margins`
-(doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in 0.98 ns at sf,
--40 C, 1.08 V), the function bench's clocked tolerances (doc/runs/function_tolerances.txt).
+Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt, four rounds with the
+zero-skew share and the taps), `make sweep` on 545eebc (doc/runs/sweep_reproducibility.txt: coverage
+100% on all eight seeds with 11.3 to 17.2% flagged, FHD at most 2.34%, masked FHD 0),
+`make powerup-completion` on 545eebc (doc/runs/powerup_completion.txt: 16 of 16 ss and sf
+power-ups complete), `make sensitivity` (doc/runs/sensitivity.txt: the pull-down pair decides, with
+pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights under 0.004),
+`make cell-margins` (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in
+0.98 ns at sf, -40 C, 1.08 V), and the clocked tolerances of the function and read power benches
+(doc/runs/function_tolerances.txt). The model at ss, ff, sf and fs, outside its row, was measured
+on ea332f5 with `signoff sim signoff/keyram.toml model --corner tt,ss,ff,sf,fs --samples 4`:
+agreement 94.14 to 98.83% and fhd_hot 1.95 to 8.20%.
 
 ## Ports, timing and operation
 
@@ -119,15 +129,21 @@ margining sequencer and the real-number model are described in the datasheet, `d
 
 Every item below is listed in `signoff/pending`, which CI prints.
 
-- The noiseless drift at 125 C is 2.3 to 2.7% (6 and 7 flips) on the CI seeds and up to 2.34% on
-  the sweep, against the 2% design budget; the specification's 10% is met.
-- The clear leaves the cell nodes 6 to 10 mV below ground at tt and ss, and Q and QB 1.4 to 1.7 mV
-  apart, against the aim of ground and about 1 mV.
-- Outside the locked rows, the model's agreement at ss, ff, sf and fs is 94.14 to 98.83%, under
-  97% on 7 of the 15 samples measured there, and the ss power-up of sample 4 stops with 'timestep
-  too small' on node clear at 2.90 us, as RDY_RAW rises (doc/failures.rst). The model_agreement
-  row itself, at tt on four samples, is met.
-- Run budgets (below).
+- The noiseless drift at 125 C is 2.73 and 2.34% (7 and 6 flips) on the CI seeds and up to 2.34%
+  on the sweep, against the 2% design budget per supply and temperature corner; the
+  specification's 10% is met, and margining flags every cell that flips.
+- The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
+  1.8 mV apart, against the aim of ground and about 1 mV.
+- Outside the locked rows, the model's agreement at ss, ff, sf and fs was 94.14 to 98.83% on
+  ea332f5, under 97% on 7 of the 15 samples measured there. The model_agreement row itself, at tt
+  on four samples, is met. The ss power-up of that run which stopped as RDY_RAW rose has not been
+  rerun since the ready detector was repaired.
+- Not built: the column periphery and the wordline driver drawn for the access row's extracted
+  critical row and column; SAE from a replica column with a self-timed wordline, for the plan's
+  3 ns and 100 uW; the power-up from an imprinted complement that shows remanence removed; and a
+  fix of the overlap at the falling edge after a write, where the equaliser turns on while the
+  write driver still holds the low bitline (doc/failures.rst).
+- Run budgets and CI's time (below).
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
 cold, fast and hot at 1.08 V, and each process extreme with the other extreme of the passives;
@@ -136,21 +152,28 @@ value on both CI seeds.
 
 ## Run budgets
 
-Measured in the runs above, with up to eight simulations on the 8-core machine; each ngspice run
-has one thread.
+Core-minutes are user and system CPU time of the runs themselves, with up to eight simulations on
+the 8-core machine; each ngspice run has one thread. The start-up and function benches print
+their own CPU time (`core_minutes`, `powerup_core_minutes`, `clocked_core_minutes`), and the
+figures below without a commit come from the clean-clone CI run of 5abe23e.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up (reproducibility, uniqueness) | 1.5 core-minutes | about 3 at the 10 ns step, not timed again at 5 ns |
-| one whole-macro function run | 6 core-minutes | 15.3 to 17.9 (3.8 to 6.1 the power-up at the 5 ns step, 10.6 to 12.1 the clocked part) |
-| one access run | 1 core-minute | about 1 |
-| one read power run | | about 9 (not timed in this run) |
-| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 3.3 (791 s of CPU for the four tt runs, two at a time), 2.5 to 5 minutes each on the loaded machine |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 240 core-minutes | 59 minutes and 428 core-minutes (spec check 50 minutes, faults 7) before the logic and model benches; 53 minutes and 289 core-minutes of user time with the sequencer and flow, without the model bench, while other simulations shared the machine |
+| one array power-up | 1.5 core-minutes | 1.85 and 1.9 (uniqueness, two power-ups a sample: 3.69 and 3.75); the reproducibility bench's nine power-ups, one of them the whole top cell, took 19.4 and 19.9 |
+| one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.6 (tt and ss, two samples each, 620 s, 5abe23e) |
+| one whole-macro function run | 6 core-minutes | 7.2 to 8.6 (2.3 to 3.3 the power-up, 4.9 to 5.4 the clocked part); function_margin 8.2 and 8.3 |
+| one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
+| one read power run | 3 core-minutes | 5.2 (two runs in 626 s, 81adfb1) |
+| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e) |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 32.5 minutes and 209 core-minutes (1,952 s; 12,493 s user and 66 s system CPU), of which the spec check took 28.9 minutes and the faults 2.6 |
 
-About 40 ms of each Newton iteration goes to the 3,300 PSP devices of the core and control, and a
-power-up took about 1,300 time points at the 10 ns step with a node charge tolerance of 1e-18 C. The budget misses
-are listed in `signoff/pending`.
+The function and function_margin benches take 96 core-minutes of CI, the reproducibility bench 39
+and the uniqueness bench 7. About 70% of a power-up's CPU time goes to its first 700 ns, where the
+supply ramp, the clear release and the PWR_EN edge switch the sixteen wordline drivers, the
+sixteen precharge columns and the decoder's release chain, and each Newton iteration of the whole
+macro takes about 21 ms in its 3,300 PSP devices. The budget misses and the attempts on them are
+listed in `signoff/pending` and doc/failures.rst. On a 2-core machine the same CPU time alone would
+take about 105 minutes, close to CI's 120-minute limit.
 
 ## Use
 
