@@ -292,14 +292,15 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - layout, CI
    * - model start-up values equal to the transistors', noise off
      - at least 97%
-     - 98.05 to 99.61% at tt (CI); 94.14 to 98.83% at ss, ff, sf, fs, outside the row
-       (``signoff sim`` on ea332f5)
+     - 98.05 to 99.61% at tt (CI); 94.14 to 99.22% at ss, ff, sf, fs, outside the row
+       (``doc/runs/model_corners.txt``, 90ca7b7)
      - tt (row); 5 corners
      - 4
      - model against transistors
    * - model FHD at 125 C with noise (stretch)
      - at most 5%
-     - 3.13 to 4.69% at tt (CI), 1.95 to 8.20% over the corners (``signoff sim`` on ea332f5)
+     - 3.13 to 4.69% at tt (CI), 1.95 to 8.20% over the other corners
+       (``doc/runs/model_corners.txt``, 90ca7b7)
      - 5 corners
      - 4
      - model
@@ -369,7 +370,7 @@ Not met
 The noiseless drift at 125 C is 2.73 and 2.34% on the CI seeds against the 2% design budget per
 supply and temperature corner, within the specification's 10%. The clear leaves the cell nodes up
 to 10 mV below ground against the aim of ground. The model agrees with the transistors at tt,
-where its row is judged, but not on 7 of the 15 samples measured at the other corners. The run
+where its row is judged, but not on 7 of the 16 samples measured at the other corners. The run
 budgets and CI's time are above their aims (README, Run budgets). The column periphery is not
 drawn, and the read path has no replica timing. Each item is listed in ``signoff/pending`` with
 its best figure.

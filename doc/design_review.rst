@@ -316,7 +316,8 @@ A second reviewer then checked the amended plan against the measured figures (P1
        diverged and the transistor models returned NaN, from which no retry recovers. The
        loop nodes are sized so that the loop gain over one step stays below one, and RDY_RAW
        rises in 40 to 60 ns.
-     - ``make powerup-completion`` (doc/runs/powerup_completion.txt)
+     - ``make powerup-completion`` (doc/runs/powerup_completion.txt); the model bench at ss,
+       whose sample 4 had stopped, completes on all four samples (doc/runs/model_corners.txt)
    * - M5
      - The model agrees with the transistors at tt only; at the other corners 7 of 15 samples
        fall under 97%.

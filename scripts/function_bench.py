@@ -5,11 +5,10 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import startup_bench
-from startup_bench import BenchError, environment, failed, read, spiceinit
+from startup_bench import BenchError, environment, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ACCESSES = os.path.join(ROOT, "benches", "function_access.cir")
@@ -243,22 +242,9 @@ def count_errors(vectors, accesses, startup, vdd, name="accesses.raw"):
 
 
 def ngspice(folder, deck, name):
-    """Run one deck in its own folder; returns the log, and any failure ends the bench."""
-    path = os.path.join(folder, name)
-    os.makedirs(path, exist_ok=True)
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write(spiceinit())
-    with open(os.path.join(path, "run.sp"), "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(path, "run.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
-    problem = failed(log)
-    if problem:
-        raise BenchError(f"{name}: {problem!r}, see {path}/run.log")
+    """Run one deck in its own folder; returns the folder, and any failure ends the bench."""
+    path = startup_bench.prepare(folder, name, deck)
+    startup_bench.simulate(path, name)
     return path
 
 

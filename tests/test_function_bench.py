@@ -210,19 +210,5 @@ class Control(unittest.TestCase):
         self.assertEqual(save.split()[1:], write.split()[2:])
 
 
-class Logs(unittest.TestCase):
-    def test_failures(self):
-        for line in ("Warning: singular matrix:  check node xdut.bl3",
-                     "Note: Starting dynamic gmin stepping",
-                     "doAnalyses: TRAN:  Timestep too small; time = 4.4e-07",
-                     "Error: no such vector q0",
-                     "ERROR: (internal)  This can't happen"):
-            with self.subTest(line=line):
-                self.assertTrue(bench.failed(f"Circuit: x\n{line}\n"))
-
-    def test_batch_note_is_no_failure(self):
-        self.assertIsNone(bench.failed("Circuit: x\nError: incomplete or empty netlist\nDone\n"))
-
-
 if __name__ == "__main__":
     unittest.main()

@@ -42,6 +42,14 @@ class Log(unittest.TestCase):
         self.assertTrue(bench.failed("Error: measure  t90  when(WHEN) : out of interval\n"))
         self.assertTrue(bench.failed("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n"))
 
+    def test_singular_matrix_gmin_and_internal_errors_fail(self):
+        for line in ("Warning: singular matrix:  check node xdut.bl3",
+                     "Note: Starting dynamic gmin stepping",
+                     "Error: no such vector q0",
+                     "ERROR: (internal)  This can't happen"):
+            with self.subTest(line=line):
+                self.assertTrue(bench.failed(f"Circuit: x\n{line}\n"))
+
 
 class Header(unittest.TestCase):
     def test_supply_temperature_and_seed(self):

@@ -116,9 +116,9 @@ power-ups complete), `make sensitivity` (doc/runs/sensitivity.txt: the pull-down
 pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights under 0.004),
 `make cell-margins` (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in
 0.98 ns at sf, -40 C, 1.08 V), and the clocked tolerances of the function and read power benches
-(doc/runs/function_tolerances.txt). The model at ss, ff, sf and fs, outside its row, was measured
-on ea332f5 with `signoff sim signoff/keyram.toml model --corner tt,ss,ff,sf,fs --samples 4`:
-agreement 94.14 to 98.83% and fhd_hot 1.95 to 8.20%.
+(doc/runs/function_tolerances.txt). The model at ss, ff, sf and fs, outside its row, on 90ca7b7
+(doc/runs/model_corners.txt, four samples each, all 16 runs complete): agreement 94.14 to 99.22%
+and fhd_hot 1.95 to 8.20%.
 
 ## Ports, timing and operation
 
@@ -134,10 +134,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
   specification's 10% is met, and margining flags every cell that flips.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
   1.8 mV apart, against the aim of ground and about 1 mV.
-- Outside the locked rows, the model's agreement at ss, ff, sf and fs was 94.14 to 98.83% on
-  ea332f5, under 97% on 7 of the 15 samples measured there. The model_agreement row itself, at tt
-  on four samples, is met. The ss power-up of that run which stopped as RDY_RAW rose has not been
-  rerun since the ready detector was repaired.
+- Outside the locked rows, the model's agreement at ss, ff, sf and fs is 94.14 to 99.22%, under
+  97% on 7 of the 16 samples (doc/runs/model_corners.txt), and its FHD at 125 C reaches 8.20% at
+  ss. The model_agreement row itself, at tt on four samples, is met.
 - Not built: the column periphery and the wordline driver drawn for the access row's extracted
   critical row and column; SAE from a replica column with a self-timed wordline, for the plan's
   3 ns and 100 uW; the power-up from an imprinted complement that shows remanence removed; and a
