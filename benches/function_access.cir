@@ -1,11 +1,7 @@
 * clocked part of the function benches, from the state at the end of the power-up
 * the access stimulus and the stop time come from the command
 
-* tolerances of the clocked part, compared with tighter ones in doc/runs/function_tolerances.txt
-* Steps of 0.1 to 0.2 ns into the sense enable edge leave a state from which no later step
-* converges. A chgtol of 0.3 fC keeps the femtofarad nodes of the delay chain and the sense
-* latches below that, while trtol 14, twice the default, relaxes the larger nodes.
-.options method=gear reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=3e-16 trtol=14
+.include clocked_controls.inc
 
 vsupply vdd 0 {vdd}
 

@@ -1,8 +1,7 @@
 keyram read power: 16 reads at 50 MHz of a checkerboard, array supply settled
-* the clocked function run's tolerances (doc/runs/function_tolerances.txt)
 * With the default chgtol, a run at tt stopped with 'timestep too small' as SAE rose in the
 * fourteenth read, as the clocked function runs did before their chgtol was set.
-.options method=gear reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=3e-16 trtol=14
+.include clocked_controls.inc
 .include ../cells/keyram.spice
 .include ../cells/keyram_core.spice
 .include array_nodeset.inc

@@ -12,6 +12,7 @@ from startup_bench import BenchError, environment, read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ACCESSES = os.path.join(ROOT, "benches", "function_access.cir")
+CONTROLS = os.path.join(ROOT, "benches", "clocked_controls.inc")
 PARENTS = [os.path.join(ROOT, "cells", "keyram_core.spice"), os.path.join(ROOT, "cells", "keyram.spice")]
 
 ROWS = 16
@@ -276,7 +277,8 @@ def run(bench, folder, header, netlist):
     middle = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     accesses = schedule(bench)
-    clocked = (f"keyram {bench} accesses\n{circuit}{read(ACCESSES)}\n{stimulus(accesses)}\n"
+    body = startup_bench.inline(read(ACCESSES), CONTROLS, ACCESSES)
+    clocked = (f"keyram {bench} accesses\n{circuit}{body}\n{stimulus(accesses)}\n"
                f"{initial_conditions(state)}{clocked_control(accesses)}")
     path = ngspice(folder, clocked, "accesses")
     figures = count_errors(read_raw(read(os.path.join(path, "accesses.raw")), "accesses.raw"),

@@ -243,16 +243,23 @@ def set_divider(netlist, m, k):
     return netlist[:start] + block + netlist[end:]
 
 
+def inline(text, path, source):
+    """TEXT with its one '.include NAME' of the file at PATH replaced by that file, for decks that
+    run from a folder of their own."""
+    name = os.path.basename(path)
+    text, count = re.subn(rf"^\.include\s+{re.escape(name)}\s*$", lambda _: read(path), text,
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"{source}: expected one '.include {name}'")
+    return text
+
+
 def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
     """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell.
 
     Output starts at START, which changes nothing in the simulation itself.
     """
-    text = read(STIMULUS)
-    text, count = re.subn(r"^\.include\s+powerup_controls\.inc\s*$", lambda _: read(CONTROLS), text,
-                          flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"{STIMULUS}: expected one '.include powerup_controls.inc'")
+    text = inline(read(STIMULUS), CONTROLS, STIMULUS)
     text, count = re.subn(rf"^\.tran\s+1n\s+\{{stop\}}\s+0\s+{MAXIMUM_STEP}\s*$", f".tran 1n {stop} {start} {maximum_step}", text,
                           flags=re.MULTILINE)
     if count != 1:

@@ -145,6 +145,35 @@ class UnloadedDivider(unittest.TestCase):
         self.assertAlmostEqual(bench.sag({"tap_k_350": 0.35}, {"tap_k_350": 0.30}, "350"), -100.0 * 0.05 / 0.7)
 
 
+class Inline(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "controls.inc")
+        with open(self.path, "w") as handle:
+            handle.write(".options chgtol=1e-18\n")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_include_replaced_by_the_file(self):
+        text = bench.inline("* deck\n.include controls.inc\nvdd vdd 0 1\n", self.path, "deck")
+        self.assertEqual(text, "* deck\n.options chgtol=1e-18\n\nvdd vdd 0 1\n")
+
+    def test_missing_or_repeated_include_fails(self):
+        for text in ("* deck\n", ".include controls.inc\n.include controls.inc\n", ".include other.inc\n"):
+            with self.subTest(text=text):
+                with self.assertRaises(bench.BenchError):
+                    bench.inline(text, self.path, "deck")
+
+    def test_shared_clocked_controls_reach_both_decks(self):
+        accesses = bench.inline(bench.read(os.path.join(bench.ROOT, "benches", "function_access.cir")),
+                                os.path.join(bench.ROOT, "benches", "clocked_controls.inc"), "accesses")
+        self.assertEqual(accesses.count("chgtol=3e-16"), 1)
+        self.assertNotIn(".include", accesses)
+        with open(os.path.join(bench.ROOT, "benches", "power.sp")) as handle:
+            self.assertIn(".include clocked_controls.inc\n", handle.read())
+
+
 class Stimulus(unittest.TestCase):
     def setUp(self):
         self.saved = bench.STIMULUS, bench.CONTROLS
