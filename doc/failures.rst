@@ -466,4 +466,5 @@ At sf, -40 C, the operating point of the access bench fell back to gmin stepping
 nodesets of the array but not those of the output latches, and column 14's latch settled high.
 Its read of a 1 then never moved Q14, and the access figure was void. The starting states of the
 sixteen output latches are now initial conditions (benches/access_start.inc), so every Q moves in
-the read at every corner.
+the read at every corner. The operating point at sf, -40 C still falls back to gmin stepping, which is
+listed in signoff/pending.

@@ -143,6 +143,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
   3 ns and 100 uW; the power-up from an imprinted complement that shows remanence removed; and a
   fix of the overlap at the falling edge after a write, where the equaliser turns on while the
   write driver still holds the low bitline (doc/failures.rst).
+- The access bench's operating point at sf, -40 C converges only through gmin stepping, which
+  the project counts as a failed bench; the read itself starts from the intended state (output
+  latches held by initial conditions) and gives 2.59 ns.
 - Run budgets and CI's time (below).
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
