@@ -45,7 +45,7 @@ WLTAP in margining. Everything else runs from VDD.
 
 The figures below come from `.ci/run` on a clean clone of 5abe23e, 2026-12-25 (`signoff run` on
 both configurations, SIGNOFF PASS on each), at the sign-off's fixed mismatch samples. The same
-run on 89d7807 gave SIGNOFF PASS on each with every figure equal. Every bench
+run on 89d7807 and on 40bbf60 gave SIGNOFF PASS on each with the same figures. Every bench
 of the macro simulates the extracted array (capacitance only) with every other block as a
 schematic with junction areas. The model rows compare the real-number model with transistor
 power-ups of the same seeds.
@@ -168,11 +168,11 @@ figures below without a commit come from the clean-clone CI run of 5abe23e.
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 5.2 (two runs in 626 s, 81adfb1) |
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e) |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 32.5 minutes and 209 core-minutes (1,952 s; 12,493 s user and 66 s system CPU), of which the spec check took 28.9 minutes and the faults 2.6; on 89d7807, 30.9 minutes and 202 core-minutes (1,856 s; 12,047 s user and 64 s system CPU) |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 32.5 minutes and 209 core-minutes (1,952 s; 12,493 s user and 66 s system CPU), of which the spec check took 28.9 minutes and the faults 2.6; on 89d7807, 30.9 minutes and 202 core-minutes (1,856 s; 12,047 s user and 64 s system CPU); on 40bbf60, 37.3 minutes and 236 core-minutes (2,240 s; 14,091 s user and 77 s system CPU), with every run about 15% slower than in the run before |
 
 The function and function_margin benches take 94 to 96 core-minutes of CI, the reproducibility
-bench 35 to 39 and the uniqueness bench 7; the spread between the two CI runs is the load on the
-machine. About 70% of a power-up's CPU time goes to its first 700 ns, where the
+bench 35 to 39 and the uniqueness bench 7; the spread between the CI runs, whose circuits and
+tolerances are the same, comes from the machine. About 70% of a power-up's CPU time goes to its first 700 ns, where the
 supply ramp, the clear release and the PWR_EN edge switch the sixteen wordline drivers, the
 sixteen precharge columns and the decoder's release chain, and each Newton iteration of the whole
 macro takes about 21 ms in its 3,300 PSP devices. The budget misses and the attempts on them are
