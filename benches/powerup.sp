@@ -16,7 +16,7 @@ while r lt 16
   end
   let r = r + 1
 end
-run
+.include powerup_run.inc
 linearize
 
 let supply = v(vdd)[length(time) - 1]

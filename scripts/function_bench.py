@@ -44,7 +44,7 @@ BENCHES = ("function", "function_margin")
 # since every node there seeds the clocked run.
 STATE_START = "3590n"
 POWER_UP_CONTROL = """.control
-run
+.include powerup_run.inc
 set filetype=ascii
 write state.raw
 .endc
@@ -269,7 +269,7 @@ def run(bench, folder, header, netlist):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     power_up = (f"keyram {bench} power-up\n{circuit}{startup_bench.stimulus(macro=True, start=STATE_START)}\n"
-                f"{POWER_UP_CONTROL}")
+                f"{startup_bench.inline(POWER_UP_CONTROL, startup_bench.RUN, 'function power-up control')}")
     path = ngspice(folder, power_up, "power_up")
     state = read_raw(read(os.path.join(path, "state.raw")), "state.raw")
     startup = startup_values(state, vdd)

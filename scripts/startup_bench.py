@@ -14,6 +14,7 @@ import startup_stats as stats
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STIMULUS = os.path.join(ROOT, "benches", "startup.inc")
 CONTROLS = os.path.join(ROOT, "benches", "powerup_controls.inc")
+RUN = os.path.join(ROOT, "benches", "powerup_run.inc")
 CORE = os.path.join(ROOT, "cells", "keyram_core.spice")
 MACRO = os.path.join(ROOT, "cells", "keyram.spice")
 
@@ -25,10 +26,11 @@ CORNERS = {"lc": (1.08, -40), "lh": (1.08, 125), "hc": (1.32, -40), "hh": (1.32,
 PARTNER_SEED = 99991
 
 # RDY_RAW comes near 3.3 us at ss, and the function bench reads after it. The start-up benches
-# need only settled cells, which they have once VDDA passes 90% near 1.8 us at tt, so their
-# power-ups stop at 2.6 us; every cell is checked to be settled there.
+# need only settled cells: at 1.08 V and -40 C, their slowest condition, every cell splits by
+# more than half the supply from 1.56 us and VDDA passes 99% at 2.0 us (tt, sample 1), so their
+# power-ups stop at 2.2 us, before RDY_RAW rises at tt; every cell is checked to be settled there.
 STOP = "3600n"
-STARTUP_STOP = "2600n"
+STARTUP_STOP = "2200n"
 MAXIMUM_STEP = "5n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
@@ -48,7 +50,7 @@ while r lt 16
   end
   let r = r + 1
 end
-run
+.include powerup_run.inc
 linearize
 let step = time[1] - time[0]
 let last = length(time) - 1
@@ -377,7 +379,8 @@ class PowerUp:
         supply = f"{core}.vdda"
         release = RELEASE.format(supply=supply, core=core) if self.margin_en else ""
         taps = f" v({core}.wltap) v({core}.xmargin.bltap)" if self.margin_en else ""
-        control = CONTROL.format(array=array, supply=supply, release=release + self.extra, taps=taps)
+        control = inline(CONTROL.format(array=array, supply=supply, release=release + self.extra, taps=taps),
+                         RUN, "power-up control")
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
                 f"{stimulus(self.maximum_step, self.macro, stop=self.stop)}\n{control}")

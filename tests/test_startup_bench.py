@@ -173,6 +173,27 @@ class Inline(unittest.TestCase):
         with open(os.path.join(bench.ROOT, "benches", "power.sp")) as handle:
             self.assertIn(".include clocked_controls.inc\n", handle.read())
 
+    def test_phased_run_reaches_every_power_up(self):
+        """The start-up and function power-ups inline the phased run in place of 'run', once; the
+        powerup deck includes it."""
+        import function_bench
+        decks = {
+            "start-up": bench.PowerUp("enrollment", "* header").deck("* cells\n"),
+            "function": bench.inline(function_bench.POWER_UP_CONTROL, bench.RUN, "function"),
+        }
+        for name, deck in decks.items():
+            with self.subTest(deck=name):
+                control = deck[deck.index(".control"):]
+                self.assertEqual(control.count("\nrun\n"), 1)
+                phases = [control.index(f"option chgtol={tolerance}\n") for tolerance in ("1e-16", "1e-14", "1e-18")]
+                self.assertEqual(phases, sorted(phases))
+                self.assertLess(phases[0], control.index("\nrun\n"))
+                self.assertNotIn(".include", control)
+        with open(os.path.join(bench.ROOT, "benches", "powerup.sp")) as handle:
+            deck = handle.read()
+        self.assertEqual(deck.count("\n.include powerup_run.inc\n"), 1)
+        self.assertNotIn("\nrun\n", deck)
+
 
 class Stimulus(unittest.TestCase):
     def setUp(self):
