@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import tempfile
 import sys
@@ -185,9 +186,9 @@ class Inline(unittest.TestCase):
             with self.subTest(deck=name):
                 control = deck[deck.index(".control"):]
                 self.assertEqual(control.count("\nrun\n"), 1)
-                phases = [control.index(f"option chgtol={tolerance}\n") for tolerance in ("1e-16", "1e-14", "1e-18")]
-                self.assertEqual(phases, sorted(phases))
-                self.assertLess(phases[0], control.index("\nrun\n"))
+                self.assertEqual(re.findall(r"^option chgtol=(\S+)$", control, flags=re.MULTILINE),
+                                 ["1e-16", "1e-18", "1e-16", "1e-18"])
+                self.assertLess(control.index("option chgtol=1e-16"), control.index("\nrun\n"))
                 self.assertNotIn(".include", control)
         with open(os.path.join(bench.ROOT, "benches", "powerup.sp")) as handle:
             deck = handle.read()
