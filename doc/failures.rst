@@ -428,6 +428,25 @@ not the cause. A 10 ns maximum step with 1e-17 C stopped the 1.32 V, -40 C power
 tolerances stay as they were, 1e-18 C and 5 ns, and with them ``make sweep`` on 545eebc ran all 72
 power-ups and ``make powerup-completion`` all 16 (doc/runs).
 
+Power-ups stopped by a charge tolerance relaxed before the cells decide
+-----------------------------------------------------------------------
+
+Before 330 ns the clear holds or has just set every cell node, so the tolerance there need not
+follow a cell's decision charge, and the supply ramp, the clear release and the PWR_EN edge took
+about 60% of a power-up's CPU time at 1e-18 C (doc/runs/powerup_phases.txt). The first phased run
+took ngspice's default 10 fC from 0 to 330 ns: 9 of 18 powerup runs stopped with 'timestep too
+small' while VDD passed 0.25 to 0.5 V, where the steps grew to about 1 ns and no step from the last
+accepted point converged down to 6e-21 s. With 0.1 fC through the ramp and 10 fC from 15 to 330 ns
+every start-up value stayed equal, and a power-up took about 45% less CPU time, but ``make sweep``
+stopped 2 of its 72 power-ups, one at the clear release (40.3 ns) and one at the PWR_EN edge
+(300.5 ns). Both edges switch a dozen minimum-size gates within one long step, as in the 1e-16 C
+stops above. Every stop names CLEAR, the first node of the deck's node order that no source fixes;
+ngspice names the first node that fails its convergence test, so the name does not locate the
+cause. The power-ups now take 0.1 fC
+only through the supply ramp and the PWR_EN edge, where 1e-16 C had stopped none of the sweep's
+power-ups, and 1e-18 C through the clear release: about 18% less CPU time than at 1e-18 C
+throughout, at tt.
+
 Clocked function runs that stop at the sense edge
 -------------------------------------------------
 

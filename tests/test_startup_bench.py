@@ -186,8 +186,9 @@ class Inline(unittest.TestCase):
             with self.subTest(deck=name):
                 control = deck[deck.index(".control"):]
                 self.assertEqual(control.count("\nrun\n"), 1)
-                self.assertEqual(re.findall(r"^option chgtol=(\S+)$", control, flags=re.MULTILINE),
+                self.assertEqual(re.findall(r"^option chgtol=(\S+)", control, flags=re.MULTILINE),
                                  ["1e-16", "1e-18", "1e-16", "1e-18"])
+                self.assertEqual(re.findall(r"^option .*trtol=(\S+)$", control, flags=re.MULTILINE), ["2"])
                 self.assertLess(control.index("option chgtol=1e-16"), control.index("\nrun\n"))
                 self.assertNotIn(".include", control)
         with open(os.path.join(bench.ROOT, "benches", "powerup.sp")) as handle:
