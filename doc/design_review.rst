@@ -57,12 +57,15 @@ First review
        so decks that differ only in a block left out take different steps and near-tie cells
        flip.
      - medium
-     - chgtol is 1e-18 in every power-up, and every power-up uses the same ``.tran``
-       controls: gear integration and a 5 ns maximum step, down from 10 ns since runs that met
-       a regenerative event inside a 10 ns step stopped with 'timestep too small'
-       (doc/failures.rst). The halving checks of 10 against 5 ns and of 5 against 2.5 ns
-       changed no start-up value at enrollment or at any of the four corners on both CI seeds
-       (doc/runs/step_check.txt).
+     - chgtol is 1e-18 in every power-up wherever a cell node can move, and every power-up
+       uses the same ``.tran`` controls and phased run (benches/powerup_run.inc): gear
+       integration and a 5 ns maximum step, down from 10 ns since runs that met a regenerative
+       event inside a 10 ns step stopped with 'timestep too small' (doc/failures.rst); 0.1 fC
+       only through the supply ramp and the PWR_EN edge, while the clear holds or has just set
+       the cells; a truncation error factor of 2 once VDDA ramps. The halving checks of 10
+       against 5 ns and of 5 against 2.5 ns changed no start-up value at enrollment or at any
+       of the four corners on both CI seeds (doc/runs/step_check.txt), and ``make sweep``
+       gave the same figures with the phased run (doc/runs/sweep_reproducibility.txt).
      - ``make step-check`` (halved maximum step), ``margining_off_bits`` in CI
    * - R6
      - The offset-to-noise ratio of a near-minimum cell at 125 C is about 6 to 7 whatever its

@@ -447,6 +447,21 @@ only through the supply ramp and the PWR_EN edge, where 1e-16 C had stopped none
 power-ups, and 1e-18 C through the clear release: about 18% less CPU time than at 1e-18 C
 throughout, at tt.
 
+Near-tie cell at ss that flips late into a long step
+----------------------------------------------------
+
+With the phased tolerance, the ss powerup run of sample 5 stopped with 'timestep too small' at
+2.167 us, while the same sample had completed at 1e-18 C throughout. Cell (1, 2) had sat near its
+tie, Q at 0.42 V and QB at 0.46 V with VDDA at 0.77 V, for 0.5 us after every other cell had
+decided, and was starting to regenerate. The truncation error test let the steps grow to the 5 ns
+limit while the split grew slowly, the next step ran into the flip, and from the last accepted
+point no step converged down to 6e-21 s. A deck that differed only in where its output starts,
+which places one more time point, ran through, and the cell flipped within 13 ns. So any ss
+power-up with such a cell can stop, and the phases had only moved its steps. From 330 ns every
+power-up now takes a truncation error factor of 2 instead of 7, which ran the stopped deck through
+at 13% more iterations than without it (doc/runs/powerup_phases.txt); a relative tolerance of
+3e-4 there did the same at 12% more.
+
 Clocked function runs that stop at the sense edge
 -------------------------------------------------
 
