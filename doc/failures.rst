@@ -462,6 +462,17 @@ power-up now takes a truncation error factor of 2 instead of 7, which ran the st
 at 13% more iterations than without it (doc/runs/powerup_phases.txt); a relative tolerance of
 3e-4 there did the same at 12% more.
 
+Function power-up with its stops tested only at written points
+--------------------------------------------------------------
+
+The function bench writes its power-up from 3590 ns only, to seed the clocked run. ngspice tests
+a 'stop when' condition only at written points, so in the CI run of d7d2c45 the phased run's
+first stop (15 ns) came at 3.59 us: the whole power-up ran at the supply ramp's 0.1 fC, the later
+stops were refused as set in the past, and the last resume started a new run that wrote no
+vector, so all twelve function and function_margin runs gave no value. The function power-up
+runs at 1e-18 C throughout again, as before the phases, and benches/powerup_run.inc says that a
+deck that includes it writes from 0 s; a unit test holds both.
+
 Clocked function runs that stop at the sense edge
 -------------------------------------------------
 

@@ -41,10 +41,13 @@ PATTERN = [(3, 0xA5C3), (12, 0x5A3C)]
 BENCHES = ("function", "function_margin")
 
 # The power-up is the start-up bench's power-up of the top cell. Only its last 10 ns are written,
-# since every node there seeds the clocked run.
+# since every node there seeds the clocked run. ngspice tests a 'stop when' condition only at
+# written points, so the phased run of benches/powerup_run.inc cannot switch in this run, which
+# takes 1e-18 C throughout: with the output from 3590n, its first stop came at 3.59 us and the
+# whole power-up ran at the supply ramp's 0.1 fC.
 STATE_START = "3590n"
 POWER_UP_CONTROL = """.control
-.include powerup_run.inc
+run
 set filetype=ascii
 write state.raw
 .endc
@@ -269,7 +272,7 @@ def run(bench, folder, header, netlist):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     power_up = (f"keyram {bench} power-up\n{circuit}{startup_bench.stimulus(macro=True, start=STATE_START)}\n"
-                f"{startup_bench.inline(POWER_UP_CONTROL, startup_bench.RUN, 'function power-up control')}")
+                f"{POWER_UP_CONTROL}")
     path = ngspice(folder, power_up, "power_up")
     state = read_raw(read(os.path.join(path, "state.raw")), "state.raw")
     startup = startup_values(state, vdd)

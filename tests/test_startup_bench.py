@@ -174,14 +174,15 @@ class Inline(unittest.TestCase):
         with open(os.path.join(bench.ROOT, "benches", "power.sp")) as handle:
             self.assertIn(".include clocked_controls.inc\n", handle.read())
 
-    def test_phased_run_reaches_every_power_up(self):
-        """The start-up and function power-ups inline the phased run in place of 'run', once; the
-        powerup deck includes it."""
+    def test_phased_run_reaches_the_power_ups_written_from_zero(self):
+        """The start-up power-ups inline the phased run in place of 'run', once, and the powerup
+        deck includes it; the function power-up, written only from its last 10 ns, where ngspice
+        would test the stops, runs plainly."""
         import function_bench
-        decks = {
-            "start-up": bench.PowerUp("enrollment", "* header").deck("* cells\n"),
-            "function": bench.inline(function_bench.POWER_UP_CONTROL, bench.RUN, "function"),
-        }
+        self.assertNotIn("stop when", function_bench.POWER_UP_CONTROL)
+        self.assertIn("\nrun\n", function_bench.POWER_UP_CONTROL)
+        decks = {"start-up": bench.PowerUp("enrollment", "* header").deck("* cells\n")}
+        self.assertRegex(decks["start-up"], r"\n\.tran 1n \S+ 0 5n\n")
         for name, deck in decks.items():
             with self.subTest(deck=name):
                 control = deck[deck.index(".control"):]
