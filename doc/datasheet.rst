@@ -191,7 +191,8 @@ Characteristics
 ---------------
 
 The figures come from ``.ci/run`` on a clean clone, 2026-12-25, of 5abe23e (CI below), unless
-another run is named. Transistor figures simulate the extracted array
+another run is named; the clean-clone run of 417550f, with the power-ups' phased charge tolerance,
+gave the same figures except the VDDA fall during the ramp. Transistor figures simulate the extracted array
 (capacitance only) and every other block as a schematic with junction areas. Seeds are the
 sign-off's fixed mismatch samples. The sweep is ``make sweep`` (eight more seeds at tt) and the
 crossings are ``make crossings`` (``doc/runs/crossings.txt``).
@@ -232,7 +233,7 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - transistors, CI
    * - VDDA fall during the ramp
      - at most 50 mV
-     - under 0.2 mV
+     - at most 0.21 mV (ss, CI of 417550f)
      - 5 corners
      - 2, 4 at tt
      - transistors, CI

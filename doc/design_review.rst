@@ -299,12 +299,16 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - CI took about 280 core-minutes, so a 2-core machine would pass the 120-minute limit.
      - high
      - The write data latches and select logic moved from keyram_core to the top cell, the
-       start-up benches stop their power-ups at 2.6 us with every cell checked settled, the
-       enable-stack fault is aimed at a short divider bench, and the clocked part of the
-       function bench and the read power bench take tolerances chosen by a recorded comparison,
-       with 17% fewer iterations. The per-run budgets and the 200 core-minutes of CI are still
-       missed and listed.
-     - core-minutes of each bench and of CI in the README; doc/runs/function_tolerances.txt
+       start-up benches stop their power-ups at 2.2 us with every cell checked settled, the
+       enable-stack fault is aimed at a short divider bench, the clocked part of the function
+       bench and the read power bench take tolerances chosen by a recorded comparison, with 17%
+       fewer iterations, and the power-ups take their charge tolerance by phase, relaxed only
+       while the clear holds or has just set the cells, at the same start-up values (``make
+       sweep``, the halving check). CI on a clean clone of 417550f took 29.6 minutes and 188
+       core-minutes; the powerup deck, function and read power runs still miss their per-run
+       budgets and are listed.
+     - core-minutes of each bench and of CI in the README; doc/runs/function_tolerances.txt,
+       doc/runs/powerup_phases.txt
    * - M3
      - SAE fires at a bitline split of 1.1 to 1.35 V at every corner, so access and read power
        miss the plan's 3 ns and 100 uW.
@@ -319,8 +323,11 @@ A second reviewer then checked the amended plan against the measured figures (P1
        diverged and the transistor models returned NaN, from which no retry recovers. The
        loop nodes are sized so that the loop gain over one step stays below one, and RDY_RAW
        rises in 40 to 60 ns.
-     - ``make powerup-completion`` (doc/runs/powerup_completion.txt); the model bench at ss,
-       whose sample 4 had stopped, completes on all four samples (doc/runs/model_corners.txt)
+     - ``make powerup-completion`` (doc/runs/powerup_completion.txt, 16 of 16 on 689dd2c); the
+       model bench at ss, whose sample 4 had stopped, completes on all four samples
+       (doc/runs/model_corners.txt). A near-tie cell at ss that flips 0.5 us after the others
+       stopped one run in a 5 ns step, and the power-ups now take a truncation error factor of
+       2 while the cells decide (doc/failures.rst)
    * - M5
      - The model agrees with the transistors at tt only; at the other corners 7 of 15 samples
        fall under 97%.

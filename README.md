@@ -45,7 +45,9 @@ WLTAP in margining. Everything else runs from VDD.
 
 The figures below come from `.ci/run` on a clean clone of 5abe23e, 2026-12-25 (`signoff run` on
 both configurations, SIGNOFF PASS on each), at the sign-off's fixed mismatch samples. The same
-run on 89d7807 and on 40bbf60 gave SIGNOFF PASS on each with the same figures. Every bench
+run on 89d7807 and on 40bbf60 gave SIGNOFF PASS on each with the same figures, and so did the run
+on 417550f, whose power-ups take their charge tolerance by phase (benches/powerup_run.inc), except
+the VDDA fall during the ramp. Every bench
 of the macro simulates the extracted array (capacitance only) with every other block as a
 schematic with junction areas. The model rows compare the real-number model with transistor
 power-ups of the same seeds.
@@ -57,7 +59,7 @@ power-ups of the same seeds.
 | access | at most 6 ns | 1.59 (ff, -40 C) to 4.12 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
 | read_power | at most 150 uW | 135.91 and 135.97 uW, 0 read errors | tt | 2 | power |
 | ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
-| ramp_stability | at most 50 mV | at most 0.17 mV from the 10% point on | all five | 2, 4 at tt | powerup |
+| ramp_stability | at most 50 mV | at most 0.21 mV from the 10% point on (417550f; 0.17 mV on 5abe23e) | all five | 2, 4 at tt | powerup |
 | fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
 | uniqueness | 35 to 65% | 55.08 and 49.61% | tt | 2 | uniqueness |
 | reproducibility | at most 10% | 2.73 and 2.34% (1.08 and 1.32 V at 125 C) | tt, four supply and temperature corners | 2 | reproducibility |
@@ -110,10 +112,10 @@ Transistor FHD counts the flips that supply and temperature cause in a noiseless
 noise is absent from ngspice transients, and its share comes with the model.
 
 Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt, four rounds with the
-zero-skew share and the taps), `make sweep` on 545eebc (doc/runs/sweep_reproducibility.txt: coverage
-100% on all eight seeds with 11.3 to 17.2% flagged, FHD at most 2.34%, masked FHD 0),
-`make powerup-completion` on 545eebc (doc/runs/powerup_completion.txt: 16 of 16 ss and sf
-power-ups complete), `make sensitivity` (doc/runs/sensitivity.txt: the pull-down pair decides, with
+zero-skew share and the taps), `make sweep` on 689dd2c (doc/runs/sweep_reproducibility.txt: coverage
+100% on all eight seeds with 11.3 to 17.2% flagged, FHD at most 2.34%, masked FHD 0, the figures
+of 545eebc), `make powerup-completion` on 689dd2c (doc/runs/powerup_completion.txt: 16 of 16 ss
+and sf power-ups complete), the power-ups' charge tolerance by phase (doc/runs/powerup_phases.txt), `make sensitivity` (doc/runs/sensitivity.txt: the pull-down pair decides, with
 pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights under 0.004),
 `make cell-margins` (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in
 0.98 ns at sf, -40 C, 1.08 V), and the clocked tolerances of the function and read power benches
@@ -146,38 +148,42 @@ Every item below is listed in `signoff/pending`, which CI prints.
 - The access bench's operating point at sf, -40 C converges only through gmin stepping, which
   the project counts as a failed bench; the read itself starts from the intended state (output
   latches held by initial conditions) and gives 2.59 ns.
-- Run budgets and CI's time (below).
+- Run budgets (below): a powerup deck run, a whole-macro function run and a read power run take
+  more CPU time than their budgets; CI's time and total are within theirs.
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
 cold, fast and hot at 1.08 V, and each process extreme with the other extreme of the passives;
-the halving check of the 5 ns power-up step (doc/runs/step_check.txt), which changed no start-up
-value on both CI seeds.
+the halving check of the 5 ns power-up step with the phased tolerance on 689dd2c
+(doc/runs/step_check.txt), which changed no start-up value on both CI seeds.
 
 ## Run budgets
 
 Core-minutes are user and system CPU time of the runs themselves, with up to eight simulations on
 the 8-core machine; each ngspice run has one thread. The start-up and function benches print
 their own CPU time (`core_minutes`, `powerup_core_minutes`, `clocked_core_minutes`), and the
-figures below without a commit come from the clean-clone CI run of 5abe23e.
+figures below without a commit come from the clean-clone CI run of 417550f.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up | 1.5 core-minutes | 1.85 and 1.9 (uniqueness, two power-ups a sample: 3.69 and 3.75); the reproducibility bench's nine power-ups, one of them the whole top cell, took 19.4 and 19.9 |
-| one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.6 (tt and ss, two samples each, 620 s, 5abe23e) |
-| one whole-macro function run | 6 core-minutes | 7.2 to 8.6 (2.3 to 3.3 the power-up, 4.9 to 5.4 the clocked part); function_margin 8.2 and 8.3 |
+| one array power-up | 1.5 core-minutes | 1.43 (uniqueness, two power-ups a sample: 2.87 and 2.85); the reproducibility bench's nine power-ups, one of them the whole top cell, and its divider run took 14.0 and 14.4, against 19.4 and 19.9 on 5abe23e |
+| one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.2 (ss and sf, eight samples each, 2,135 s, `make powerup-completion` on 689dd2c); 2.6 at tt and ss on 5abe23e |
+| one whole-macro function run | 6 core-minutes | 6.9 to 8.5 (2.3 to 3.3 the power-up, 4.6 to 5.3 the clocked part); function_margin 6.9 and 7.2 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 5.2 (two runs in 626 s, 81adfb1) |
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e) |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 32.5 minutes and 209 core-minutes (1,952 s; 12,493 s user and 66 s system CPU), of which the spec check took 28.9 minutes and the faults 2.6; on 89d7807, 30.9 minutes and 202 core-minutes (1,856 s; 12,047 s user and 64 s system CPU); on 40bbf60, 37.3 minutes and 236 core-minutes (2,240 s; 14,091 s user and 77 s system CPU), with every run about 15% slower than in the run before |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 29.6 minutes and 188 core-minutes (1,775 s; 11,243 s user and 59 s system CPU), of which the spec check took 26.3 minutes and the faults 2.2 |
 
-The function and function_margin benches take 94 to 96 core-minutes of CI, the reproducibility
-bench 35 to 39 and the uniqueness bench 7; the spread between the CI runs, whose circuits and
-tolerances are the same, comes from the machine. About 70% of a power-up's CPU time goes to its first 700 ns, where the
-supply ramp, the clear release and the PWR_EN edge switch the sixteen wordline drivers, the
-sixteen precharge columns and the decoder's release chain, and each Newton iteration of the whole
-macro takes about 21 ms in its 3,300 PSP devices. The budget misses and the attempts on them are
-listed in `signoff/pending` and doc/failures.rst. On a 2-core machine the same CPU time alone would
-take about 105 minutes, close to CI's 120-minute limit.
+Earlier clean-clone runs of the same circuits, before the phased power-up tolerance, took 32.5
+minutes and 209 core-minutes (5abe23e), 30.9 and 202 (89d7807) and 37.3 and 236 (40bbf60), the
+spread coming from the machine. The power-ups now take their charge tolerance by phase
+(benches/powerup_run.inc, doc/runs/powerup_phases.txt): 0.1 fC through the supply ramp and the
+PWR_EN edge, while the clear holds or has just set every cell, 1e-18 C through the clear release
+and from 330 ns on, with a truncation error factor of 2 while the cells decide; and the start-up
+benches stop at 2.2 us. The function bench's power-up, written only from 3590 ns, runs at 1e-18 C
+throughout. The function and function_margin benches take 92 core-minutes of this CI, the
+reproducibility bench 28 and the uniqueness bench 6. On a 2-core machine the same CPU time alone
+would take about 95 minutes. The per-run misses and the attempts on them are listed in
+`signoff/pending` and doc/failures.rst.
 
 ## Use
 
