@@ -181,17 +181,15 @@ class Inline(unittest.TestCase):
         import function_bench
         self.assertNotIn("stop when", function_bench.POWER_UP_CONTROL)
         self.assertIn("\nrun\n", function_bench.POWER_UP_CONTROL)
-        decks = {"start-up": bench.PowerUp("enrollment", "* header").deck("* cells\n")}
-        self.assertRegex(decks["start-up"], r"\n\.tran 1n \S+ 0 5n\n")
-        for name, deck in decks.items():
-            with self.subTest(deck=name):
-                control = deck[deck.index(".control"):]
-                self.assertEqual(control.count("\nrun\n"), 1)
-                self.assertEqual(re.findall(r"^option chgtol=(\S+)", control, flags=re.MULTILINE),
-                                 ["1e-16", "1e-18", "1e-16", "1e-18"])
-                self.assertEqual(re.findall(r"^option .*trtol=(\S+)$", control, flags=re.MULTILINE), ["2"])
-                self.assertLess(control.index("option chgtol=1e-16"), control.index("\nrun\n"))
-                self.assertNotIn(".include", control)
+        deck = bench.PowerUp("enrollment", "* header").deck("* cells\n")
+        self.assertRegex(deck, r"\n\.tran 1n \S+ 0 5n\n")
+        control = deck[deck.index(".control"):]
+        self.assertEqual(control.count("\nrun\n"), 1)
+        self.assertEqual(re.findall(r"^option chgtol=(\S+)", control, flags=re.MULTILINE),
+                         ["1e-16", "1e-18", "1e-16", "1e-18"])
+        self.assertEqual(re.findall(r"^option .*trtol=(\S+)$", control, flags=re.MULTILINE), ["2"])
+        self.assertLess(control.index("option chgtol=1e-16"), control.index("\nrun\n"))
+        self.assertNotIn(".include", control)
         with open(os.path.join(bench.ROOT, "benches", "powerup.sp")) as handle:
             deck = handle.read()
         self.assertEqual(deck.count("\n.include powerup_run.inc\n"), 1)
