@@ -442,10 +442,9 @@ stopped 2 of its 72 power-ups, one at the clear release (40.3 ns) and one at the
 (300.5 ns). Both edges switch a dozen minimum-size gates within one long step, as in the 1e-16 C
 stops above. Every stop names CLEAR, the first node of the deck's node order that no source fixes;
 ngspice names the first node that fails its convergence test, so the name does not locate the
-cause. The power-ups now take 0.1 fC
-only through the supply ramp and the PWR_EN edge, where 1e-16 C had stopped none of the sweep's
-power-ups, and 1e-18 C through the clear release: about 18% less CPU time than at 1e-18 C
-throughout, at tt.
+cause. The power-ups now take 0.1 fC only through the supply ramp and the PWR_EN edge, where
+1e-16 C had stopped none of the sweep's power-ups, and 1e-18 C through the clear release: 18%
+fewer Newton iterations than at 1e-18 C throughout, at tt over 3.6 us.
 
 Near-tie cell at ss that flips late into a long step
 ----------------------------------------------------
