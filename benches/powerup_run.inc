@@ -8,7 +8,7 @@
 * VDD passed 0.25 to 0.5 V, and 2 of the 72 power-ups of make sweep at the clear release and the
 * PWR_EN edge. The saves made before this stay in force; 'delete all' ends only the stop met.
 * ngspice tests a stop condition only at written points, so a deck that includes this writes
-* its output from 0 s.
+* its output from 0 s. The stop times follow the edges of startup.inc, and a unit test holds them.
 * From 330 ns the truncation error factor is 2 instead of 7: a near-tie cell at ss that regenerates
 * 0.5 us after the others took 5 ns steps into its flip, and no shorter step from there converged.
 option chgtol=1e-16

@@ -195,6 +195,24 @@ class Inline(unittest.TestCase):
         self.assertEqual(deck.count("\n.include powerup_run.inc\n"), 1)
         self.assertNotIn("\nrun\n", deck)
 
+    def test_phases_bracket_the_stimulus_edges(self):
+        """The relaxed phases of powerup_run.inc cover the supply ramp and the PWR_EN edge of
+        startup.inc and end before the clear release and before VDDA can rise."""
+        stops = [float(t) for t in re.findall(r"^stop when time > (\S+)n$", bench.read(bench.RUN), flags=re.MULTILINE)]
+        self.assertEqual(stops, [15, 290, 330])
+        stimulus = bench.read(bench.STIMULUS)
+        supply = re.search(r"^vsupply vdd 0 pwl\(0 0 (\S+)n \{vdd\}\)$", stimulus, flags=re.MULTILINE)
+        clear = re.search(r"^vclear clear_in 0 pwl\(.* (\S+)n \{vdd\} (\S+)n 0\)$", stimulus, flags=re.MULTILINE)
+        enable = re.search(r"^vpwr pwr_en_in 0 pwl\(0 0 (\S+)n 0 (\S+)n \{vdd\}\)$", stimulus, flags=re.MULTILINE)
+        self.assertIsNotNone(supply)
+        self.assertIsNotNone(clear)
+        self.assertIsNotNone(enable)
+        self.assertLess(float(supply.group(1)), stops[0])
+        self.assertLess(stops[0], float(clear.group(1)))
+        self.assertLess(float(clear.group(2)), stops[1])
+        self.assertLess(stops[1], float(enable.group(1)))
+        self.assertLess(float(enable.group(2)), stops[2])
+
 
 class Stimulus(unittest.TestCase):
     def setUp(self):
