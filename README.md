@@ -173,6 +173,8 @@ figures below without a commit come from the clean-clone CI run of 417550f.
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e) |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 29.6 minutes and 188 core-minutes (1,775 s; 11,243 s user and 59 s system CPU), of which the spec check took 26.3 minutes and the faults 2.2 |
 
+The clean-clone run of 77104b2, whose commits after 417550f change only tests and text, gave the
+same figures in 28.1 minutes and 178 core-minutes (1,685 s; 10,601 s user and 56 s system CPU).
 Earlier clean-clone runs of the same circuits, before the phased power-up tolerance, took 32.5
 minutes and 209 core-minutes (5abe23e), 30.9 and 202 (89d7807) and 37.3 and 236 (40bbf60), the
 spread coming from the machine. The power-ups now take their charge tolerance by phase
