@@ -1,9 +1,17 @@
-keyram access: read of row 15 through the extracted array, cells 15,15 and 15,14 hold 0 and 1
+keyram access: read of row 15 through the extracted array, cells 15,15 and 15,14 hold 0 and 1, the rest of each column the complement
 .options method=gear reltol=1e-4
 .include access_nodeset.inc
 .include access_start.inc
 
-* output latches start opposite to row 15 (access_start.inc), so that every Q moves in the read
+* output latches start opposite to row 15, so that every Q moves in the read
+* They are held by .ic through the operating point: a nodeset alone let the gmin stepping at sf, -40 C settle column 14's latch high, so its read
+* of a 1 never moved Q14.
+.ic v(xsense0.hold)=0 v(xsense0.holdb)={vdd} v(xsense1.hold)={vdd} v(xsense1.holdb)=0 v(xsense2.hold)=0 v(xsense2.holdb)={vdd}
+.ic v(xsense3.hold)={vdd} v(xsense3.holdb)=0 v(xsense4.hold)=0 v(xsense4.holdb)={vdd} v(xsense5.hold)={vdd} v(xsense5.holdb)=0
+.ic v(xsense6.hold)=0 v(xsense6.holdb)={vdd} v(xsense7.hold)={vdd} v(xsense7.holdb)=0 v(xsense8.hold)=0 v(xsense8.holdb)={vdd}
+.ic v(xsense9.hold)={vdd} v(xsense9.holdb)=0 v(xsense10.hold)=0 v(xsense10.holdb)={vdd} v(xsense11.hold)={vdd} v(xsense11.holdb)=0
+.ic v(xsense12.hold)=0 v(xsense12.holdb)={vdd} v(xsense13.hold)={vdd} v(xsense13.holdb)=0 v(xsense14.hold)=0 v(xsense14.holdb)={vdd}
+.ic v(xsense15.hold)={vdd} v(xsense15.holdb)=0
 
 vsupply vdd 0 {vdd}
 
@@ -123,8 +131,10 @@ xsense_input13 vdd 0 sae bl13 blb13 dil13 dir13 keyram_sense_input
 xsense_input14 vdd 0 sae bl14 blb14 dil14 dir14 keyram_sense_input
 xsense_input15 vdd 0 sae bl15 blb15 dil15 dir15 keyram_sense_input
 
-xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
-+ ck pcbl pcblb eq_n wlen sae wen ready keyram_control
+xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en done
++ ck pcbl pcblb eq_n wlen read sae wen ready keyram_control
+
+xreplica vdd 0 wlen read clear pcbl pcblb eq_n done keyram_replica
 
 xsense0 vdd 0 dil0 dir0 q0 keyram_sense
 xsense1 vdd 0 dil1 dir1 q1 keyram_sense
@@ -167,13 +177,18 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 .control
-save v(vdd) v(clk) v(wlen) v(wl15) v(wl14) v(sae) v(bl14) v(blb14) v(bl15) v(blb15) v(dil15) v(dir15) v(q14) v(q15) v(vdda)
+save v(vdd) v(clk) v(wlen) v(wl15) v(wl14) v(sae) v(done) v(xreplica.rwl) v(xreplica.rbl) v(bl14) v(blb14) v(bl15) v(blb15) v(dil15) v(dir15) v(q14) v(q15) v(vdda)
 + v(xarray.xc15_15.q) v(xarray.xc15_15.qb) v(xarray.xc15_14.q) v(xarray.xc15_14.qb)
 tran 10p 7.5n 0 100p
 let half = v(vdd)[0] / 2
 
 meas tran wl_rise when v(wl15)=$&half rise=1
 meas tran sae_rise when v(sae)=$&half rise=1
+meas tran replica_rise when v(xreplica.rwl)=$&half rise=1
+meas tran done_rise when v(done)=$&half rise=1
+meas tran wl_fall when v(wl15)=$&half fall=1
+meas tran zero_swing min v(bl15) from=$&wl_rise to=7.5n
+meas tran one_swing min v(blb14) from=$&wl_rise to=7.5n
 meas tran zero_out when v(q15)=$&half fall=1
 meas tran one_out when v(q14)=$&half rise=1
 meas tran zero_high find v(blb15) at=$&sae_rise
@@ -195,6 +210,13 @@ if split_one_mv lt split_zero_mv
   let split_mv = split_one_mv
 end
 let sae_after_wl_ns = 1e9 * (sae_rise - wl_rise)
+let replica_delay_ns = 1e9 * (done_rise - replica_rise)
+let replica_lead_ns = 1e9 * (wl_rise - replica_rise)
+let wl_width_ns = 1e9 * (wl_fall - wl_rise)
+let swing_mv = 1000 * (v(vdd)[0] - zero_swing)
+if 1000 * (v(vdd)[0] - one_swing) gt swing_mv
+  let swing_mv = 1000 * (v(vdd)[0] - one_swing)
+end
 echo "read_zero_ns = $&read_zero_ns"
 echo "read_one_ns = $&read_one_ns"
 echo "t_access_ns = $&t_access_ns"
@@ -202,6 +224,10 @@ echo "split_zero_mv = $&split_zero_mv"
 echo "split_one_mv = $&split_one_mv"
 echo "split_mv = $&split_mv"
 echo "sae_after_wl_ns = $&sae_after_wl_ns"
+echo "replica_delay_ns = $&replica_delay_ns"
+echo "replica_lead_ns = $&replica_lead_ns"
+echo "wl_width_ns = $&wl_width_ns"
+echo "swing_mv = $&swing_mv"
 rusage totiter traniter tranpoints
 .endc
 .end

@@ -86,8 +86,9 @@ xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
 + dil0 dil1 dil2 dil3 dil4 dil5 dil6 dil7 dil8 dil9 dil10 dil11 dil12 dil13 dil14 dil15
 + dir0 dir1 dir2 dir3 dir4 dir5 dir6 dir7 dir8 dir9 dir10 dir11 dir12 dir13 dir14 dir15 keyram_core
 
-xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
-+ ck pcbl pcblb eq_n wlen sae wen ready keyram_control
+* the clock is stopped, so the replica column that times reads is left out
+xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en 0
++ ck pcbl pcblb eq_n wlen read sae wen ready keyram_control
 
 * pin loads, with the wiring from the sequencer on the control inputs
 cmid mid 0 10f

@@ -10,15 +10,6 @@ xna y a mid vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*
 xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
 .ends keyram_control_nand2
 
-.subckt keyram_control_nand3 a b c y vdd vss wn=1u wp=0.8u
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
-xpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
-xna y a upper vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
-xnb upper b lower vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
-xnc lower c vss vss sg13_lv_nmos w={wn} l=0.13u as={{wn}*0.3u} ad={{wn}*0.3u} ps={2*({wn}+0.3u)} pd={2*({wn}+0.3u)}
-.ends keyram_control_nand3
-
 .subckt keyram_control_nor2 a b y vdd vss wn=0.5u wp=1.2u
 xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u as={{wp}*0.3u} ad={{wp}*0.3u} ps={2*({wp}+0.3u)} pd={2*({wp}+0.3u)}
@@ -65,16 +56,7 @@ xsharp_p y slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as={0.6u*0.3u} ad={0.6u*0.3u
 xsharp_n y slow vss vss sg13_lv_nmos w=0.3u l=0.13u as={0.3u*0.3u} ad={0.3u*0.3u} ps={2*(0.3u+0.3u)} pd={2*(0.3u+0.3u)}
 .ends keyram_control_hold
 
-* sense enable delay, one non-inverting stage
-* The long-channel input sets the delay and loads the previous stage little.
-.subckt keyram_control_delay a y vdd vss
-xslow_p slow a vdd vdd sg13_lv_pmos w=0.3u l=1u as={0.3u*0.3u} ad={0.3u*0.3u} ps={2*(0.3u+0.3u)} pd={2*(0.3u+0.3u)}
-xslow_n slow a vss vss sg13_lv_nmos w=0.15u l=1u as={0.15u*0.3u} ad={0.15u*0.3u} ps={2*(0.15u+0.3u)} pd={2*(0.15u+0.3u)}
-xsharp_p y slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as={0.6u*0.3u} ad={0.6u*0.3u} ps={2*(0.6u+0.3u)} pd={2*(0.6u+0.3u)}
-xsharp_n y slow vss vss sg13_lv_nmos w=0.3u l=0.13u as={0.3u*0.3u} ad={0.3u*0.3u} ps={2*(0.3u+0.3u)} pd={2*(0.3u+0.3u)}
-.ends keyram_control_delay
-
-.subckt keyram_control VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN CK PCBL PCBLB EQ_N WLEN SAE WEN READY
+.subckt keyram_control VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN DONE CK PCBL PCBLB EQ_N WLEN READ SAE WEN READY
 
 * clock to the address and data latches, about 36 latch inputs
 xck_b CLK ck_b VDD VSS keyram_control_inv wn=2u wp=4u
@@ -96,11 +78,17 @@ xwe we_delayed clk_b clk_d PWR_EN we_l we_b VDD VSS keyram_control_latch
 * The gate takes CLK itself, so ACT falls before a reopened latch can change cs_l.
 xact_b CLK cs_l act_b VDD VSS keyram_control_nand2 wn=1.2u wp=1u
 
-* decoder enable, five gate inputs and wire
-xwlen act_b WLEN VDD VSS keyram_control_inv wn=1u wp=2.5u
-
-* internal access, six gate inputs and the delay chain
+* internal access, five gate inputs
 xact act_b act VDD VSS keyram_control_inv wn=0.8u wp=1.6u
+
+* decoder enable, five gate inputs and wire
+* A read closes the wordline one gate after the replica column is done, so that the bitlines
+* swing little beyond the split. The replica only runs on reads, so a write keeps the wordline
+* open for the whole high phase.
+xwlen act_b DONE WLEN VDD VSS keyram_control_nor2 wn=1u wp=5u
+
+* replica wordline gate
+xread we_l READ VDD VSS keyram_control_inv wn=0.3u wp=0.6u
 
 * precharge and equalize hold-off, static inputs at minimum size
 * Margining turns both precharge devices off; the margin block then drives both bitlines.
@@ -123,21 +111,9 @@ xeq eq_b EQ_N VDD VSS keyram_control_inv wn=1.5u wp=4u
 xwen_b act we_l wen_b VDD VSS keyram_control_nand2 wn=0.8u wp=0.8u
 xwen wen_b WEN VDD VSS keyram_control_inv wn=1u wp=2u
 
-* sense enable delay
-* Rising edges take about 0.23 ns per stage at tt, 0.25 ns at sf and 0.29 ns at ss (1.08 V, -40 C).
-* Set the sense point by adding or removing stages and keep the last one named sense_delay.
-xdelay1 act delay1 VDD VSS keyram_control_delay
-xdelay2 delay1 delay2 VDD VSS keyram_control_delay
-xdelay3 delay2 delay3 VDD VSS keyram_control_delay
-xdelay4 delay3 delay4 VDD VSS keyram_control_delay
-xdelay5 delay4 delay5 VDD VSS keyram_control_delay
-xdelay6 delay5 delay6 VDD VSS keyram_control_delay
-xdelay7 delay6 delay7 VDD VSS keyram_control_delay
-xdelay8 delay7 sense_delay VDD VSS keyram_control_delay
-
-* sense enable, 16 sense amplifiers, off on writes and as soon as ACT falls
-xsae_b act sense_delay we_b sae_b VDD VSS keyram_control_nand3 wn=1.2u wp=0.8u
-xsae sae_b SAE VDD VSS keyram_control_inv wn=1.5u wp=3u
+* sense enable from the replica column, 16 sense amplifiers, off as soon as ACT falls
+xsae_b act DONE sae_b VDD VSS keyram_control_nand2 wn=2u wp=1.6u
+xsae sae_b SAE VDD VSS keyram_control_inv wn=3u wp=6u
 
 * ready synchronizer, cleared while MARGIN_EN is high, PWR_EN is low or RDY_RAW is low
 * The clear also sets a defined state at power-up, when RDY_RAW is still low.

@@ -49,6 +49,25 @@ class Nodesets(unittest.TestCase):
         self.assertIn("v(xdut.xcore.xarray.xc0_1_q)={vdd} v(xdut.xcore.xarray.xc0_1_qb)=0", text)
         self.assertNotIn(".q)", text)
 
+    def test_column_opposite_to_read_row(self):
+        text = gen_array.nodesets("xarray", ".ic", opposite_to=15)
+        self.assertIn("v(xarray.xc15_15.q)=0 v(xarray.xc15_15.qb)={vdd}", text)
+        self.assertIn("v(xarray.xc15_14.q)={vdd} v(xarray.xc15_14.qb)=0", text)
+        for row in (0, 7, 14):
+            self.assertIn(f"v(xarray.xc{row}_15.q)={{vdd}} v(xarray.xc{row}_15.qb)=0", text)
+            self.assertIn(f"v(xarray.xc{row}_14.q)=0 v(xarray.xc{row}_14.qb)={{vdd}}", text)
+
+    def test_read_row_outside_array_fails(self):
+        with self.assertRaises(ValueError):
+            gen_array.nodesets("xarray", ".ic", opposite_to=16)
+        with tempfile.TemporaryDirectory() as folder:
+            target = os.path.join(folder, "start.inc")
+            done = subprocess.run([sys.executable, SCRIPT, target, "--nodeset", "xarray", "--opposite-to", "-1"],
+                                  capture_output=True, text=True)
+            self.assertFalse(os.path.exists(target))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("rows are 0 to 15", done.stderr)
+
 
 class Output(unittest.TestCase):
     def test_unwritable_path_fails_clearly(self):

@@ -8,6 +8,7 @@ rpull_bl0 pull_bl0 0 500
 rpull_blb0 pull_blb0 0 500
 xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
 + ck wlen keyram_core
-xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en
-+ ck pcbl pcblb eq_n wlen sae wen ready keyram_control
+* the clock is stopped, so the replica column that times reads is left out
+xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en 0
++ ck pcbl pcblb eq_n wlen read sae wen ready keyram_control
 cmid mid 0 10f
