@@ -132,9 +132,9 @@ xsense_input14 vdd 0 sae bl14 blb14 dil14 dir14 keyram_sense_input
 xsense_input15 vdd 0 sae bl15 blb15 dil15 dir15 keyram_sense_input
 
 xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en done
-+ ck pcbl pcblb eq_n wlen read sae wen ready keyram_control
++ ck pcbl pcblb eq_n wlen rwl sae wen ready keyram_control
 
-xreplica vdd 0 wlen read clear pcbl pcblb eq_n done keyram_replica
+xreplica vdd 0 rwl clear pcbl pcblb eq_n done keyram_replica
 
 xsense0 vdd 0 dil0 dir0 q0 keyram_sense
 xsense1 vdd 0 dil1 dir1 q1 keyram_sense
@@ -177,14 +177,14 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 .control
-save v(vdd) v(clk) v(wlen) v(wl15) v(wl14) v(sae) v(done) v(xreplica.rwl) v(xreplica.rbl) v(bl14) v(blb14) v(bl15) v(blb15) v(dil15) v(dir15) v(q14) v(q15) v(vdda)
+save v(vdd) v(clk) v(wlen) v(wl15) v(wl14) v(sae) v(done) v(rwl) v(xreplica.rbl) v(bl14) v(blb14) v(bl15) v(blb15) v(dil15) v(dir15) v(q14) v(q15) v(vdda)
 + v(xarray.xc15_15.q) v(xarray.xc15_15.qb) v(xarray.xc15_14.q) v(xarray.xc15_14.qb)
 tran 10p 7.5n 0 100p
 let half = v(vdd)[0] / 2
 
 meas tran wl_rise when v(wl15)=$&half rise=1
 meas tran sae_rise when v(sae)=$&half rise=1
-meas tran replica_rise when v(xreplica.rwl)=$&half rise=1
+meas tran replica_rise when v(rwl)=$&half rise=1
 meas tran done_rise when v(done)=$&half rise=1
 meas tran wl_fall when v(wl15)=$&half fall=1
 meas tran zero_swing min v(bl15) from=$&wl_rise to=7.5n

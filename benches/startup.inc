@@ -88,7 +88,7 @@ xcore vdd 0 pwr_en mid rdy_raw clear margin_en margin_pol wl_all
 
 * the clock is stopped, so the replica column that times reads is left out
 xcontrol vdd 0 clk cs we pwr_en rdy_raw clear margin_en 0
-+ ck pcbl pcblb eq_n wlen read sae wen ready keyram_control
++ ck pcbl pcblb eq_n wlen rwl sae wen ready keyram_control
 
 * pin loads, with the wiring from the sequencer on the control inputs
 cmid mid 0 10f

@@ -12,7 +12,7 @@ xcore VDD VSS PWR_EN MID RDY_RAW CLEAR MARGIN_EN MARGIN_POL WL_ALL
 + DIR0 DIR1 DIR2 DIR3 DIR4 DIR5 DIR6 DIR7 DIR8 DIR9 DIR10 DIR11 DIR12 DIR13 DIR14 DIR15 keyram_core
 
 xcontrol VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN DONE
-+ CK PCBL PCBLB EQ_N WLEN READ SAE WEN READY keyram_control
++ CK PCBL PCBLB EQ_N WLEN RWL SAE WEN READY keyram_control
 
 * sense amplifier latches
 xsense0 VDD VSS DIL0 DIR0 Q0 keyram_sense
@@ -51,5 +51,5 @@ xwrite14 VDD VSS CK D14 WEN PULL_BL14 PULL_BLB14 keyram_write
 xwrite15 VDD VSS CK D15 WEN PULL_BL15 PULL_BLB15 keyram_write
 
 * replica column, last, so that every other block keeps its mismatch draws
-xreplica VDD VSS WLEN READ CLEAR PCBL PCBLB EQ_N DONE keyram_replica
+xreplica VDD VSS RWL CLEAR PCBL PCBLB EQ_N DONE keyram_replica
 .ends keyram

@@ -56,7 +56,7 @@ xsharp_p y slow vdd vdd sg13_lv_pmos w=0.6u l=0.13u as={0.6u*0.3u} ad={0.6u*0.3u
 xsharp_n y slow vss vss sg13_lv_nmos w=0.3u l=0.13u as={0.3u*0.3u} ad={0.3u*0.3u} ps={2*(0.3u+0.3u)} pd={2*(0.3u+0.3u)}
 .ends keyram_control_hold
 
-.subckt keyram_control VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN DONE CK PCBL PCBLB EQ_N WLEN READ SAE WEN READY
+.subckt keyram_control VDD VSS CLK CS WE PWR_EN RDY_RAW CLEAR MARGIN_EN DONE CK PCBL PCBLB EQ_N WLEN RWL SAE WEN READY
 
 * clock to the address and data latches, about 36 latch inputs
 xck_b CLK ck_b VDD VSS keyram_control_inv wn=2u wp=4u
@@ -87,8 +87,10 @@ xact act_b act VDD VSS keyram_control_inv wn=0.8u wp=1.6u
 * open for the whole high phase.
 xwlen act_b DONE WLEN VDD VSS keyram_control_nor2 wn=1u wp=5u
 
-* replica wordline gate
-xread we_l READ VDD VSS keyram_control_inv wn=0.3u wp=0.6u
+* replica wordline, reads only, eight access gates
+* It rises four gates ahead of a selected wordline, which covers the detector and the sense
+* enable gates, so that the replica bitline alone sets the split.
+xrwl act_b we_l RWL VDD VSS keyram_control_nor2 wn=0.5u wp=2u
 
 * precharge and equalize hold-off, static inputs at minimum size
 * Margining turns both precharge devices off; the margin block then drives both bitlines.
@@ -112,8 +114,10 @@ xwen_b act we_l wen_b VDD VSS keyram_control_nand2 wn=0.8u wp=0.8u
 xwen wen_b WEN VDD VSS keyram_control_inv wn=1u wp=2u
 
 * sense enable from the replica column, 16 sense amplifiers, off as soon as ACT falls
-xsae_b act DONE sae_b VDD VSS keyram_control_nand2 wn=2u wp=1.6u
-xsae sae_b SAE VDD VSS keyram_control_inv wn=3u wp=6u
+xsae_b act DONE sae_b VDD VSS keyram_control_nand2 wn=1u wp=0.8u
+xsae_late_b sae_b sae_late_b VDD VSS keyram_control_inv wn=0.5u wp=1u
+xsae_late sae_late_b sae_late VDD VSS keyram_control_inv wn=1u wp=2u
+xsae sae_late SAE VDD VSS keyram_control_inv wn=3u wp=6u
 
 * ready synchronizer, cleared while MARGIN_EN is high, PWR_EN is low or RDY_RAW is low
 * The clear also sets a defined state at power-up, when RDY_RAW is still low.

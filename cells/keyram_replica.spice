@@ -7,23 +7,7 @@ xpg_q  RBL  WL Q   VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.0555p pd=0.74u as=0.1005
 xpg_qb RBLB WL VDD VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.0555p pd=0.74u as=0.1005p ps=1.34u
 .ends keyram_replica_cell
 
-.subckt keyram_replica VDD VSS WLEN READ CLEAR PCBL PCBLB EQ_N DONE
-
-* replica wordline, reads only
-* RWL leads the selected wordline by the decoder's two further stages, which about cancels the
-* detector, the sense enable gate and its driver, so that the replica bitline alone sets the split.
-xselect_pa SELECT_B WLEN VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xselect_pb SELECT_B READ VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xselect_na SELECT_B WLEN SELECT_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xselect_nb SELECT_STACK READ VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xpull_up   RWL SELECT_B VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ as the wordline driver
-xpull_down RWL SELECT_B VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
-
-* replica wordline load
-* A wordline carries 32 access gates and 23.8 fF of drawn wire (extracted array); the replica
-* cells carry six of the gates.
-xgate_load VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.2u m=26 ad=0.0555p pd=0.74u as=0.0555p ps=0.74u
-cwire_rwl RWL VSS 23.8f
+.subckt keyram_replica VDD VSS RWL CLEAR PCBL PCBLB EQ_N DONE
 
 * replica cells
 * Three cells pull RBL, so that it falls to the detector's trip while a read column splits by
@@ -33,7 +17,7 @@ xcell0 RBL RBLB RWL VDD VSS keyram_replica_cell
 xcell1 RBL RBLB RWL VDD VSS keyram_replica_cell
 xcell2 RBL RBLB RWL VDD VSS keyram_replica_cell
 xcell3 RBL RBLB RWL VDD VSS keyram_replica_cell
-xcell4 RBL RBLB VSS VDD VSS keyram_replica_cell
+xcell4 RBL RBLB RWL VDD VSS keyram_replica_cell
 xcell5 RBL RBLB VSS VDD VSS keyram_replica_cell
 xcell6 RBL RBLB VSS VDD VSS keyram_replica_cell
 xcell7 RBL RBLB VSS VDD VSS keyram_replica_cell
