@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train sense-offset layout-png plots clean
 
 all: build test
 
@@ -97,6 +97,16 @@ powerup-completion:
 	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
 	  signoff sim $(CONFIG) powerup --corner ss,sf --samples 8 -j $(COMPLETION_JOBS) --out $(COMPLETION_OUT) 2>&1; } \
 	  | tee doc/runs/powerup_completion.txt
+
+# the sense amplifier's offset at the five corners on more samples than CI, 32 instances a sample
+OFFSET_SAMPLES ?= 6
+OFFSET_OUT ?= build/signoff/sense_offset
+sense-offset:
+	mkdir -p doc/runs
+	{ echo "Output of 'make sense-offset' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted cell or bench changes'), $$(date -u +%F):"; \
+	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	  signoff sim $(CONFIG) sense_offset --corner tt,ss,ff,sf,fs --samples $(OFFSET_SAMPLES) -j 1 --out $(OFFSET_OUT) 2>&1; } \
+	  | tee doc/runs/sense_offset.txt
 
 # m and k of the margin divider on samples 30001 to 30004 (--seed 3), which CI does not score, with
 # the zero-skew share for each m; one sample at a time, its power-ups on KEYRAM_WORKERS cores.
