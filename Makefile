@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train sense-offset layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train sense-offset sense-offset-shares layout-png plots clean
 
 all: build test
 
@@ -107,6 +107,18 @@ sense-offset:
 	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
 	  signoff sim $(CONFIG) sense_offset --corner tt,ss,ff,sf,fs --samples $(OFFSET_SAMPLES) -j 1 --out $(OFFSET_OUT) 2>&1; } \
 	  | tee doc/runs/sense_offset.txt
+
+# offset sigma with the kit's mismatch on one device group at a time, on runs of make sense-offset
+SHARES_RUNS ?= tt_sample_1 fs_sample_1
+sense-offset-shares:
+	mkdir -p doc/runs
+	echo "Output of 'make sense-offset-shares' on $$(git rev-parse --short HEAD), $$(date -u +%F):" > doc/runs/sense_offset_shares.txt
+	for run in $(SHARES_RUNS); do \
+	  test -f $(OFFSET_OUT)/spec/sense_offset/$$run/run.sp || { echo "sense-offset-shares: run make sense-offset first"; exit 1; }; \
+	  echo >> doc/runs/sense_offset_shares.txt; \
+	  python3 scripts/sense_offset_shares.py --run $(OFFSET_OUT)/spec/sense_offset/$$run \
+	    --out build/sense_offset_shares/$$run | tee -a doc/runs/sense_offset_shares.txt; \
+	done
 
 # m and k of the margin divider on samples 30001 to 30004 (--seed 3), which CI does not score, with
 # the zero-skew share for each m; one sample at a time, its power-ups on KEYRAM_WORKERS cores.
