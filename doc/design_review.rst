@@ -371,3 +371,45 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - medium
      - Planned: the column periphery and the wordline driver are drawn next.
      - not built; listed in signoff/pending
+
+Sense amplifier offset
+----------------------
+
+The split that M3 asks for at SAE, at least 100 mV plus six offset sigmas at every corner, rests
+on the plan's offset budget of 10 mV. The sense_offset bench measures that offset: it bisects the
+bitline split of 32 sense amplifiers at once to 0.1 mV, with the split applied before SAE rises
+from an inverter driver, and its own row sense_offset holds the sigma to 10 mV at the five
+corners. ``make sense-offset`` on 07e5eb8 (doc/runs/sense_offset.txt, six samples a corner) gave
+the sigmas below, so the budget is missed at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma, six samples
+     - 100 mV plus six sigmas, largest sample
+   * - sf, -40 C, 1.08 V
+     - 8.3 to 13.7 mV
+     - 182 mV
+   * - tt, 27 C, 1.2 V
+     - 12.3 to 18.4 mV
+     - 210 mV
+   * - ss, -40 C, 1.08 V
+     - 14.4 to 20.4 mV
+     - 222 mV
+   * - ff, 125 C, 1.32 V
+     - 20.8 to 26.4 mV
+     - 258 mV
+   * - fs, 125 C, 1.32 V
+     - 23.5 to 30.4 mV
+     - 282 mV
+
+With today's sense amplifier the split at sf, -40 C must therefore sit in the upper part of the
+150 to 300 mV window, and the hot corners need a split of 260 to 280 mV. ``make
+sense-offset-shares`` on 23991cf (doc/runs/sense_offset_shares.txt) left the kit's mismatch on one
+device group at a time. On the first sample at tt the input pair alone gives 7.5 mV, the latch's
+PMOS pair 10.9 mV and its hold pair 7.2 mV. At fs they give 8.0, 22.0 and 13.7 mV. The latch is
+released only when DIL and DIR have both fallen near ground, so its PMOS pair, with a
+differential sigma of 7.0 mV from its size (1 by 0.2 um), is referred to the input with a gain of
+about 0.6 at tt and 0.3 at fs. The row stands in signoff/pending until the sense amplifier is
+changed.

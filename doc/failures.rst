@@ -42,8 +42,7 @@ The first sense amplifier was a conventional latch with its inputs in series. It
 was about 22 mV, and its decision depended on the previous read, because the output latch loaded
 one side of the regenerating pair more than the other. The bitlines now drive only the gates of
 an input stage, and isolation inverters stand between the regenerating pair and the output latch.
-The offset sigma is about 12 mV at tt from eight seeds, still above the 10 mV budget (see the
-README's list of figures not met).
+Its offset is measured by the sense_offset bench (next entry).
 
 Address hold at the slow corner
 -------------------------------
@@ -512,3 +511,29 @@ Its read of a 1 then never moved Q14, and the access figure was void. The starti
 sixteen output latches are now initial conditions (benches/access_start.inc), so every Q moves in
 the read at every corner. The operating point at sf, -40 C still falls back to gmin stepping, which is
 listed in signoff/pending.
+
+Sense amplifier offset above its budget
+---------------------------------------
+
+The sense_offset bench finds the input-referred offset of 32 sense amplifiers a sample by
+bisecting the bitline split, with the split applied before SAE rises. ``make sense-offset`` on
+07e5eb8 measured an offset sigma of 12.3 to 18.4 mV at tt and 8.3 to 30.4 mV over the five
+corners (six samples each, doc/runs/sense_offset.txt), against the 10 mV budget. With the kit's
+mismatch on one device group at a time (``make sense-offset-shares``,
+doc/runs/sense_offset_shares.txt), the latch's cross-coupled PMOS pair and its hold NMOS pair each
+weigh about as much as the input pair or more. The latch is supplied and released only once DIL
+and DIR are both a threshold below VDD, and by then the input pair has brought both close to
+ground, so the difference that it hands to the latch is small against the latch's own mismatch.
+The cells are not changed yet. A larger latch pair and hold pair, or a latch released while DIL
+and DIR are still far apart, is needed for the budget; the row stands in signoff/pending.
+
+Offset bench operating point through gmin stepping
+--------------------------------------------------
+
+The first sense_offset runs at ss, sf and fs reached their operating point only through gmin
+stepping, which dropped the nodesets of the output latches and left them in either state. The
+bench now gives every internal node of the two cells a nodeset, with the values of a converged
+operating point, and no run falls back to gmin stepping. At ss the output latch of a near-tie
+read had not resolved 1.5 ns after SAE, so the transient runs to 4 ns, and the bench counts the
+reads whose Q ends within 30% of VDD of mid-rail (``undecided_reads``, 0 in every run).
+

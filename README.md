@@ -122,6 +122,11 @@ pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights
 (doc/runs/function_tolerances.txt). The model at ss, ff, sf and fs, outside its row, on 90ca7b7
 (doc/runs/model_corners.txt, four samples each, all 16 runs complete): agreement 94.14 to 99.22%
 and fhd_hot 1.95 to 8.20%.
+`make sense-offset` on 07e5eb8 (doc/runs/sense_offset.txt) measured the sense amplifier's
+input-referred offset on six samples of 32 instances at each of the five corners, with the split
+applied before SAE rises: its sigma is 12.3 to 18.4 mV at tt, 8.3 to 13.7 mV at sf and up to
+30.4 mV at fs, against the 10 mV budget of the own row sense_offset. A run takes 0.55
+core-minutes (985 s for the 30 runs), so the row's ten runs add about 5.5 core-minutes to CI.
 
 ## Ports, timing and operation
 
@@ -148,6 +153,10 @@ Every item below is listed in `signoff/pending`, which CI prints.
 - The access bench's operating point at sf, -40 C converges only through gmin stepping, which
   the project counts as a failed bench; the read itself starts from the intended state (output
   latches held by initial conditions) and gives 2.59 ns.
+- The sense amplifier's offset sigma is 8.3 to 30.4 mV over the five corners (own row
+  sense_offset, doc/runs/sense_offset.txt), against the 10 mV budget. The latch's PMOS pair and
+  hold pair weigh as much as the input pair (doc/runs/sense_offset_shares.txt), and the cells are
+  not changed yet.
 - Run budgets (below): a powerup deck run, a whole-macro function run and a read power run take
   more CPU time than their budgets; CI's time and total are within theirs.
 
@@ -213,4 +222,6 @@ does not score), `make sweep` (the reproducibility bench over eight more seeds),
 (each cell device's weight in the start-up decision), `make cell-margins` (read margin at fs, write
 time at sf), `make crossings` (each block's shortest bench at the crossing corners of
 `signoff/keyram_crossings.toml`), `make flow` (the sequencer through the stock flow into
-`build/flow`), `make plots` (the datasheet's plots) and `make layout-png`.
+`build/flow`), `make sense-offset` (the sense amplifier's offset on six samples at the five
+corners), `make sense-offset-shares` (its offset sigma with mismatch on one device group at a
+time), `make plots` (the datasheet's plots) and `make layout-png`.
