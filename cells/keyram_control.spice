@@ -114,10 +114,13 @@ xwen_b act we_l wen_b VDD VSS keyram_control_nand2 wn=0.8u wp=0.8u
 xwen wen_b WEN VDD VSS keyram_control_inv wn=1u wp=2u
 
 * sense enable from the replica column, 16 sense amplifiers, off as soon as ACT falls
+* Four stages after the gate delay SAE until the split covers the sense pair's offset at every corner.
 xsae_b act DONE sae_b VDD VSS keyram_control_nand2 wn=1u wp=0.8u
-xsae_late_b sae_b sae_late_b VDD VSS keyram_control_inv wn=0.5u wp=1u
-xsae_late sae_late_b sae_late VDD VSS keyram_control_inv wn=1u wp=2u
-xsae sae_late SAE VDD VSS keyram_control_inv wn=3u wp=6u
+xsae_delay1 sae_b sae_delay1 VDD VSS keyram_control_inv wn=0.5u wp=1u
+xsae_delay2 sae_delay1 sae_delay2 VDD VSS keyram_control_inv wn=0.5u wp=1u
+xsae_delay3 sae_delay2 sae_delay3 VDD VSS keyram_control_inv wn=0.5u wp=1u
+xsae_delay4 sae_delay3 sae_delay4 VDD VSS keyram_control_inv wn=1u wp=2u
+xsae sae_delay4 SAE VDD VSS keyram_control_inv wn=3u wp=6u
 
 * ready synchronizer, cleared while MARGIN_EN is high, PWR_EN is low or RDY_RAW is low
 * The clear also sets a defined state at power-up, when RDY_RAW is still low.
