@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train model-corners layout-png plots clean
 
 all: build test
 
@@ -113,10 +113,23 @@ sensitivity:
 	mkdir -p doc/runs
 	python3 scripts/sensitivity.py --output doc/runs/sensitivity.txt
 
-# weights of the model's imbalance terms, fitted on seeds that CI does not score
+# weights of the model's imbalance terms, fitted on seeds that CI does not score, MODEL_JOBS
+# conditions at a time
+MODEL_JOBS ?= 3
 model-train:
 	mkdir -p doc/runs
-	python3 scripts/model_train.py --output doc/runs/model_training.txt
+	python3 scripts/model_train.py --jobs $(MODEL_JOBS) --output doc/runs/model_training.txt
+
+# the model bench at every locked corner on the four scored samples; the record keeps the misses too,
+# and the target fails unless model_agreement is met on all 20 runs
+MODEL_OUT ?= build/signoff/model_corners
+model-corners:
+	mkdir -p doc/runs
+	{ echo "Output of 'make model-corners' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches rtl scripts || echo ' with uncommitted changes'), $$(date -u +%F):"; \
+	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system, %e s wall' \
+	  signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs --samples 4 -j $(MODEL_JOBS) --out $(MODEL_OUT) 2>&1 || true; } \
+	  | tee doc/runs/model_corners.txt
+	grep -q '^row model_agreement, met' doc/runs/model_corners.txt
 
 # read noise margin at fs and write time at sf of one cell, outside CI
 cell-margins:

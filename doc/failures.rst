@@ -512,3 +512,25 @@ Its read of a 1 then never moved Q14, and the access figure was void. The starti
 sixteen output latches are now initial conditions (benches/access_start.inc), so every Q moves in
 the read at every corner. The operating point at sf, -40 C still falls back to gmin stepping, which is
 listed in signoff/pending.
+
+Model terms scaled by the reference cell's own mismatch
+-------------------------------------------------------
+
+The model agreed with the transistors on 94.14 to 99.22% of bits at ss, ff, sf and fs on 90ca7b7
+(doc/runs/model_corners.txt of that commit), under 97% on 7 of the 16 samples. Of its 118 missed
+bits, 105 lie within 5 mV of the tie on the pull-down term, whose spread is 36 to 44 mV, so the
+pull-down pair decides them as the sensitivity run says (access weight under 0.004). The misses
+came from the conversion to volts. Each term was divided by the current slope of a reference cell
+that is drawn after the array and carries its own mismatch, and the reference's Q side pull-down
+conducted 0.06 to 6.2 times its QB side, so the pull-down term's scale changed by up to 14 times
+between samples at ss and sf while the pull-up term's stayed within 10%. The pull-up weights
+fitted on the training samples (0.6 at ss, 0.9 at sf) then stood for a different mix on every
+scored sample. Each cell's current ratio is now referred to volts by the reference's logarithmic
+slope, which its mismatch leaves unchanged, and on the same runs the pull-down term alone missed 68
+bits instead of 118.
+
+The near-tie misses that remain fall on the edge columns at 1.6 times their share of the cells.
+There the extracted Q node couples 79 to 90 aF to VSS where the other cells couple to a
+neighbour's node, which rises with the ramp, so Q rises later. The model's imbalance gains a ramp
+term, the wire capacitance from Q to the nets held at ground during the ramp less that from QB,
+taken from the extracted netlist, with a weight fitted per condition (doc/runs/model_training.txt).
