@@ -114,7 +114,7 @@ sensitivity:
 	python3 scripts/sensitivity.py --output doc/runs/sensitivity.txt
 
 # weights of the model's imbalance terms, fitted on seeds that CI does not score, MODEL_JOBS
-# conditions at a time
+# samples at a time
 MODEL_JOBS ?= 3
 model-train:
 	mkdir -p doc/runs

@@ -169,19 +169,25 @@ The imbalance of each cell is measured on the netlist and seed of the transistor
 ``scripts/model_bench.py``. The array is the first instance of its DC deck, as it is in
 ``keyram_core``, so every device draws the mismatch that it draws in the power-up. Each row in
 turn has its wordline at VDD, VDDA at a decision level L and both bitlines of every column forced
-to a common level V. The difference of a column's two bitline currents is that cell's current
-imbalance: at V = 0 only the pull-ups conduct, at V = L only the pull-downs. A nominal cell with a
-5 mV threshold step on its Q side refers each current to volts of pull-down threshold, and
+to a common level V. The ratio of a column's two bitline currents is that cell's current
+imbalance: at V = 0 only the pull-ups conduct, at V = L only the pull-downs. A reference cell with
+a 5 mV threshold step on its Q side gives the logarithmic slope that refers each ratio to volts of
+threshold. The reference draws its own mismatch, which moves its current several times over but
+leaves that slope unchanged. The ramp term C_ramp is the wire capacitance from Q to the nets that
+stay at ground while VDDA ramps (VSS and the wordlines), less that from QB, read from the extracted
+array. It is 79 to 90 aF on the two edge columns, whose Q nodes couple to the VSS of the dummy ring
+where the other cells couple to a neighbour's node, and within 11 aF elsewhere. Then
 
-    imbalance = pull-down term + w_pu x pull-up term + offset
+    imbalance = pull-down term + w_pu x pull-up term + w_ramp x C_ramp + offset
 
-L, w_pu and the offset are fitted for each process, supply and temperature on samples 90001 and
-90002, which CI does not score (``make model-train``, ``doc/runs/model_training.txt``), and kept in
-the generated ``benches/model_weights.txt``. The fit agreed with the transistor power-ups of
-those samples on 98.0 to 100% of bits at every condition, and over both samples together at
-least as well as the weights of the sensitivity run. The noise sigma is the square root of 2 times the
-input-referred ``.noise`` of one cell inverter at its trip point, an estimate, since ngspice has
-no transient noise.
+L, w_pu, w_ramp and the offset are fitted for each process, supply and temperature on samples 90001
+and 90002, which CI does not score (``make model-train``, ``doc/runs/model_training.txt``), and kept
+in the generated ``benches/model_weights.txt``, one row per condition. The fit agreed with the
+transistor power-ups of those samples on 98.4 to 100% of bits at every condition, and over both
+samples together at least as well as the weights of the sensitivity run. w_ramp is -40 and
+-50 mV/fF at ss and sf, -40 C, where a near-tie cell on an edge column favours QB, and 0 to
+10 mV/fF at 125 C. The noise sigma is the square root of 2 times the input-referred ``.noise`` of
+one cell inverter at its trip point, an estimate, since ngspice has no transient noise.
 
 The model bench (``model``) prints ``agree_pct``, the share of bits of the model with noise off
 that equal a transistor power-up of the same sample and corner, and ``fhd_hot_pct``, the model's

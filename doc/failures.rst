@@ -534,3 +534,13 @@ There the extracted Q node couples 79 to 90 aF to VSS where the other cells coup
 neighbour's node, which rises with the ramp, so Q rises later. The model's imbalance gains a ramp
 term, the wire capacitance from Q to the nets held at ground during the ramp less that from QB,
 taken from the extracted netlist, with a weight fitted per condition (doc/runs/model_training.txt).
+
+Model miss at ff after the ramp term
+------------------------------------
+
+With the logarithmic reference and the ramp term, ``make model-corners`` on a437839
+(doc/runs/model_corners.txt of that commit) met model_agreement on 19 of its 20 runs, 97.27 to
+100%, and missed at ff, sample 2, with 96.09% (10 bits). All ten lie within 4.1 mV of the tie,
+eight of them were predicted as ones, and three sit on an edge column, where the weights fitted
+at ff on two samples put a ramp weight of +10 mV/fF and an offset of +0.5 mV. At ff the fit rests
+on the few near-tie cells of two samples, so the ff corner is refitted on six training samples.

@@ -130,9 +130,9 @@ def folder_of(base, process, vdd, temp):
     return os.path.join(base, f"{process}_{vdd:g}v_{temp:g}c".replace("-", "m"))
 
 
-def simulate(corner, vdd, temp, folder, samples):
+def simulate(corner, vdd, temp, folder, samples, jobs):
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", str(samples), "--seed", str(SEED),
-               "-j", "1", "--out", folder]
+               "-j", str(jobs), "--out", folder]
     process, corner_vdd, corner_temp = CORNERS[corner]
     if (vdd, temp) != (corner_vdd, corner_temp):
         command += ["--at", f"vdd={vdd}", "--at", f"temp={temp}"]
@@ -151,7 +151,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,ss,ff,sf,fs")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "signoff", "model_train"))
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2, 3), help="conditions simulated at once")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2, 3), help="samples simulated at once")
     parser.add_argument("--samples", type=int, default=2, choices=range(2, 9), help="training samples a condition")
     parser.add_argument("--reuse", action="store_true", help="keep the records already in FOLDER and simulate only what is missing")
     parser.add_argument("--weights", default=model.WEIGHTS)
@@ -167,9 +167,11 @@ def main(argv=None):
         missing = [(corner, vdd, temp) for corner, vdd, temp in wanted
                    if not (args.reuse and glob.glob(os.path.join(folder_of(args.folder, CORNERS[corner][0], vdd, temp),
                                                                  "spec", "model", "*", "training.json")))]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        # conditions at once, and the cores left over go to each condition's samples
+        conditions = max(1, min(args.jobs, len(missing)))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=conditions) as pool:
             runs = [pool.submit(simulate, corner, vdd, temp, folder_of(args.folder, CORNERS[corner][0], vdd, temp),
-                                args.samples)
+                                args.samples, max(1, args.jobs // conditions))
                     for corner, vdd, temp in missing]
             for run in runs:
                 run.result()
