@@ -181,10 +181,11 @@ where the other cells couple to a neighbour's node, and within 11 aF elsewhere. 
     imbalance = pull-down term + w_pu x pull-up term + w_ramp x C_ramp + offset
 
 L, w_pu, w_ramp and the offset are fitted for each process, supply and temperature on samples 90001
-and 90002, which CI does not score (``make model-train``, ``doc/runs/model_training.txt``), and kept
-in the generated ``benches/model_weights.txt``, one row per condition. The fit agreed with the
-transistor power-ups of those samples on 98.4 to 100% of bits at every condition, and over both
-samples together at least as well as the weights of the sensitivity run. w_ramp is -40 and
+and 90002, and at ff on 90001 to 90006, which CI does not score (``make model-train``,
+``doc/runs/model_training.txt``), and kept in the generated ``benches/model_weights.txt``, one row
+per condition. The fit agreed with the transistor power-ups of those samples on 97.3 to 100% of
+bits at every condition, and over its samples together at least as well as the weights of the
+sensitivity run. w_ramp is -40 and
 -50 mV/fF at ss and sf, -40 C, where a near-tie cell on an edge column favours QB, and 0 to
 10 mV/fF at 125 C. The noise sigma is the square root of 2 times the input-referred ``.noise`` of
 one cell inverter at its trip point, an estimate, since ngspice has no transient noise.
@@ -299,15 +300,16 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - layout, CI
    * - model start-up values equal to the transistors', noise off
      - at least 97%
-     - 98.05 to 99.61% at tt (CI); 94.14 to 99.22% at ss, ff, sf, fs, outside the row
-       (``doc/runs/model_corners.txt``, 90ca7b7)
+     - 98.05 to 99.61% at tt (CI of 5abe23e); 97.66 to 100% at tt and 96.09 to 99.61% at ss,
+       ff, sf, fs, under 97% only at ff, sample 2 (``make model-corners``,
+       ``doc/runs/model_corners.txt``, a437839)
      - tt (row); 5 corners
      - 4
      - model against transistors
    * - model FHD at 125 C with noise (stretch)
      - at most 5%
-     - 3.13 to 4.69% at tt (CI), 1.95 to 8.20% over the other corners
-       (``doc/runs/model_corners.txt``, 90ca7b7)
+     - 3.13 to 4.69% at tt (CI of 5abe23e), 1.17 to 4.69% over the five corners
+       (``doc/runs/model_corners.txt``, a437839)
      - 5 corners
      - 4
      - model
@@ -376,8 +378,8 @@ Not met
 
 The noiseless drift at 125 C is 2.73 and 2.34% on the CI seeds against the 2% design budget per
 supply and temperature corner, within the specification's 10%. The clear leaves the cell nodes up
-to 10 mV below ground against the aim of ground. The model agrees with the transistors at tt,
-where its row is judged, but not on 7 of the 16 samples measured at the other corners. The run
-budgets and CI's time are above their aims (README, Run budgets). The column periphery is not
+to 10 mV below ground against the aim of ground. The model agrees with the transistors on at
+least 97% of bits at every corner except on one sample at ff, 96.09%. The run budgets and CI's
+time are above their aims (README, Run budgets). The column periphery is not
 drawn, and the read path has no replica timing. Each item is listed in ``signoff/pending`` with
 its best figure.

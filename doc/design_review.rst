@@ -332,8 +332,13 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - The model agrees with the transistors at tt only; at the other corners 7 of 15 samples
        fall under 97%.
      - medium
-     - Planned with the read path: a third imbalance term fitted per corner.
-     - not built; listed in signoff/pending
+     - The misses were near-tie cells. The reference cell's own mismatch had scaled the
+       pull-down term by up to 14 times between samples, so each term is now referred to volts
+       by the reference's logarithmic slope. A third term, the ramp term, takes the extra
+       capacitance from Q to still nets on the edge columns from the extracted array, and every
+       condition is refitted on rerun training power-ups (doc/failures.rst).
+     - ``make model-corners`` (doc/runs/model_corners.txt), ``make model-train``
+       (doc/runs/model_training.txt); the miss at ff is listed in signoff/pending
    * - M6
      - No power-up starts from an imprinted array, so no run shows that the clear removes
        remanence.
@@ -371,3 +376,11 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - medium
      - Planned: the column periphery and the wordline driver are drawn next.
      - not built; listed in signoff/pending
+
+The model fix of M5 was checked by ``make model-corners`` on a437839, 2026-12-25
+(doc/runs/model_corners.txt, 2,640 s user CPU for 20 runs). model_agreement was met on 19 of the
+20 runs, 97.66 to 100% at tt, 99.22 to 99.61% at ss, 98.05 to 99.22% at sf and 97.27 to 98.05%
+at fs, and missed at ff, sample 2, with 96.09%. The weights are fitted by
+``scripts/model_train.py`` (doc/runs/model_training.txt), whose training power-ups on samples 90001 and 90002 were rerun with
+the phased power-up tolerance and all completed, and whose ff corner was refitted on six samples
+with the same result.

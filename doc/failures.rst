@@ -539,8 +539,20 @@ Model miss at ff after the ramp term
 ------------------------------------
 
 With the logarithmic reference and the ramp term, ``make model-corners`` on a437839
-(doc/runs/model_corners.txt of that commit) met model_agreement on 19 of its 20 runs, 97.27 to
+(doc/runs/model_corners.txt) met model_agreement on 19 of its 20 runs, 97.27 to
 100%, and missed at ff, sample 2, with 96.09% (10 bits). All ten lie within 4.1 mV of the tie,
 eight of them were predicted as ones, and three sit on an edge column, where the weights fitted
 at ff on two samples put a ramp weight of +10 mV/fF and an offset of +0.5 mV. At ff the fit rests
-on the few near-tie cells of two samples, so the ff corner is refitted on six training samples.
+on the few near-tie cells of two samples, so the ff corner was refitted on six training samples
+(90001 to 90006). The six-sample fit returned the same row (0.35 V, pull-up 0.4, ramp
++10 mV/fF, offset +0.5 mV) and agreed with 97.27 to 99.61% of the training samples'
+bits (doc/runs/model_training.txt). More training samples do not move the ff weights, and the
+make target's figures stand.
+
+Probes on the six ff training samples then looked for the missing term, fitting on three samples
+and scoring the other three, with 98.24% on average and 97.27% at least for the kept model. A
+second pull-down level (0.3 to 0.5 V, weights -0.6 to 1), the Q to QB split of the forced DC
+bench, through which the access pair reaches the pull-down term, and a pull-up level apart from
+the pull-down level each gave at most 98.24% on average, no better. The misses at ff lie up to
+4.1 mV from the tie, no measured DC term carries them, and the miss at ff is listed in
+signoff/pending.

@@ -119,9 +119,11 @@ and sf power-ups complete), the power-ups' charge tolerance by phase (doc/runs/p
 pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights under 0.004),
 `make cell-margins` (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in
 0.98 ns at sf, -40 C, 1.08 V), and the clocked tolerances of the function and read power benches
-(doc/runs/function_tolerances.txt). The model at ss, ff, sf and fs, outside its row, on 90ca7b7
-(doc/runs/model_corners.txt, four samples each, all 16 runs complete): agreement 94.14 to 99.22%
-and fhd_hot 1.95 to 8.20%.
+(doc/runs/function_tolerances.txt). The model at all five corners on the four scored samples,
+`make model-corners` on a437839 (doc/runs/model_corners.txt, all 20 runs complete): agreement
+97.66 to 100% at tt, 99.22 to 99.61% at ss, 98.05 to 99.22% at sf, 97.27 to 98.05% at fs and
+96.09 to 98.05% at ff, and fhd_hot 1.17 to 4.69%; its weights are refitted on rerun training
+power-ups (doc/runs/model_training.txt).
 
 ## Ports, timing and operation
 
@@ -137,9 +139,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
   specification's 10% is met, and margining flags every cell that flips.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
   1.8 mV apart, against the aim of ground and about 1 mV.
-- Outside the locked rows, the model's agreement at ss, ff, sf and fs is 94.14 to 99.22%, under
-  97% on 7 of the 16 samples (doc/runs/model_corners.txt), and its FHD at 125 C reaches 8.20% at
-  ss. The model_agreement row itself, at tt on four samples, is met.
+- Outside the locked rows, the model's agreement is under 97% on one of the 20 runs of `make
+  model-corners`, 96.09% at ff, sample 2 (doc/runs/model_corners.txt). The model_agreement row
+  itself, at tt on four samples, is met.
 - Not built: the column periphery and the wordline driver drawn for the access row's extracted
   critical row and column; SAE from a replica column with a self-timed wordline, for the plan's
   3 ns and 100 uW; the power-up from an imprinted complement that shows remanence removed; and a
