@@ -552,7 +552,9 @@ make target's figures stand.
 Probes on the six ff training samples then looked for the missing term, fitting on three samples
 and scoring the other three, with 98.24% on average and 97.27% at least for the kept model. A
 second pull-down level (0.3 to 0.5 V, weights -0.6 to 1), the Q to QB split of the forced DC
-bench, through which the access pair reaches the pull-down term, and a pull-up level apart from
-the pull-down level each gave at most 98.24% on average, no better. The misses at ff lie up to
-4.1 mV from the tie, no measured DC term carries them, and the miss at ff is listed in
-signoff/pending.
+bench, through which the access pair reaches the pull-down term, a pull-up level apart from the
+pull-down level, and the coupling of each node to its neighbours' predicted values each gave at
+most 98.24% on average, no better. The power-up of ff, sample 2, rerun from the bench's own deck
+with the maximum step halved to 2.5 ns, and again with reltol 1e-4, gave the same 256 bits, so
+the misses are not numerical. They lie up to 4.1 mV from the tie, no measured term carries them,
+and the miss at ff is listed in signoff/pending.

@@ -281,7 +281,7 @@ def parse_dc(log, name="dc", levels=LEVELS):
 
 # ramp term
 
-# nets that stay at ground while the cells decide; VDDA, the bitlines and the other cells' nodes rise
+# nets that stay at ground while the cells decide
 STATIC = re.compile(r"(vss|0|gnd|wl\d+)", re.IGNORECASE)
 CELL_NODE = re.compile(r"xc(\d+)_(\d+)_(qb?)", re.IGNORECASE)
 
@@ -289,9 +289,10 @@ CELL_NODE = re.compile(r"xc(\d+)_(\d+)_(qb?)", re.IGNORECASE)
 def ramp_term(netlist, name="netlist"):
     """Wire capacitance from Q to nets held at ground during the ramp, less that from QB, in fF.
 
-    The node with more capacitance to a still net rises later on the ramp. The extracted array
-    gives the cells at the edge columns about 90 aF more to VSS on one side, where the others
-    couple to a neighbour's node, and that decides near-tie cells at the slow corners.
+    VDDA, the bitlines and the other cells' nodes rise with the ramp, so the node with more
+    capacitance to a still net rises later. The extracted array gives the cells of the edge
+    columns about 90 aF more to VSS on one side, where the others couple to a neighbour's node,
+    and that decides near-tie cells at the cold corners.
     """
     static = {}
     touched = set()

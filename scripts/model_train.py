@@ -163,7 +163,7 @@ def main(argv=None):
         sensitivity = parse_sensitivity(model.startup_bench.read(SENSITIVITY), SENSITIVITY)
         wanted = needed(args.corners.split(","))
 
-        # simulations, a condition per job
+        # simulations
         missing = [(corner, vdd, temp) for corner, vdd, temp in wanted
                    if not (args.reuse and glob.glob(os.path.join(folder_of(args.folder, CORNERS[corner][0], vdd, temp),
                                                                  "spec", "model", "*", "training.json")))]

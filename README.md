@@ -172,7 +172,7 @@ figures below without a commit come from the clean-clone CI run of 417550f.
 | one whole-macro function run | 6 core-minutes | 6.9 to 8.5 (2.3 to 3.3 the power-up, 4.6 to 5.3 the clocked part); function_margin 6.9 and 7.2 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 5.2 (two runs in 626 s, 81adfb1) |
-| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e) |
+| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e); 2.2 over the five corners (20 runs, 2,640 s, `make model-corners` on a437839) |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 29.6 minutes and 188 core-minutes (1,775 s; 11,243 s user and 59 s system CPU), of which the spec check took 26.3 minutes and the faults 2.2 |
 
 The clean-clone run of 77104b2, whose commits after 417550f change only tests and text, gave the
