@@ -175,8 +175,8 @@ a 5 mV threshold step on its Q side gives the logarithmic slope that refers each
 threshold. The reference draws its own mismatch, which moves its current several times over but
 leaves that slope unchanged. The ramp term C_ramp is the wire capacitance from Q to the nets that
 stay at ground while VDDA ramps (VSS and the wordlines), less that from QB, read from the extracted
-array. It is 79 to 90 aF on the two edge columns, whose Q nodes couple to the VSS of the dummy ring
-where the other cells couple to a neighbour's node, and within 11 aF elsewhere. Then
+array. It is 79 to 90 aF on the two edge columns, whose Q nodes couple to VSS beside the dummy
+ring where the other cells couple to a neighbour's node, and within 11 aF elsewhere. Then
 
     imbalance = pull-down term + w_pu x pull-up term + w_ramp x C_ramp + offset
 
@@ -185,10 +185,10 @@ and 90002, and at ff on 90001 to 90006, which CI does not score (``make model-tr
 ``doc/runs/model_training.txt``), and kept in the generated ``benches/model_weights.txt``, one row
 per condition. The fit agreed with the transistor power-ups of those samples on 97.3 to 100% of
 bits at every condition, and over its samples together at least as well as the weights of the
-sensitivity run. w_ramp is -40 and
--50 mV/fF at ss and sf, -40 C, where a near-tie cell on an edge column favours QB, and 0 to
-10 mV/fF at 125 C. The noise sigma is the square root of 2 times the input-referred ``.noise`` of
-one cell inverter at its trip point, an estimate, since ngspice has no transient noise.
+sensitivity run. w_ramp is -40 and -50 mV/fF at ss and sf, -40 C, where a near-tie cell on an
+edge column favours QB, -20 mV/fF at tt and -25 to +10 mV/fF at 125 C. The noise sigma is the
+square root of 2 times the input-referred ``.noise`` of one cell inverter at its trip point, an
+estimate, since ngspice has no transient noise.
 
 The model bench (``model``) prints ``agree_pct``, the share of bits of the model with noise off
 that equal a transistor power-up of the same sample and corner, and ``fhd_hot_pct``, the model's
@@ -380,6 +380,5 @@ The noiseless drift at 125 C is 2.73 and 2.34% on the CI seeds against the 2% de
 supply and temperature corner, within the specification's 10%. The clear leaves the cell nodes up
 to 10 mV below ground against the aim of ground. The model agrees with the transistors on at
 least 97% of bits at every corner except on one sample at ff, 96.09%. The run budgets and CI's
-time are above their aims (README, Run budgets). The column periphery is not
-drawn, and the read path has no replica timing. Each item is listed in ``signoff/pending`` with
-its best figure.
+time are above their aims (README, Run budgets). The column periphery is not drawn, and the read
+path has no replica timing. Each item is listed in ``signoff/pending`` with its best figure.
