@@ -537,3 +537,48 @@ operating point, and no run falls back to gmin stepping. At ss the output latch 
 read had not resolved 1.5 ns after SAE, so the transient runs to 4 ns, and the bench counts the
 reads whose Q ends within 30% of VDD of mid-rail (``undecided_reads``, 0 in every run).
 
+Model terms scaled by the reference cell's own mismatch
+-------------------------------------------------------
+
+The model agreed with the transistors on 94.14 to 99.22% of bits at ss, ff, sf and fs on 90ca7b7
+(doc/runs/model_corners.txt of that commit), under 97% on 7 of the 16 samples. Of its 118 missed
+bits, 105 lie within 5 mV of the tie on the pull-down term, whose spread is 36 to 44 mV, so the
+pull-down pair decides them as the sensitivity run says (access weight under 0.004). The misses
+came from the conversion to volts. Each term was divided by the current slope of a reference cell
+that is drawn after the array and carries its own mismatch, and the reference's Q side pull-down
+conducted 0.06 to 6.2 times its QB side, so the pull-down term's scale changed by up to 14 times
+between samples at ss and sf while the pull-up term's stayed within 10%. The pull-up weights
+fitted on the training samples (0.6 at ss, 0.9 at sf) then stood for a different mix on every
+scored sample. Each cell's current ratio is now referred to volts by the reference's logarithmic
+slope, which its mismatch leaves unchanged, and on the same runs the pull-down term alone missed 68
+bits instead of 118.
+
+The near-tie misses that remain fall on the edge columns at 1.6 times their share of the cells.
+There the extracted Q node couples 79 to 90 aF to VSS where the other cells couple to a
+neighbour's node, which rises with the ramp, so Q rises later. The model's imbalance gains a ramp
+term, the wire capacitance from Q to the nets held at ground during the ramp less that from QB,
+taken from the extracted netlist, with a weight fitted per condition (doc/runs/model_training.txt).
+
+Model miss at ff after the ramp term
+------------------------------------
+
+With the logarithmic reference and the ramp term, ``make model-corners`` on a437839
+(doc/runs/model_corners.txt) met model_agreement on 19 of its 20 runs, 97.27 to
+100%, and missed at ff, sample 2, with 96.09% (10 bits). All ten lie within 4.1 mV of the tie,
+eight of them were predicted as ones, and three sit on an edge column, where the weights fitted
+at ff on two samples put a ramp weight of +10 mV/fF and an offset of +0.5 mV. At ff the fit rests
+on the few near-tie cells of two samples, so the ff corner was refitted on six training samples
+(90001 to 90006). The six-sample fit returned the same row (0.35 V, pull-up 0.4, ramp
++10 mV/fF, offset +0.5 mV) and agreed with 97.27 to 99.61% of the training samples'
+bits (doc/runs/model_training.txt). More training samples do not move the ff weights, and the
+make target's figures stand.
+
+Probes on the six ff training samples then looked for the missing term, fitting on three samples
+and scoring the other three, with 98.24% on average and 97.27% at least for the kept model. A
+second pull-down level (0.3 to 0.5 V, weights -0.6 to 1), the Q to QB split of the forced DC
+bench, through which the access pair reaches the pull-down term, a pull-up level apart from the
+pull-down level, and the coupling of each node to its neighbours' predicted values each gave at
+most 98.24% on average, no better. The power-up of ff, sample 2, rerun from the bench's own deck
+with the maximum step halved to 2.5 ns, and again with reltol 1e-4, gave the same 256 bits, so
+the misses are not numerical. They lie up to 4.1 mV from the tie, no measured term carries them,
+and the miss at ff is listed in signoff/pending.
