@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train model-corners sense-offset sense-offset-shares layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares layout-png plots clean
 
 all: build test
 
@@ -152,6 +152,15 @@ model-corners:
 	  signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs --samples 4 -j $(MODEL_JOBS) --out $(MODEL_OUT) 2>&1 || true; } \
 	  | tee doc/runs/model_corners.txt
 	grep -q '^row model_agreement, met' doc/runs/model_corners.txt
+
+# a read right after a write that pulls the read's reference bitlines low, five corners, cold and hot
+RAW_OUT ?= build/signoff/read_after_write
+read-after-write:
+	mkdir -p doc/runs
+	{ echo "Output of 'make read-after-write' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted cell or bench changes'), $$(date -u +%F):"; \
+	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	  signoff sim signoff/keyram_crossings.toml read_after_write --corner tt,ss,ff,sf,fs --at temp=-40,125 -j 2 \
+	  --out $(RAW_OUT) 2>&1; } | tee doc/runs/read_after_write.txt
 
 # read noise margin at fs and write time at sf of one cell, outside CI
 cell-margins:
