@@ -313,9 +313,16 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - SAE fires at a bitline split of 1.1 to 1.35 V at every corner, so access and read power
        miss the plan's 3 ns and 100 uW.
      - medium
-     - Planned with the read path: SAE from a replica column and a wordline that closes when
-       SAE fires.
-     - not built; listed in signoff/pending
+     - SAE comes from a replica column (keyram_replica): five cells that hold 0 pull a replica
+       bitline loaded as a real one, a detector closes the wordline one gate later, and SAE
+       follows four stages after it. The split at SAE is 259 to 265 mV at sf and 254 to 336 mV
+       over every corner and temperature, above 100 mV plus six offset sigmas of the sense
+       pair at each corner, and access is 1.40 ns worst. The unselected cells of the read
+       columns hold the complement of the read cell. Read power is 127.4 and 127.7 uW against
+       the plan's 100 uW, with three attempts in doc/failures.rst.
+     - split_mv, replica_delay_ns and t_access_ns of the access bench at every corner and
+       temperature; ``make read-after-write`` (doc/runs/read_after_write.txt); ``make
+       sense-offset``; read power listed in signoff/pending
    * - M4
      - Some ss and sf power-ups stop with 'timestep too small' as RDY_RAW rises.
      - medium
@@ -355,8 +362,10 @@ A second reviewer then checked the amended plan against the measured figures (P1
    * - P2
      - With the wordline on for the whole high phase, an earlier SAE saves no read power.
      - medium
-     - Planned with the read path, as M3.
-     - not built
+     - The wordline closes one gate after the replica column fires (WLEN from DONE), so it is
+       open 0.36 ns at tt and the read bitline swings 540 mV rather than 1.2 V. The decoder's
+       fall time keeps the swing at about twice the split.
+     - wl_width_ns and swing_mv of the access bench; read_power
    * - P3
      - At m = 1 the access devices' own mismatch decides about 12% of the cells with no skew.
      - medium
@@ -418,6 +427,9 @@ released only when DIL and DIR have both fallen near ground, so its PMOS pair, w
 differential sigma of 7.0 mV from its size (1 by 0.2 um), is referred to the input with a gain of
 about 0.6 at tt and 0.3 at fs. The row stands in signoff/pending until the sense amplifier is
 changed.
+Model agreement at the corners
+------------------------------
+
 The model fix of M5 was checked by ``make model-corners`` on a437839, 2026-12-25
 (doc/runs/model_corners.txt, 2,640 s user CPU for 20 runs). model_agreement was met on 19 of the
 20 runs, 97.66 to 100% at tt, 99.22 to 99.61% at ss, 98.05 to 99.22% at sf and 97.27 to 98.05%

@@ -582,3 +582,60 @@ most 98.24% on average, no better. The power-up of ff, sample 2, rerun from the 
 with the maximum step halved to 2.5 ns, and again with reltol 1e-4, gave the same 256 bits, so
 the misses are not numerical. They lie up to 4.1 mV from the tie, no measured term carries them,
 and the miss at ff is listed in signoff/pending.
+
+Replica column fired after a 0.6 V split
+----------------------------------------
+
+The first replica column fired SAE through a minimum detector, two buffers, a three-input gate
+and the SAE driver, 0.43 ns after the replica bitline crossed the detector's trip at sf, -40 C.
+The bitlines of this short array fall at about 1.1 V/ns there, so the split at SAE was 627 mV
+and the wordline, closed four decoder stages later, let the bitlines swing 0.9 V. The replica
+wordline now comes from the control block four gates ahead of a selected wordline, which covers
+the detector and the sense enable gates, and five replica cells set the trip time. The split at
+sf is 259 to 265 mV over the three temperatures.
+
+Wordline held open by the decoder after SAE
+-------------------------------------------
+
+Closing the wordline from DONE passes through WLEN and four decoder stages, 0.39 ns at sf,
+-40 C, so the bitlines kept falling for about as long as the split took to form. The sense
+enable now waits four stages after DONE while WLEN falls one gate after it, so the wordline
+closes soon after SAE, and the swing at tt is 540 mV against 1.2 V with the delay chain. The
+decoder's own fall time stays in the path, and the swing is still about twice the split.
+
+Stale operating-point guesses after a netlist change
+----------------------------------------------------
+
+The access and read power benches start from .nodeset guesses. Once the sense enable chain was
+removed from the control block, the guesses named nodes that no longer exist and ngspice stopped
+with a .nodeset syntax error. The guesses are now typed out by scripts/op_guesses.py from an
+operating point printed with 'op' and 'print all', and are regenerated with the netlist.
+
+Read power above the plan's 100 uW
+----------------------------------
+
+With the replica column and the self-timed wordline the read power at tt is 127.4 and 127.7 uW
+against 135.9 uW with full swing. A copy of the read power deck with a zero-volt source in each
+block's supply (eight reads at tt, not committed) split 132.8 uW of an intermediate version
+into 31.6 uW for the control block and clock, 29.2 uW for the sixteen sense latches, 26.3 uW
+for their input pairs, 22.3 uW for the array supply, 9.1 uW for the decoder and 7.5 uW for the
+replica column. The sense amplifiers draw 55 uW, because DIL and DIR both fall to ground and
+are reset in every read and carry the large gates of the latch supply and hold devices. Three
+attempts are recorded: the replica column with the wordline closed through the old gates
+(130.2 and 130.3 uW), the sense latch devices shrunk to 0.5 to 0.6 um wide (115.5 uW over eight
+reads, not kept because those devices set most of the offset, as the next entry shows), and a
+latch of the regenerative type on the input pair's drains (not kept, next entry). The figure is
+listed in signoff/pending.
+
+Sense amplifier offset above 10 mV
+----------------------------------
+
+``make sense-offset`` on 07e5eb8 measured sigmas of 8.3 to 30.4 mV, most of it from the latch's
+PMOS and hold pairs, which are released only when DIL and DIR have both fallen near ground. A
+latch with its NMOS pair on DIL and DIR, reset by SAE and read through two NOR gates, gave 22.5
+to 29.9 mV at tt, sf and fs (two samples each), worse, most likely because both outputs dip
+through the isolation inverters' trip before they separate. The latch PMOS pair at four times
+its area (2 by 0.4 um) with the hold pair at twice its width gave 10.4 to 13.4 mV at tt and
+19.3 to 24.3 mV at fs (two samples each), still above 10 mV and at more read power. Neither is
+kept. The split at SAE is instead set for 100 mV plus six of the measured sigmas at every
+corner, and the row sense_offset is listed in signoff/pending.
