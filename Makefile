@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train layout-png plots clean
 
 all: build test
 
@@ -97,6 +97,16 @@ powerup-completion:
 	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
 	  signoff sim $(CONFIG) powerup --corner ss,sf --samples 8 -j $(COMPLETION_JOBS) --out $(COMPLETION_OUT) 2>&1; } \
 	  | tee doc/runs/powerup_completion.txt
+
+# the remanence power-up of the reproducibility bench with the clear and with only its CLEAR pulse
+# left out, against the enrollment; one sample at a time, the two power-ups side by side
+REMANENCE_OUT ?= build/signoff/remanence
+remanence:
+	mkdir -p doc/runs
+	{ echo "Output of 'make remanence' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches scripts || echo ' with uncommitted cell, bench or script changes'), $$(date -u +%F):"; \
+	  KEYRAM_REMANENCE_CHECK=1 /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	  signoff sim $(CONFIG) reproducibility --corner tt --samples 2 -j 1 --out $(REMANENCE_OUT) 2>&1; } \
+	  | tee doc/runs/remanence.txt
 
 # m and k of the margin divider on samples 30001 to 30004 (--seed 3), which CI does not score, with
 # the zero-skew share for each m; one sample at a time, its power-ups on KEYRAM_WORKERS cores.

@@ -8,7 +8,7 @@ import resource
 import sys
 
 import startup_bench
-from startup_bench import BenchError, environment, read
+from startup_bench import BenchError, environment, read, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ACCESSES = os.path.join(ROOT, "benches", "function_access.cir")
@@ -114,45 +114,6 @@ def stimulus(accesses):
         for column in range(COLUMNS):
             signals[f"vd{column}"].append((edge, (data >> (COLUMNS - 1 - column)) & 1))
     return "\n".join(pwl(name, levels) for name, levels in signals.items()) + "\n"
-
-
-def read_raw(text, name="raw file"):
-    """Vectors of an ascii ngspice raw file, as a dict of lists."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
-        points = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Points:")))
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise BenchError(f"{name}: not an ascii raw file") from None
-    if count < 1 or points < 1:
-        raise BenchError(f"{name}: no data")
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise BenchError(f"{name}: garbled variable line {line!r}")
-        variable = fields[1]
-        if variable.startswith("v(") and variable.endswith(")"):
-            variable = variable[2:-1]
-        names.append(variable.lower())
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if fields:
-            numbers.append(fields[-1])
-    if len(numbers) != count * points:
-        raise BenchError(f"{name}: {len(numbers)} values for {count} variables at {points} points")
-    try:
-        values = [float(number) for number in numbers]
-    except ValueError:
-        raise BenchError(f"{name}: garbled value") from None
-    vectors = {variable: values[index::count] for index, variable in enumerate(names)}
-    times = vectors.get("time")
-    if times is None or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{name}: no rising time vector")
-    return vectors
 
 
 def vector(vectors, node, name="raw file"):

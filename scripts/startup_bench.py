@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up benches of the keyram macro: uniqueness, reproducibility with margining, and the step check."""
+"""Start-up benches of the keyram macro: uniqueness, reproducibility with margining and remanence, and the step check."""
 
 import argparse
 import concurrent.futures
@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
 
 import startup_stats as stats
 
@@ -15,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STIMULUS = os.path.join(ROOT, "benches", "startup.inc")
 CONTROLS = os.path.join(ROOT, "benches", "powerup_controls.inc")
 RUN = os.path.join(ROOT, "benches", "powerup_run.inc")
+REMANENCE = os.path.join(ROOT, "benches", "remanence.inc")
 CORE = os.path.join(ROOT, "cells", "keyram_core.spice")
 MACRO = os.path.join(ROOT, "cells", "keyram.spice")
 
@@ -40,7 +42,7 @@ STACK_LENGTH = 5.9
 
 CONTROL = """
 .control
-save v(vdd) v({supply}) v(pwr_en) v(wl_all){taps}
+{keep}save v(vdd) v({supply}) v(pwr_en) v(wl_all){taps}
 let r = 0
 while r lt 16
   let c = 0
@@ -51,7 +53,7 @@ while r lt 16
   let r = r + 1
 end
 .include powerup_run.inc
-linearize
+{state}linearize
 let step = time[1] - time[0]
 let last = length(time) - 1
 let supply = v(vdd)[last]
@@ -138,6 +140,40 @@ end
 """
 
 UNLOADED_LEVELS = {"350": "350", "450": "450", "release": "550"}
+
+# The last nanosecond of every vector, written before any vector of the analysis below joins them.
+# The lin- vectors must go again, or the linearize that follows would take their window too.
+STATE = """let lin-tstart = {start}n
+let lin-tstop = {stop}n
+let lin-tstep = 1n
+set run_plot = $curplot
+linearize
+set filetype=ascii
+write state.raw
+setplot $run_plot
+unlet lin-tstart lin-tstop lin-tstep
+"""
+
+# every cell against its imprint where PWR_EN falls through half the supply, and the smallest split there
+IMPRINT = """meas tran t_disable when v(pwr_en)=$&level50 fall=1
+let at_disable = floor(t_disable / step)
+let imprint_split = supply
+let r = 0
+while r lt 16
+  let c = 0
+  while c lt 16
+    let q = v({array}.xc{{$&r}}_{{$&c}}_q)
+    let qb = v({array}.xc{{$&r}}_{{$&c}}_qb)
+    let imprint_split = min(imprint_split, abs(q[at_disable] - qb[at_disable]))
+    let bit = q[at_disable] gt qb[at_disable]
+    echo "imprint $&r $&c $&bit"
+    let c = c + 1
+  end
+  let r = r + 1
+end
+let imprint_split_mv = 1000 * imprint_split
+echo "imprint_split_mv = $&imprint_split_mv"
+"""
 
 
 class BenchError(RuntimeError):
@@ -245,12 +281,12 @@ def set_divider(netlist, m, k):
     return netlist[:start] + block + netlist[end:]
 
 
-def inline(text, path, source):
-    """TEXT with its one '.include NAME' of the file at PATH replaced by that file, for decks that
-    run from a folder of their own."""
+def inline(text, path, source, content=None):
+    """TEXT with its one '.include NAME' of the file at PATH replaced by that file, or by CONTENT,
+    for decks that run from a folder of their own."""
     name = os.path.basename(path)
-    text, count = re.subn(rf"^\.include\s+{re.escape(name)}\s*$", lambda _: read(path), text,
-                          flags=re.MULTILINE)
+    text, count = re.subn(rf"^\.include\s+{re.escape(name)}\s*$",
+                          lambda _: read(path) if content is None else content, text, flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{source}: expected one '.include {name}'")
     return text
@@ -286,11 +322,175 @@ def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
     return text
 
 
-def parse_cells(log, name="ngspice"):
-    """Cell values printed as 'cell ROW COLUMN BIT', exactly once each."""
+def nanoseconds(text, source):
+    match = re.fullmatch(r"0|(\d+(?:\.\d+)?)n", text)
+    if not match:
+        raise BenchError(f"{source}: time {text!r} is not 0 or in ns")
+    return float(match.group(1) or 0)
+
+
+def enable_edge(text, source):
+    """Start of the last rising edge of PWR_EN in a stimulus, in ns."""
+    match = re.search(r"^vpwr pwr_en_in 0 pwl\(([^)]*)\)\s*$", text, flags=re.MULTILINE)
+    if not match:
+        raise BenchError(f"{source}: no line 'vpwr pwr_en_in 0 pwl(...)'")
+    fields = match.group(1).split()
+    if len(fields) % 2:
+        raise BenchError(f"{source}: PWR_EN has a time without a level")
+    points = list(zip(fields[::2], fields[1::2]))
+    edge = None
+    for (start, before), (_, after) in zip(points, points[1:]):
+        if before == "0" and after == "{vdd}":
+            edge = start
+    if edge is None:
+        raise BenchError(f"{source}: PWR_EN never rises from 0 to {{vdd}}")
+    return nanoseconds(edge, source)
+
+
+def remanence_stimulus(clear=True, maximum_step=MAXIMUM_STEP, stop=STOP):
+    """The start-up stimulus with the supply, PWR_EN and CLEAR of remanence.inc. Without the clear
+    only the CLEAR pulse is left out."""
+    text = stimulus(maximum_step, stop=stop)
+    sources = read(REMANENCE)
+    for name in ("vsupply", "vpwr", "vclear"):
+        lines = re.findall(rf"^{name}\s.*$", sources, flags=re.MULTILINE)
+        if len(lines) != 1:
+            raise BenchError(f"{REMANENCE}: expected one line '{name} ...', found {len(lines)}")
+        line = lines[0]
+        if name == "vclear" and not clear:
+            line = " ".join(line.split()[:3] + ["0"])
+        text, count = re.subn(rf"^{name}\s.*$", lambda _: line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{STIMULUS}: expected one line '{name} ...', found {count}")
+    return text
+
+
+def remanence_stop():
+    """End of the remanence power-up, as long after its PWR_EN edge as the other power-ups end after theirs."""
+    shared = enable_edge(read(STIMULUS), STIMULUS)
+    edge = enable_edge(read(REMANENCE), REMANENCE)
+    return f"{nanoseconds(STARTUP_STOP, 'start-up stop') - shared + edge:g}n"
+
+
+def phases(run, source):
+    """(option, stop in ns) of each phase of a phased run; the last phase runs to the end."""
+    segments = re.split(r"^(?:run|resume)\s*$", run, flags=re.MULTILINE)
+    found = []
+    for number, segment in enumerate(segments[:-1]):
+        options = re.findall(r"^option\s+(.+?)\s*$", segment, flags=re.MULTILINE)
+        stops = re.findall(r"^stop when time > (\S+)\s*$", segment, flags=re.MULTILINE)
+        last = number == len(segments) - 2
+        if len(options) != 1 or len(stops) != (0 if last else 1):
+            raise BenchError(f"{source}: phase {number + 1} needs one option line and "
+                             f"{'no stop' if last else 'one stop'}")
+        found.append((options[0], None if last else nanoseconds(stops[0], source)))
+    if len(found) < 2 or re.search(r"^(?:option|stop)\b", segments[-1], flags=re.MULTILINE):
+        raise BenchError(f"{source}: expected phases ending in 'run' or 'resume'")
+    return found
+
+
+def shifted_run(run, shared_edge, edge, source):
+    """The phased run for a power-up whose PWR_EN rises at EDGE ns in place of SHARED_EDGE. The
+    phases after the one around the edge move with the edge. Until then the tolerance in force just
+    before the edge holds, from the start: the earlier phases bring up VDD, and the relaxed one
+    around the edge stopped the remanence power-up (doc/failures.rst)."""
+    found = phases(run, source)
+    stops = [stop for _, stop in found[:-1]]
+    around = next((number for number, stop in enumerate(stops) if stop > shared_edge), None)
+    if not around or stops[around - 1] >= shared_edge:
+        raise BenchError(f"{source}: no phase brackets the PWR_EN edge at {shared_edge:g} ns")
+    shift = edge - shared_edge
+    kept = [(found[around - 1][0], stops[around] + shift)]
+    kept += [(option, None if stop is None else stop + shift) for option, stop in found[around + 1:]]
+    lines = []
+    for number, (option, stop) in enumerate(kept):
+        lines.append(f"option {option}")
+        if number:
+            lines.append("delete all")
+        if stop is not None:
+            lines.append(f"stop when time > {stop:g}n")
+        lines.append("resume" if number else "run")
+    return "\n".join(lines) + "\n"
+
+
+def imprint_lines(bits, state, array):
+    """.ic lines that hold every cell at BITS, 1 for Q high, and .nodeset lines that start every
+    other node of STATE, a node's name and voltage, from its value there."""
+    stats.check_length(bits)
+    if set(bits) - {0, 1}:
+        raise BenchError("imprint: cell values must be 0 or 1")
+    cells = {}
+    for r in range(stats.ROWS):
+        for c in range(stats.COLUMNS):
+            high, low = ("q", "qb") if bits[r * stats.COLUMNS + c] else ("qb", "q")
+            cells[f"{array}.xc{r}_{c}_{high}"] = "{vdd}"
+            cells[f"{array}.xc{r}_{c}_{low}"] = "0"
+    missing = sorted(set(cells) - set(state))
+    if missing:
+        raise BenchError(f"start state: no value of {missing[0]} and {len(missing) - 1} more cell nodes")
+    guesses = {node: f"{value:.6g}" for node, value in sorted(state.items()) if node not in cells}
+    lines = []
+    for card, values in ((".ic", cells), (".nodeset", guesses)):
+        nodes = list(values)
+        for first in range(0, len(nodes), 8):
+            lines.append(card + " " + " ".join(f"v({node})={values[node]}" for node in nodes[first:first + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(text, name="raw file"):
+    """Vectors of an ascii ngspice raw file, as a dict of lists."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Points:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{name}: not an ascii raw file") from None
+    if count < 1 or points < 1:
+        raise BenchError(f"{name}: no data")
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise BenchError(f"{name}: garbled variable line {line!r}")
+        variable = fields[1]
+        if variable.startswith("v(") and variable.endswith(")"):
+            variable = variable[2:-1]
+        names.append(variable.lower())
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if fields:
+            numbers.append(fields[-1])
+    if len(numbers) != count * points:
+        raise BenchError(f"{name}: {len(numbers)} values for {count} variables at {points} points")
+    try:
+        values = [float(number) for number in numbers]
+    except ValueError:
+        raise BenchError(f"{name}: garbled value") from None
+    vectors = {variable: values[index::count] for index, variable in enumerate(names)}
+    times = vectors.get("time")
+    if times is None or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{name}: no rising time vector")
+    return vectors
+
+
+def end_state(text, name="state.raw"):
+    """Node voltages at the last point of an ascii raw file; device-internal nodes and branch
+    currents are left out."""
+    state = {node: values[-1] for node, values in read_raw(text, name).items()
+             if node != "time" and "#" not in node and "(" not in node}
+    if not state:
+        raise BenchError(f"{name}: no node voltages")
+    return state
+
+
+def parse_cells(log, name="ngspice", prefix="cell"):
+    """Cell values printed as 'PREFIX ROW COLUMN BIT', exactly once each."""
     bits = {}
     for line in log.splitlines():
-        if not line.startswith("cell "):
+        if not line.startswith(prefix + " "):
             continue
         fields = line.split()
         if len(fields) != 4:
@@ -352,10 +552,16 @@ def spiceinit():
 
 
 class PowerUp:
-    """One power-up deck: conditions, mode and netlist edits."""
+    """One power-up deck: conditions, mode and netlist edits.
+
+    KEEP_STATE writes every node at the end to state.raw. With IMPRINT, the cells start at those
+    values and every other node from STATE, as an operating point on a settled array supply, and
+    the power-down, clear and power-up of remanence.inc follow; CLEAR false leaves the clear pulse out.
+    """
 
     def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
-                 maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra=""):
+                 maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra="", keep_state=False,
+                 imprint=None, state=None, clear=True):
         self.name = name
         self.header = header
         self.margin_en = margin_en
@@ -366,6 +572,10 @@ class PowerUp:
         self.edit = edit
         self.stop = stop
         self.extra = extra
+        self.keep_state = keep_state
+        self.imprint = imprint
+        self.state = state
+        self.clear = clear
 
     def deck(self, netlist):
         if self.edit:
@@ -379,11 +589,28 @@ class PowerUp:
         supply = f"{core}.vdda"
         release = RELEASE.format(supply=supply, core=core) if self.margin_en else ""
         taps = f" v({core}.wltap) v({core}.xmargin.bltap)" if self.margin_en else ""
-        control = inline(CONTROL.format(array=array, supply=supply, release=release + self.extra, taps=taps),
-                         RUN, "power-up control")
+        extra = self.extra
+        if self.imprint is None:
+            text = stimulus(self.maximum_step, self.macro, stop=self.stop)
+            run = None
+        else:
+            if self.macro or self.state is None:
+                raise BenchError(f"{self.name}: an imprinted power-up runs on the core, from a start state")
+            text = (remanence_stimulus(self.clear, self.maximum_step, stop=self.stop)
+                    + imprint_lines(self.imprint, self.state, array))
+            run = shifted_run(read(RUN), enable_edge(read(STIMULUS), STIMULUS),
+                              enable_edge(read(REMANENCE), REMANENCE), RUN)
+            extra = IMPRINT.format(array=array) + extra
+        keep = state = ""
+        if self.keep_state:
+            end = nanoseconds(self.stop, self.name)
+            keep = "save all\n"
+            state = STATE.format(start=f"{end - 1:g}", stop=f"{end:g}")
+        control = inline(CONTROL.format(array=array, supply=supply, release=release + extra, taps=taps,
+                                        keep=keep, state=state), RUN, "power-up control", run)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
-                f"{stimulus(self.maximum_step, self.macro, stop=self.stop)}\n{control}")
+                f"{text}\n{control}")
 
 
 def prepare(folder, name, deck):
@@ -397,23 +624,34 @@ def prepare(folder, name, deck):
     return path
 
 
+# CPU seconds of each simulation by name, from its own process
+CPU_SECONDS = {}
+
+
 def simulate(path, name):
     """ngspice on the folder's run.sp, its log kept as run.log; returns the output, and a non-zero
     exit or a failure in the log ends the bench."""
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=path, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout = out.read()
+        log = stdout + err.read()
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     with open(os.path.join(path, "run.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {path}/run.log")
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {process.returncode}, see {path}/run.log")
     problem = failed(log)
     if problem:
         raise BenchError(f"{name}: {problem!r}, see {path}/run.log")
-    return result.stdout
+    return stdout
 
 
 def write_deck(folder, power_up, netlist):
-    """The power-up's own folder with its deck; every deck is written before any run starts."""
+    """The power-up's own folder with its deck."""
     return prepare(folder, power_up.name, power_up.deck(netlist))
 
 
@@ -431,7 +669,18 @@ def run(path, power_up):
         names = ["vdda_release_mv"] + [f"tap_{tap}_{moment}" for moment in MOMENTS for tap in "mk"]
         for figure in names:
             figures[figure] = parse_figure(output, figure, power_up.name)
+    if power_up.imprint is not None:
+        figures.update(held_imprint(output, power_up.imprint, power_up.name))
     return bits, figures
+
+
+def held_imprint(output, imprint, name):
+    """Cells that still hold their imprint where PWR_EN falls, and the smallest split there; a cell
+    that has lost it ends the bench, since the power-up would then show nothing."""
+    lost = len(stats.differing(parse_cells(output, name, "imprint"), imprint))
+    if lost:
+        raise BenchError(f"{name}: {lost} cells lost their imprint before the power-down")
+    return {"imprint_bits": stats.CELLS - lost, "imprint_split_mv": parse_figure(output, "imprint_split_mv", name)}
 
 
 def unloaded_divider(folder, name, header, netlist):
@@ -461,13 +710,52 @@ def sag(measured, unloaded, moment):
 SIMULATED = []
 
 
-def run_all(folder, power_ups, netlist):
-    """Every power-up as its own process, one thread each; results by name."""
+def run_all(folder, power_ups, netlist, followers=()):
+    """Every power-up as its own process, one thread each; results by name.
+
+    A follower makes its power-up from the enrollment's start-up values and end state, so its deck
+    is written and run once the enrollment has run. Followers queue behind every other power-up.
+    """
+    if followers:
+        enrollment = next((power_up for power_up in power_ups if power_up.name == "enrollment"), None)
+        if enrollment is None or not enrollment.keep_state:
+            raise BenchError("a power-up made from the enrollment needs the enrollment's end state")
     paths = {power_up.name: write_deck(folder, power_up, netlist) for power_up in power_ups}
     SIMULATED.extend(paths)
+
+    def follow(make, enrollment):
+        bits = enrollment.result()[0]
+        power_up = make(bits, end_state(read(os.path.join(paths["enrollment"], "state.raw"))))
+        path = write_deck(folder, power_up, netlist)
+        SIMULATED.append(power_up.name)
+        return power_up.name, run(path, power_up)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {power_up.name: pool.submit(run, paths[power_up.name], power_up) for power_up in power_ups}
-        return {name: future.result() for name, future in futures.items()}
+        later = [pool.submit(follow, make, futures["enrollment"]) for make in followers]
+        results = {name: future.result() for name, future in futures.items()}
+        results.update(future.result() for future in later)
+        return results
+
+
+def remanence_power_up(header, enrollment, state, clear=True):
+    """The power-up from the complement of ENROLLMENT, imprinted on a settled array supply, through
+    the power-down and, unless CLEAR is false, the clear."""
+    return PowerUp("remanence" if clear else "remanence_no_clear", header, stop=remanence_stop(),
+                   imprint=[1 - bit for bit in enrollment], state=state, clear=clear)
+
+
+def print_remanence(name, enrollment, result):
+    """Cells unlike the enrollment, the imprint held before the power-down, the residue, and the
+    power-up's own CPU time."""
+    bits, figures = result
+    print(f"{name}_bits = {len(stats.differing(enrollment, bits))}")
+    if name in CPU_SECONDS:
+        print(f"{name}_core_minutes = {CPU_SECONDS[name] / 60:.3g}")
+    print(f"{name}_imprint_bits = {figures['imprint_bits']:g}")
+    print(f"{name}_imprint_split_mv = {figures['imprint_split_mv']:.4g}")
+    print(f"residue_{name}_mv = {figures['residue_mv']:.4g}")
+    print(f"split_{name}_mv = {figures['split_mv']:.4g}")
 
 
 def uniqueness(folder, header, netlist, seed):
@@ -508,13 +796,13 @@ def halved(step):
 def reproducibility(folder, header, netlist):
     """Enrollment, the four corners, both skewed power-ups, the macro without its margin block, the top cell."""
     nominal = header_at(header, *ENROLLMENT)
-    power_ups = [PowerUp("enrollment", nominal)]
+    power_ups = [PowerUp("enrollment", nominal, keep_state=True)]
     power_ups += [PowerUp(name, header_at(header, vdd, temp)) for name, (vdd, temp) in CORNERS.items()]
     power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity) for polarity in (0, 1)]
     power_ups.append(PowerUp("no_margin", nominal, bare=True))
     power_ups.append(PowerUp("macro", nominal, macro=True))
     unloaded = unloaded_divider(folder, "divider", nominal, netlist)
-    results = run_all(folder, power_ups, netlist)
+    results = run_all(folder, power_ups, netlist, [lambda bits, state: remanence_power_up(nominal, bits, state)])
 
     enrollment = results["enrollment"][0]
     corners = {name: results[name][0] for name in CORNERS}
@@ -544,6 +832,21 @@ def reproducibility(folder, header, netlist):
         print_taps(f"pol{polarity}", measured, unloaded)
     print(f"divider_on_ua = {unloaded['divider_on_ua']:.4g}")
     print(f"worst_corner = {list(CORNERS).index(worst_name)}")
+    print_remanence("remanence", enrollment, results["remanence"])
+    print(f"enrollment_core_minutes = {CPU_SECONDS['enrollment'] / 60:.3g}")
+
+
+def remanence_check(folder, header, netlist):
+    """The remanence power-up with the clear and with its pulse left out, each against the enrollment."""
+    nominal = header_at(header, *ENROLLMENT)
+    followers = [lambda bits, state, clear=clear: remanence_power_up(nominal, bits, state, clear) for clear in (True, False)]
+    results = run_all(folder, [PowerUp("enrollment", nominal, keep_state=True)], netlist, followers)
+    enrollment = results["enrollment"][0]
+    print_remanence("remanence", enrollment, results["remanence"])
+    print_remanence("remanence_no_clear", enrollment, results["remanence_no_clear"])
+    print(f"residue_enrollment_mv = {results['enrollment'][1]['residue_mv']:.4g}")
+    print(f"split_enrollment_mv = {results['enrollment'][1]['split_mv']:.4g}")
+    print(f"enrollment_core_minutes = {CPU_SECONDS['enrollment'] / 60:.3g}")
 
 
 def print_taps(prefix, measured, unloaded):
@@ -618,6 +921,8 @@ def main():
         netlist = read(environment("SIGNOFF_NETLIST"))
         if args.bench == "uniqueness" and os.environ.get("KEYRAM_STEP_CHECK") == "1":
             step_check(folder, header, netlist)
+        elif args.bench == "reproducibility" and os.environ.get("KEYRAM_REMANENCE_CHECK") == "1":
+            remanence_check(folder, header, netlist)
         elif args.bench == "reproducibility" and os.environ.get("KEYRAM_MARGIN_GRID"):
             margin_search(folder, header, netlist, parse_grid(os.environ["KEYRAM_MARGIN_GRID"]))
         elif args.bench == "uniqueness":

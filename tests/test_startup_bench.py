@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import re
 import shutil
@@ -277,6 +279,230 @@ class Figures(unittest.TestCase):
     def test_singular_matrix_and_gmin_fail(self):
         self.assertTrue(bench.failed("Warning: singular matrix:  check node xcore.bl3\n"))
         self.assertTrue(bench.failed("Note: Starting dynamic gmin stepping\n"))
+
+
+def cell_state(value=0.6):
+    return {f"xcore.xarray.xc{r}_{c}_{side}": value for r in range(16) for c in range(16) for side in ("q", "qb")}
+
+
+class Remanence(unittest.TestCase):
+    def test_enable_edges_of_both_stimuli(self):
+        self.assertEqual(bench.enable_edge(bench.read(bench.STIMULUS), "startup.inc"), 300)
+        self.assertEqual(bench.enable_edge(bench.read(bench.REMANENCE), "remanence.inc"), 1020)
+        self.assertEqual(bench.enable_edge("vpwr pwr_en_in 0 pwl(0 {vdd} 10n 0 50.5n 0 51n {vdd})\n", "case"), 50.5)
+
+    def test_enable_edge_needs_a_rising_pwl(self):
+        for text in ("* none\n", "vpwr pwr_en_in 0 pwl(0 {vdd} 100n {vdd} 101n 0)\n",
+                     "vpwr pwr_en_in 0 pwl(0 0 300n)\n", "vpwr pwr_en_in 0 pwl(0 0 3e-7 0 301n {vdd})\n"):
+            with self.subTest(text=text), self.assertRaises(bench.BenchError):
+                bench.enable_edge(text, "case")
+
+    def test_sequencer_timing(self):
+        """PWR_EN falls, CLEAR rises 500 ns later for 100 ns, and PWR_EN rises 320 ns after CLEAR falls."""
+        text = bench.read(bench.REMANENCE)
+        enable = re.search(r"^vpwr pwr_en_in 0 pwl\(0 \{vdd\} (\S+)n \{vdd\} (\S+)n 0 (\S+)n 0 (\S+)n \{vdd\}\)$", text, flags=re.MULTILINE)
+        clear = re.search(r"^vclear clear_in 0 pwl\(0 0 (\S+)n 0 (\S+)n \{vdd\} (\S+)n \{vdd\} (\S+)n 0\)$", text, flags=re.MULTILINE)
+        enable = [float(value) for value in enable.groups()]
+        clear = [float(value) for value in clear.groups()]
+        self.assertAlmostEqual(sum(clear[:2]) / 2 - sum(enable[:2]) / 2, 500)
+        self.assertAlmostEqual(sum(clear[2:]) / 2 - sum(clear[:2]) / 2, 100)
+        self.assertAlmostEqual(sum(enable[2:]) / 2 - sum(clear[2:]) / 2, 320)
+
+    def test_read_as_long_after_the_edge_as_the_other_power_ups(self):
+        self.assertEqual(bench.remanence_stop(), "2920n")
+
+    def test_stimulus_with_and_without_the_clear(self):
+        cleared = bench.remanence_stimulus(stop="2920n")
+        kept = bench.remanence_stimulus(clear=False, stop="2920n")
+        self.assertIn("\nvsupply vdd 0 {vdd}\n", cleared)
+        self.assertIn("\nvpwr pwr_en_in 0 pwl(0 {vdd} 100n {vdd} 101n 0 1020n 0 1021n {vdd})\n", cleared)
+        self.assertIn("\nvclear clear_in 0 pwl(0 0 600n 0 601n {vdd} 700n {vdd} 701n 0)\n", cleared)
+        self.assertIn("\nvclear clear_in 0 0\n", kept)
+        self.assertIn("\n.tran 1n 2920n 0 5n\n", cleared)
+        different = [(a, b) for a, b in zip(cleared.splitlines(), kept.splitlines()) if a != b]
+        self.assertEqual(len(cleared.splitlines()), len(kept.splitlines()))
+        self.assertEqual([a.split()[0] for a, _ in different], ["vclear"])
+
+    def test_phases_of_the_shared_run(self):
+        self.assertEqual(bench.phases(bench.read(bench.RUN), "run"),
+                         [("chgtol=1e-16", 15), ("chgtol=1e-18", 290), ("chgtol=1e-16", 330), ("chgtol=1e-18 trtol=2", None)])
+
+    def test_shifted_run_follows_the_edge_both_ways(self):
+        run = bench.read(bench.RUN)
+        later = bench.shifted_run(run, 300, 1020, "run")
+        self.assertEqual(later, "option chgtol=1e-18\nstop when time > 1050n\nrun\n"
+                                "option chgtol=1e-18 trtol=2\ndelete all\nresume\n")
+        earlier = bench.shifted_run(run, 300, 200, "run")
+        self.assertEqual(re.findall(r"time > (\S+)n", earlier), ["230"])
+
+    def test_remanence_run_stays_tight_through_the_edge(self):
+        """The power-down, the clear release and the PWR_EN edge run at the tight tolerance, and the
+        truncation error factor of the shared run follows the edge."""
+        run = bench.shifted_run(bench.read(bench.RUN), 300, 1020, "run")
+        found = bench.phases(run, "remanence run")
+        self.assertEqual([option for option, _ in found], ["chgtol=1e-18", "chgtol=1e-18 trtol=2"])
+        self.assertLess(1021, found[0][1])
+        self.assertEqual(found[0][1] - 1020, bench.phases(bench.read(bench.RUN), "run")[2][1] - 300)
+
+    def test_run_without_a_bracketing_phase_fails(self):
+        run = bench.read(bench.RUN)
+        for text, edge in ((run, 10), (run, 400), ("option a\nrun\n", 300), ("stop when time > 5n\nrun\n", 300)):
+            with self.subTest(edge=edge, text=text[:20]), self.assertRaises(bench.BenchError):
+                bench.shifted_run(text, edge, 1020, "run")
+
+    def test_imprint_holds_cells_and_guesses_the_rest(self):
+        bits = [1] + [0] * 255
+        state = cell_state()
+        state["xcore.vdda"] = 1.19972
+        lines = bench.imprint_lines(bits, state, "xcore.xarray")
+        self.assertIn("v(xcore.xarray.xc0_0_q)={vdd} v(xcore.xarray.xc0_0_qb)=0 ", lines)
+        self.assertIn("v(xcore.xarray.xc0_1_qb)={vdd} v(xcore.xarray.xc0_1_q)=0 ", lines)
+        self.assertIn(".nodeset v(xcore.vdda)=1.19972\n", lines)
+        self.assertNotIn("xc0_0_q)=0.6", lines)
+        self.assertEqual(lines.count(".ic "), 64)
+
+    def test_imprint_needs_every_cell_node_and_binary_values(self):
+        state = cell_state()
+        del state["xcore.xarray.xc15_15_qb"]
+        with self.assertRaises(bench.BenchError):
+            bench.imprint_lines([0] * 256, state, "xcore.xarray")
+        for bits in ([0] * 255, [2] + [0] * 255):
+            with self.subTest(length=len(bits)), self.assertRaises((bench.BenchError, stats.BitsError)):
+                bench.imprint_lines(bits, cell_state(), "xcore.xarray")
+
+    def test_end_state_keeps_node_voltages(self):
+        state = bench.end_state(case("state_small.raw"))
+        self.assertEqual(state, {"xdut.vdda": 1.19, "xdut.xarray.xc0_0.q": 0.003})
+
+    def test_end_state_of_a_bad_file_fails(self):
+        for name in ("state_garbled.raw", "state_no_values.raw"):
+            with self.subTest(name=name), self.assertRaises(bench.BenchError):
+                bench.end_state(case(name), name)
+        currents = case("state_small.raw").replace("v(xdut.vdda)", "i(vsupply)").replace("xdut.xarray.xc0_0.q", "vdd#branch")
+        with self.assertRaises(bench.BenchError):
+            bench.end_state(currents)
+
+    def test_imprint_held_or_lost(self):
+        imprint = [1] * 64 + [0] * 192
+        output = case("cells_log_rows0to3.txt").replace("cell ", "imprint ") + "imprint_split_mv = 1199.8\n"
+        self.assertEqual(bench.held_imprint(output, imprint, "case"), {"imprint_bits": 256, "imprint_split_mv": 1199.8})
+        for bits in ([0] * 256, [1] * 63 + [0] * 193):
+            with self.assertRaises(bench.BenchError):
+                bench.held_imprint(output, bits, "case")
+        with self.assertRaises(bench.BenchError):
+            bench.held_imprint(output.replace("imprint_split_mv", "split"), imprint, "case")
+        self.assertEqual(bench.parse_cells(output + case("cells_log_rows0to3.txt").replace("1\n", "0\n")), [0] * 256)
+
+    def test_remanence_deck(self):
+        bits = [0, 1] * 128
+        state = cell_state()
+        state["xcore.vdda"] = 1.2
+        deck = bench.remanence_power_up("* header", bits, state).deck("* cells\n")
+        self.assertIn("\n.tran 1n 2920n 0 5n\n", deck)
+        self.assertIn("v(xcore.xarray.xc0_0_q)={vdd} v(xcore.xarray.xc0_0_qb)=0", deck)
+        self.assertIn("v(xcore.xarray.xc0_1_qb)={vdd} v(xcore.xarray.xc0_1_q)=0", deck)
+        control = deck[deck.index(".control"):]
+        self.assertEqual(control.count("\nrun\n"), 1)
+        self.assertIn("option chgtol=1e-18\nstop when time > 1050n\nrun\n", control)
+        self.assertIn("meas tran t_disable when v(pwr_en)=$&level50 fall=1", control)
+        self.assertNotIn("write state.raw", control)
+        self.assertIn("vclear clear_in 0 pwl(", deck)
+        kept = bench.remanence_power_up("* header", bits, state, clear=False)
+        self.assertEqual(kept.name, "remanence_no_clear")
+        self.assertIn("\nvclear clear_in 0 0\n", kept.deck("* cells\n"))
+
+    def test_imprinted_power_up_needs_the_core_and_a_state(self):
+        for power_up in (bench.PowerUp("x", "* header", imprint=[0] * 256),
+                         bench.PowerUp("x", "* header", imprint=[0] * 256, state=cell_state(), macro=True)):
+            with self.assertRaises(bench.BenchError):
+                power_up.deck("* cells\n")
+
+    def test_enrollment_keeps_its_end_state_before_the_analysis(self):
+        deck = bench.PowerUp("enrollment", "* header", keep_state=True).deck("* cells\n")
+        control = deck[deck.index(".control"):]
+        self.assertTrue(control.startswith(".control\nsave all\nsave v(vdd)"))
+        self.assertIn("let lin-tstart = 2199n\nlet lin-tstop = 2200n\n", control)
+        self.assertLess(control.index("write state.raw"), control.index("let step ="))
+        self.assertLess(control.index("unlet lin-tstart lin-tstop lin-tstep"), control.index("\nlinearize\nlet step"))
+        plain = bench.PowerUp("enrollment", "* header").deck("* cells\n")
+        self.assertNotIn("save all", plain)
+        self.assertNotIn("lin-tstart", plain)
+
+    def test_remanence_figures(self):
+        enrollment = [0] * 256
+        bits = [1] * 3 + [0] * 253
+        figures = {"imprint_bits": 256, "imprint_split_mv": 1199.9, "residue_mv": 6.7, "split_mv": 1.6}
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            bench.print_remanence("remanence", enrollment, (bits, figures))
+        printed = output.getvalue()
+        self.assertIn("remanence_bits = 3\n", printed)
+        self.assertIn("remanence_imprint_bits = 256\n", printed)
+        self.assertIn("residue_remanence_mv = 6.7\n", printed)
+
+
+class Followers(unittest.TestCase):
+    def setUp(self):
+        self.saved = bench.write_deck, bench.run, bench.read
+        self.order = []
+        bench.write_deck = lambda folder, power_up, netlist: os.path.join(folder, power_up.name)
+        bench.run = self.fake_run
+        bench.read = lambda path: case("state_small.raw") if path.endswith("state.raw") else self.saved[2](path)
+
+    def tearDown(self):
+        bench.write_deck, bench.run, bench.read = self.saved
+
+    def fake_run(self, path, power_up):
+        self.order.append(power_up.name)
+        return ([1] * 256 if power_up.name == "enrollment" else [0] * 256), {"name": power_up.name}
+
+    def test_follower_made_from_the_enrollment_after_it(self):
+        made = []
+
+        def make(bits, state):
+            made.append((sum(bits), state))
+            return bench.PowerUp("follower", "* header")
+
+        results = bench.run_all("/tmp", [bench.PowerUp("enrollment", "* header", keep_state=True),
+                                         bench.PowerUp("corner", "* header")], "* cells", [make])
+        self.assertEqual(made, [(256, {"xdut.vdda": 1.19, "xdut.xarray.xc0_0.q": 0.003})])
+        self.assertEqual(self.order[-1], "follower")
+        self.assertEqual(set(results), {"enrollment", "corner", "follower"})
+
+    def test_follower_needs_the_enrollment_state(self):
+        for power_ups in ([bench.PowerUp("corner", "* header")], [bench.PowerUp("enrollment", "* header")]):
+            with self.assertRaises(bench.BenchError):
+                bench.run_all("/tmp", power_ups, "* cells", [lambda bits, state: None])
+
+
+class Simulate(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.environ["PATH"]
+        os.environ["PATH"] = self.folder + os.pathsep + self.path
+
+    def tearDown(self):
+        os.environ["PATH"] = self.path
+        shutil.rmtree(self.folder)
+
+    def fake(self, script):
+        path = os.path.join(self.folder, "ngspice")
+        with open(path, "w") as handle:
+            handle.write("#!/bin/sh\n" + script)
+        os.chmod(path, 0o755)
+
+    def test_output_log_and_cpu_time(self):
+        self.fake("echo 'residue_mv = 1'\necho 'note' >&2\n")
+        self.assertEqual(bench.simulate(self.folder, "fake"), "residue_mv = 1\n")
+        with open(os.path.join(self.folder, "run.log")) as handle:
+            self.assertEqual(handle.read(), "residue_mv = 1\nnote\n")
+        self.assertGreaterEqual(bench.CPU_SECONDS["fake"], 0)
+
+    def test_exit_status_and_failure_lines_fail(self):
+        for script in ("exit 3\n", "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-06'\n"):
+            self.fake(script)
+            with self.subTest(script=script), self.assertRaises(bench.BenchError):
+                bench.simulate(self.folder, "fake")
 
 
 if __name__ == "__main__":
