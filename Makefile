@@ -99,7 +99,7 @@ powerup-completion:
 	  | tee doc/runs/powerup_completion.txt
 
 # the remanence power-up of the reproducibility bench with the clear and with only its CLEAR pulse
-# left out, against the enrollment; one sample at a time, the two power-ups side by side
+# left out, one sample at a time
 REMANENCE_OUT ?= build/signoff/remanence
 remanence:
 	mkdir -p doc/runs

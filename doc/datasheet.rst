@@ -107,6 +107,12 @@ set by its own threshold, and the rest of the swing couples into the node, so a 
 remain. When VDD first comes up with PWR_EN low, the header conducts through its Miller capacitor
 and VDDA pulses to about 0.4 V, so a clear must follow that pulse.
 
+The reproducibility bench holds every cell at the complement of its enrollment value on a settled
+array supply and then runs the sequencer's power-down, clear and power-up. Every cell then takes
+its enrollment value again (own row ``remanence_bits``, tt, two samples), while the same power-up
+with the CLEAR pulse left out keeps the complement in 255 and 256 of the 256 cells on the two
+samples (``make remanence``).
+
 Margining
 ~~~~~~~~~
 

@@ -512,3 +512,21 @@ Its read of a 1 then never moved Q14, and the access figure was void. The starti
 sixteen output latches are now initial conditions (benches/access_start.inc), so every Q moves in
 the read at every corner. The operating point at sf, -40 C still falls back to gmin stepping, which is
 listed in signoff/pending.
+
+Remanence power-up from an operating point with the supply up
+-------------------------------------------------------------
+
+The remanence power-up starts with VDD and PWR_EN up and every cell held at the complement of its
+enrollment value. With only the cells given, Newton did not converge from zero: ngspice fell back
+to gmin stepping after a singular matrix at a decoder row node, and left VDDA at 1.13 V with
+1.3 mA drawn from VDD. The enrollment power-up now writes every node at its end, and the remanence
+deck takes those values as nodesets beside the cells' initial conditions. The operating point then
+converges directly, with VDDA within 3 uV of VDD, RDY_RAW high and 4.5 uA drawn from VDD (tt,
+sample 1).
+
+The same power-up stopped with 'timestep too small' 0.5 ns after its charge tolerance was relaxed
+to 0.1 fC ahead of the PWR_EN edge, as in the other power-ups. A trial that relaxed it only while
+CLEAR was high stopped 0.5 ns after the tight tolerance came back. Each time ngspice started the
+run again from 0 s and completed it, so only the log shows the stop, and the bench fails on it.
+The cause was not found. The remanence power-up keeps 1e-18 C from the operating point to 30 ns
+past the PWR_EN edge, and then takes the truncation error factor of 2 of the other power-ups.

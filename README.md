@@ -80,6 +80,14 @@ and margining_readout 0 errors on both seeds at 1.08 V (function_margin); model_
 98.44 and 99.61%; divider_off_current 0.0016 to 3.68 nA over the five corners (the margin block
 alone on a settled array supply).
 
+The own row remanence_bits came after that run. `signoff sim signoff/keyram.toml reproducibility
+--corner tt --samples 2` on 48146cd, 2026-12-25, gave 0 and 0 bits. In that power-up all 256 cells
+hold the complement of the enrollment on a settled array supply until PWR_EN falls, and the
+sequencer's power-down, clear and power-up follow. Every cell ends at its enrollment value, and the
+residue at the PWR_EN edge, 6.74 and 6.67 mV with Q to QB 1.61 and 1.50 mV, is within 0.06 mV of
+the enrollment's. The run's other figures equal the table's. Without the CLEAR pulse, 255 and 256
+of the 256 cells keep the imprint (`make remanence` on 48146cd, doc/runs/remanence.txt).
+
 The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with a read current of
 42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
 with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
@@ -142,14 +150,13 @@ Every item below is listed in `signoff/pending`, which CI prints.
   ss. The model_agreement row itself, at tt on four samples, is met.
 - Not built: the column periphery and the wordline driver drawn for the access row's extracted
   critical row and column; SAE from a replica column with a self-timed wordline, for the plan's
-  3 ns and 100 uW; the power-up from an imprinted complement that shows remanence removed; and a
-  fix of the overlap at the falling edge after a write, where the equaliser turns on while the
-  write driver still holds the low bitline (doc/failures.rst).
+  3 ns and 100 uW; and a fix of the overlap at the falling edge after a write, where the
+  equaliser turns on while the write driver still holds the low bitline (doc/failures.rst).
 - The access bench's operating point at sf, -40 C converges only through gmin stepping, which
   the project counts as a failed bench; the read itself starts from the intended state (output
   latches held by initial conditions) and gives 2.59 ns.
-- Run budgets (below): a powerup deck run, a whole-macro function run and a read power run take
-  more CPU time than their budgets; CI's time and total are within theirs.
+- Run budgets (below): a powerup deck run, the remanence power-up, a whole-macro function run and a
+  read power run take more CPU time than their budgets; CI's time and total are within theirs.
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
 cold, fast and hot at 1.08 V, and each process extreme with the other extreme of the passives;
@@ -165,7 +172,7 @@ figures below without a commit come from the clean-clone CI run of 417550f.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up | 1.5 core-minutes | 1.43 (uniqueness, two power-ups a sample: 2.87 and 2.85); the reproducibility bench's nine power-ups, one of them the whole top cell, and its divider run took 14.0 and 14.4, against 19.4 and 19.9 on 5abe23e |
+| one array power-up | 1.5 core-minutes | 1.43 (uniqueness, two power-ups a sample: 2.87 and 2.85); the reproducibility bench's nine power-ups, one of them the whole top cell, and its divider run took 14.0 and 14.4, against 19.4 and 19.9 on 5abe23e; the remanence power-up added later takes 1.81 and 1.87 (48146cd, two power-ups at a time) |
 | one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.2 (ss and sf, eight samples each, 2,135 s, `make powerup-completion` on 689dd2c); 2.6 at tt and ss on 5abe23e |
 | one whole-macro function run | 6 core-minutes | 6.9 to 8.5 (2.3 to 3.3 the power-up, 4.6 to 5.3 the clocked part); function_margin 6.9 and 7.2 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
@@ -186,6 +193,13 @@ throughout. The function and function_margin benches take 92 core-minutes of thi
 reproducibility bench 28 and the uniqueness bench 6. On a 2-core machine the same CPU time alone
 would take about 95 minutes. The per-run misses and the attempts on them are listed in
 `signoff/pending` and doc/failures.rst.
+
+The remanence power-up adds about 2 core-minutes to each sample of the reproducibility bench: 1.81
+and 1.87 for its own run, and about 0.13 for the enrollment, which saves every node to hand its end
+state on (87.8 against 80.6 s of CPU for the same enrollment deck with and without saving them,
+sample 1). With both samples CI gains about 4 core-minutes, so the 178 and 188 core-minutes of the
+clean-clone runs above would become about 182 and 192, within the 200. The reproducibility bench
+took 16.5 and 15.6 core-minutes with it, two power-ups at a time (48146cd).
 
 ## Use
 
@@ -208,7 +222,8 @@ Test (unit tests of the measurement scripts, then `signoff run` on `signoff/keyr
 
 While designing, one bench at one corner runs with `make sim BENCH=function CORNER=tt`. Longer runs
 are make targets whose output is kept in `doc/runs/`: `make step-check` (the start-up values with
-the maximum time step halved), `make margin-search` (m and k of the margin divider on seeds that CI
+the maximum time step halved), `make remanence` (the remanence power-up with and without the CLEAR
+pulse), `make margin-search` (m and k of the margin divider on seeds that CI
 does not score), `make sweep` (the reproducibility bench over eight more seeds), `make sensitivity`
 (each cell device's weight in the start-up decision), `make cell-margins` (read margin at fs, write
 time at sf), `make crossings` (each block's shortest bench at the crossing corners of
