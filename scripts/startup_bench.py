@@ -714,7 +714,8 @@ def run_all(folder, power_ups, netlist, followers=()):
     """Every power-up as its own process, one thread each; results by name.
 
     A follower makes its power-up from the enrollment's start-up values and end state, so its deck
-    is written and run once the enrollment has run. Followers queue behind every other power-up.
+    is written and run once the enrollment has run. The enrollment goes first and the followers
+    queue behind the first round of power-ups, so that they start about when it ends.
     """
     if followers:
         enrollment = next((power_up for power_up in power_ups if power_up.name == "enrollment"), None)
@@ -730,9 +731,11 @@ def run_all(folder, power_ups, netlist, followers=()):
         SIMULATED.append(power_up.name)
         return power_up.name, run(path, power_up)
 
+    ordered = sorted(power_ups, key=lambda power_up: power_up.name != "enrollment")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {power_up.name: pool.submit(run, paths[power_up.name], power_up) for power_up in power_ups}
+        futures = {power_up.name: pool.submit(run, paths[power_up.name], power_up) for power_up in ordered[:WORKERS]}
         later = [pool.submit(follow, make, futures["enrollment"]) for make in followers]
+        futures.update((power_up.name, pool.submit(run, paths[power_up.name], power_up)) for power_up in ordered[WORKERS:])
         results = {name: future.result() for name, future in futures.items()}
         results.update(future.result() for future in later)
         return results

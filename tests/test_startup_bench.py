@@ -466,8 +466,19 @@ class Followers(unittest.TestCase):
         results = bench.run_all("/tmp", [bench.PowerUp("enrollment", "* header", keep_state=True),
                                          bench.PowerUp("corner", "* header")], "* cells", [make])
         self.assertEqual(made, [(256, {"xdut.vdda": 1.19, "xdut.xarray.xc0_0.q": 0.003})])
-        self.assertEqual(self.order[-1], "follower")
+        self.assertLess(self.order.index("enrollment"), self.order.index("follower"))
         self.assertEqual(set(results), {"enrollment", "corner", "follower"})
+
+    def test_follower_queued_behind_the_first_round(self):
+        saved = bench.WORKERS
+        bench.WORKERS = 1
+        try:
+            bench.run_all("/tmp", [bench.PowerUp(name, "* header", keep_state=name == "enrollment")
+                                   for name in ("first", "enrollment", "second")],
+                          "* cells", [lambda bits, state: bench.PowerUp("follower", "* header")])
+        finally:
+            bench.WORKERS = saved
+        self.assertEqual(self.order, ["enrollment", "follower", "first", "second"])
 
     def test_follower_needs_the_enrollment_state(self):
         for power_ups in ([bench.PowerUp("corner", "* header")], [bench.PowerUp("enrollment", "* header")]):
