@@ -377,10 +377,11 @@ at the complement of the sample's enrollment (1.2 V, 27 C) and every other node 
 enrollment's end state (benches/remanence.inc). PWR_EN falls at 100 ns, CLEAR is high from 600 to
 700 ns and PWR_EN rises at 1020 ns, and the cells are read 1.9 us after that edge, as in the other
 power-ups. All 256 cells still hold the imprint, split by the full supply, when PWR_EN falls.
-``signoff sim signoff/keyram.toml reproducibility --corner tt --samples 2`` on 48146cd, 2026-12-25,
-gave ``remanence_bits`` of 0 on both samples, with a residue at the PWR_EN edge within 0.06 mV of
-the enrollment's (6.74 and 6.67 mV, Q to QB 1.61 and 1.50 mV). ``make remanence`` on 48146cd ran
-the same power-up with the CLEAR pulse left out, and 255 and 256 of the 256 cells kept the imprint.
+``signoff sim signoff/keyram.toml reproducibility --corner tt --samples 2`` on 48146cd and f6d0a6d,
+2026-12-25, gave ``remanence_bits`` of 0 on both samples, with a residue at the PWR_EN edge
+within 0.06 mV of the enrollment's (6.74 and 6.67 mV, Q to QB 1.61 and 1.50 mV). ``make
+remanence`` on 48146cd ran the same power-up with the CLEAR pulse left out, and 255 and 256 of the
+256 cells kept the imprint.
 Their highest node then sat at 147 to 155 mV at the PWR_EN edge, with Q and QB 155 to 160 mV apart
-(doc/runs/remanence.txt). The power-up takes 1.81 and 1.87 core-minutes in the reproducibility
+(doc/runs/remanence.txt). The power-up takes 1.80 to 1.87 core-minutes in the reproducibility
 bench, above the 1.5 of one power-up (README, Run budgets).

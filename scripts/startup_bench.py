@@ -601,13 +601,13 @@ class PowerUp:
             run = shifted_run(read(RUN), enable_edge(read(STIMULUS), STIMULUS),
                               enable_edge(read(REMANENCE), REMANENCE), RUN)
             extra = IMPRINT.format(array=array) + extra
-        keep = state = ""
+        keep = snapshot = ""
         if self.keep_state:
             end = nanoseconds(self.stop, self.name)
             keep = "save all\n"
-            state = STATE.format(start=f"{end - 1:g}", stop=f"{end:g}")
+            snapshot = STATE.format(start=f"{end - 1:g}", stop=f"{end:g}")
         control = inline(CONTROL.format(array=array, supply=supply, release=release + extra, taps=taps,
-                                        keep=keep, state=state), RUN, "power-up control", run)
+                                        keep=keep, state=snapshot), RUN, "power-up control", run)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
                 f".param margin_en={self.margin_en} margin_pol={self.margin_pol}\n"
                 f"{text}\n{control}")

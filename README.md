@@ -81,9 +81,9 @@ and margining_readout 0 errors on both seeds at 1.08 V (function_margin); model_
 alone on a settled array supply).
 
 The own row remanence_bits came after that run. `signoff sim signoff/keyram.toml reproducibility
---corner tt --samples 2` on 48146cd, 2026-12-25, gave 0 and 0 bits. In that power-up all 256 cells
-hold the complement of the enrollment on a settled array supply until PWR_EN falls, and the
-sequencer's power-down, clear and power-up follow. Every cell ends at its enrollment value, and the
+--corner tt --samples 2` on 48146cd and again on f6d0a6d, 2026-12-25, gave 0 and 0 bits. In that
+power-up all 256 cells hold the complement of the enrollment on a settled array supply until
+PWR_EN falls, and the sequencer's power-down, clear and power-up follow. Every cell ends at its enrollment value, and the
 residue at the PWR_EN edge, 6.74 and 6.67 mV with Q to QB 1.61 and 1.50 mV, is within 0.06 mV of
 the enrollment's. The run's other figures equal the table's. Without the CLEAR pulse, 255 and 256
 of the 256 cells keep the imprint (`make remanence` on 48146cd, doc/runs/remanence.txt).
@@ -172,7 +172,7 @@ figures below without a commit come from the clean-clone CI run of 417550f.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up | 1.5 core-minutes | 1.43 (uniqueness, two power-ups a sample: 2.87 and 2.85); the reproducibility bench's nine power-ups, one of them the whole top cell, and its divider run took 14.0 and 14.4, against 19.4 and 19.9 on 5abe23e; the remanence power-up added later takes 1.81 and 1.87 (48146cd, two power-ups at a time) |
+| one array power-up | 1.5 core-minutes | 1.43 (uniqueness, two power-ups a sample: 2.87 and 2.85); the reproducibility bench's nine power-ups, one of them the whole top cell, and its divider run took 14.0 and 14.4, against 19.4 and 19.9 on 5abe23e; the remanence power-up added later takes 1.80 to 1.87 (48146cd and f6d0a6d, two power-ups at a time) |
 | one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.2 (ss and sf, eight samples each, 2,135 s, `make powerup-completion` on 689dd2c); 2.6 at tt and ss on 5abe23e |
 | one whole-macro function run | 6 core-minutes | 6.9 to 8.5 (2.3 to 3.3 the power-up, 4.6 to 5.3 the clocked part); function_margin 6.9 and 7.2 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
@@ -194,12 +194,12 @@ reproducibility bench 28 and the uniqueness bench 6. On a 2-core machine the sam
 would take about 95 minutes. The per-run misses and the attempts on them are listed in
 `signoff/pending` and doc/failures.rst.
 
-The remanence power-up adds about 2 core-minutes to each sample of the reproducibility bench: 1.81
-and 1.87 for its own run, and about 0.13 for the enrollment, which saves every node to hand its end
+The remanence power-up adds about 2 core-minutes to each sample of the reproducibility bench: 1.80
+to 1.87 for its own run, and about 0.13 for the enrollment, which saves every node to hand its end
 state on (87.8 against 80.6 s of CPU for the same enrollment deck with and without saving them,
 sample 1). With both samples CI gains about 4 core-minutes, so the 178 and 188 core-minutes of the
 clean-clone runs above would become about 182 and 192, within the 200. The reproducibility bench
-took 16.5 and 15.6 core-minutes with it, two power-ups at a time (48146cd).
+took 15.2 to 16.5 core-minutes a sample with it, two power-ups at a time (48146cd and f6d0a6d).
 
 ## Use
 
