@@ -10,7 +10,7 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares layout-png plots clean
 
 all: build test
 
@@ -97,6 +97,16 @@ powerup-completion:
 	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
 	  signoff sim $(CONFIG) powerup --corner ss,sf --samples 8 -j $(COMPLETION_JOBS) --out $(COMPLETION_OUT) 2>&1; } \
 	  | tee doc/runs/powerup_completion.txt
+
+# the remanence power-up of the reproducibility bench with the clear and with only its CLEAR pulse
+# left out, one sample at a time
+REMANENCE_OUT ?= build/signoff/remanence
+remanence:
+	mkdir -p doc/runs
+	{ echo "Output of 'make remanence' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches scripts || echo ' with uncommitted cell, bench or script changes'), $$(date -u +%F):"; \
+	  KEYRAM_REMANENCE_CHECK=1 /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	  signoff sim $(CONFIG) reproducibility --corner tt --samples 2 -j 1 --out $(REMANENCE_OUT) 2>&1; } \
+	  | tee doc/runs/remanence.txt
 
 # the sense amplifier's offset at the five corners on more samples than CI, 32 instances a sample
 OFFSET_SAMPLES ?= 6

@@ -639,3 +639,21 @@ its area (2 by 0.4 um) with the hold pair at twice its width gave 10.4 to 13.4 m
 19.3 to 24.3 mV at fs (two samples each), still above 10 mV and at more read power. Neither is
 kept. The split at SAE is instead set for 100 mV plus six of the measured sigmas at every
 corner, and the row sense_offset is listed in signoff/pending.
+
+Remanence power-up from an operating point with the supply up
+-------------------------------------------------------------
+
+The remanence power-up starts with VDD and PWR_EN up and every cell held at the complement of its
+enrollment value. With only the cells given, Newton did not converge from zero: ngspice fell back
+to gmin stepping after a singular matrix at a decoder row node, and left VDDA at 1.13 V with
+1.3 mA drawn from VDD. The enrollment power-up now writes every node at its end, and the remanence
+deck takes those values as nodesets beside the cells' initial conditions. The operating point then
+converges directly, with VDDA within 3 uV of VDD, RDY_RAW high and 4.5 uA drawn from VDD (tt,
+sample 1).
+
+The same power-up stopped with 'timestep too small' 0.5 ns after its charge tolerance was relaxed
+to 0.1 fC ahead of the PWR_EN edge, as in the other power-ups. A trial that relaxed it only while
+CLEAR was high stopped 0.5 ns after the tight tolerance came back. Each time ngspice started the
+run again from 0 s and completed it, so only the log shows the stop, and the bench fails on it.
+The cause was not found. The remanence power-up keeps 1e-18 C from the operating point to 30 ns
+past the PWR_EN edge, and then takes the truncation error factor of 2 of the other power-ups.
