@@ -19,7 +19,8 @@ Block diagram
           └── VDDA ──┬──────────────────────────────────────┤
                      │                                      │
     A[3:0] ─► decoder (address latches, WL drivers on VWL) ─► WL[15:0]
-    CLK, CS, WE ─► control (latches, precharge, SAE chain, READY)
+    CLK, CS, WE ─► control (latches, precharge, WLEN, RWL, SAE, READY)
+    RWL ─► replica column ─► DONE (closes WLEN, times SAE)
                      │
      precharge x16 ──┤
      array 16 x 16 ──┼── BL[15:0], BLB[15:0]
@@ -64,7 +65,7 @@ Parameter                           Value                        Source
 ==================================  ===========================  ====================================
 setup of CS, WE, A, D to CLK rise   1 ns                         function bench, every corner
 hold of CS, WE, A, D after CLK rise 0.5 ns                       function bench, every corner
-WL to Q access                      1.59 to 4.12 ns              access bench, 5 corners x 3 temps
+WL to Q access                      0.54 to 1.40 ns              access bench, 5 corners x 3 temps
 CLEAR falling to PWR_EN rising      at least 260 ns              every power-up bench
 PWR_EN rising to RDY_RAW            2.0 to 2.1 us (tt), up to    powerup bench, ``t_ready_us``
                                     2.7 us (ss, -40 C)
@@ -91,9 +92,40 @@ and READY follows three clock cycles later.
 Read and write
 ~~~~~~~~~~~~~~
 
-A read runs in the high phase of CLK. The precharge turns off, the addressed wordline turns on, SAE
-fires from a delay chain and the sense latches take Q. A write pulls one bitline of each column low
-through the write drivers while the wordline is on. The low phase of CLK restores the bitlines.
+A read runs in the high phase of CLK. The precharge turns off and the addressed wordline turns on.
+A replica column times the rest: its wordline RWL rises four gates ahead of the addressed one, five
+replica cells that hold 0 pull the replica bitline, which carries the loads of a real bitline, and
+its detector raises DONE once that bitline has fallen below the detector's trip. DONE takes WLEN
+low, so the wordline closes, and four stages later SAE fires and the sense latches take Q. The
+bitlines therefore swing by about twice the split rather than the full supply. A write keeps the
+wordline open for the whole high phase, and the replica column does not run, so RWL and DONE stay
+low. The write pulls one bitline of each column low through the write drivers. The low phase of
+CLK restores the bitlines.
+
+The replica cells sit on VDD. Reads start only after READY, when VDDA is within a millivolt of VDD
+(vdda_at_read_mv of the function bench), so they carry the cell current of the array.
+
+================  ==========  ==========  ============  ============  ==========
+Corner            Access      Split at    Replica       Wordline      Bitline
+                  (worst)     SAE         delay         open          swing
+================  ==========  ==========  ============  ============  ==========
+tt, 1.2 V         0.95 ns     289 mV      0.25-0.28 ns  0.34-0.38 ns  539-542 mV
+ss, 1.08 V        1.40 ns     254-256 mV  0.42-0.43 ns  0.57-0.59 ns  459-462 mV
+ff, 1.32 V        0.71 ns     333-336 mV  0.17-0.21 ns  0.23-0.27 ns  618-623 mV
+sf, 1.08 V        1.14 ns     259-265 mV  0.34-0.36 ns  0.46-0.48 ns  459-461 mV
+fs, 1.32 V        0.83 ns     322-324 mV  0.20-0.24 ns  0.27-0.32 ns  619-623 mV
+================  ==========  ==========  ============  ============  ==========
+
+The figures span -40, 27 and 125 C (``signoff sim signoff/keyram.toml access``, every corner and
+temperature, on 2e2dc0a). The split is the smaller of the two read columns at SAE, with the other
+fifteen cells of each column holding the complement of the read cell. The replica delay runs from
+RWL to DONE, the wordline time from its rise to its fall at half the supply, and the swing is the
+largest fall of a read bitline. The sense pair's offset sigma (``make sense-offset``,
+doc/runs/sense_offset.txt) is at most 13.7 mV at sf, 18.4 at tt, 20.4 at ss, 26.4 at ff and 30.4
+at fs, so each corner's split covers 100 mV and six sigmas (182, 210, 222, 258 and 282 mV). A
+read right after a write that pulls the read's reference bitlines to ground finds them restored
+within 0.34 mV and reads correctly with a split of 260 to 345 mV at every corner, -40 and 125 C
+(``make read-after-write``, doc/runs/read_after_write.txt).
 
 Power-down and clear
 ~~~~~~~~~~~~~~~~~~~~
@@ -228,13 +260,13 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - transistors, CI
    * - WL to Q access
      - at most 6 ns
-     - 1.59 ns (ff, -40 C) to 4.12 ns (ss, 125 C)
+     - 0.54 ns (ff, -40 C) to 1.40 ns (ss, 125 C)
      - 5 corners x -40, 27, 125 C
      - none
      - transistors, CI
    * - read power at 50 MHz
      - at most 150 uW
-     - 135.91 and 135.97 uW
+     - 127.36 and 127.65 uW
      - tt
      - 2
      - transistors, CI
@@ -373,7 +405,8 @@ sweep. The dashed line is the specification's 10%, the dotted one the 2% design 
 
 .. image:: access.png
 
-WL to Q access at each corner and temperature (access bench). The dashed line is the 6 ns limit.
+WL to Q access at each corner and temperature (access bench), drawn before the replica column
+set the sense enable. The dashed line is the 6 ns limit.
 
 .. image:: keyram_array_layout.png
 

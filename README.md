@@ -13,8 +13,8 @@ Magic extraction (capacitance only). The schematic array netlist and the cells' 
 for the settled-array benches are typed out by `scripts/gen_array.py` and are generated files.
 `keyram_core` holds the array side (array, switch, precharge, decoder, bitline pull-downs, sense
 amplifier inputs, margin block last); the top cell `keyram` adds the control block, the write data
-latches with the drivers of the pull-downs, and the sense latches, so that no power-up simulates
-the write logic. The benches in `benches/` are plain ngspice decks, or deck bodies that the scripts in
+latches with the drivers of the pull-downs, the sense latches and the replica column that times
+reads, so that no power-up simulates the write logic or the read timing. The benches in `benches/` are plain ngspice decks, or deck bodies that the scripts in
 `scripts/` assemble where one bench needs several simulations.
 
 ## Block diagram
@@ -26,7 +26,8 @@ the write logic. The benches in `benches/` are plain ngspice decks, or deck bodi
        └──── VDDA (switched array supply) ───┐                         │
                                              │                         │
  A[3:0] ─► keyram_decoder: latches, predecoders, WL drivers on VWL ─► WL[15:0]
- CLK, CS, WE ─► keyram_control: latches, PCBL, PCBLB, EQ_N, WLEN, SAE, WEN, READY
+ CLK, CS, WE ─► keyram_control: latches, PCBL, PCBLB, EQ_N, WLEN, RWL, SAE, WEN, READY
+ RWL ─► keyram_replica (VDD): five cells on a replica bitline ─► DONE: WLEN low, SAE
  MARGIN_EN, MARGIN_POL, WL_ALL, CLEAR                                  │
                                                                        │
    keyram_precharge x16 (VDDA) ─┐                                      │
@@ -156,16 +157,17 @@ Every item below is listed in `signoff/pending`, which CI prints.
   model-corners`, 96.09% at ff, sample 2 (doc/runs/model_corners.txt). The model_agreement row
   itself, at tt on four samples, is met.
 - Not built: the column periphery and the wordline driver drawn for the access row's extracted
-  critical row and column; SAE from a replica column with a self-timed wordline, for the plan's
-  3 ns and 100 uW; and a fix of the overlap at the falling edge after a write, where the
+  critical row and column, and a fix of the overlap at the falling edge after a write, where the
   equaliser turns on while the write driver still holds the low bitline (doc/failures.rst).
-- The access bench's operating point at sf, -40 C converges only through gmin stepping, which
-  the project counts as a failed bench; the read itself starts from the intended state (output
-  latches held by initial conditions) and gives 2.59 ns.
+- Read power is 127.4 and 127.7 uW at tt against the plan's 100 uW; the specification's 150 uW
+  is met. The sixteen sense amplifiers draw about 55 uW of it. Three attempts are recorded in
+  doc/failures.rst.
 - The sense amplifier's offset sigma is 8.3 to 30.4 mV over the five corners (own row
   sense_offset, doc/runs/sense_offset.txt), against the 10 mV budget. The latch's PMOS pair and
-  hold pair weigh as much as the input pair (doc/runs/sense_offset_shares.txt), and the cells are
-  not changed yet.
+  hold pair weigh as much as the input pair (doc/runs/sense_offset_shares.txt). A latch on the
+  input pair's drains and a latch pair of four times the area were tried and missed too
+  (doc/failures.rst). The split at SAE is set for 100 mV plus six of the measured sigmas at every
+  corner instead.
 - Run budgets (below): a powerup deck run, the remanence power-up, a whole-macro function run and a
   read power run take more CPU time than their budgets; CI's time and total are within theirs.
 
