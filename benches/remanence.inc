@@ -5,3 +5,8 @@
 vsupply vdd 0 {vdd}
 vpwr pwr_en_in 0 pwl(0 {vdd} 100n {vdd} 101n 0 1020n 0 1021n {vdd})
 vclear clear_in 0 pwl(0 0 600n 0 601n {vdd} 700n {vdd} 701n 0)
+
+* operating point iterations
+* From the enrollment's end state Newton needed more than the default 100 iterations on one
+* sample, and the gmin stepping that ngspice then falls back to settled VDDA at 1.13 V.
+.options itl1=400

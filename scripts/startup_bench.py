@@ -362,7 +362,10 @@ def remanence_stimulus(clear=True, maximum_step=MAXIMUM_STEP, stop=STOP):
         text, count = re.subn(rf"^{name}\s.*$", lambda _: line, text, flags=re.MULTILINE)
         if count != 1:
             raise BenchError(f"{STIMULUS}: expected one line '{name} ...', found {count}")
-    return text
+    options = re.findall(r"^\.options\s.*$", sources, flags=re.MULTILINE)
+    if not options:
+        raise BenchError(f"{REMANENCE}: expected the operating point's .options line")
+    return text + "\n".join(options) + "\n"
 
 
 def remanence_stop():

@@ -319,9 +319,20 @@ class Remanence(unittest.TestCase):
         self.assertIn("\nvclear clear_in 0 pwl(0 0 600n 0 601n {vdd} 700n {vdd} 701n 0)\n", cleared)
         self.assertIn("\nvclear clear_in 0 0\n", kept)
         self.assertIn("\n.tran 1n 2920n 0 5n\n", cleared)
+        self.assertTrue(cleared.endswith("\n.options itl1=400\n"))
+        self.assertTrue(kept.endswith("\n.options itl1=400\n"))
         different = [(a, b) for a, b in zip(cleared.splitlines(), kept.splitlines()) if a != b]
         self.assertEqual(len(cleared.splitlines()), len(kept.splitlines()))
         self.assertEqual([a.split()[0] for a, _ in different], ["vclear"])
+
+    def test_stimulus_without_operating_point_options_fails(self):
+        saved = bench.REMANENCE
+        bench.REMANENCE = os.path.join(HERE, "cases", "remanence_no_options.inc")
+        try:
+            with self.assertRaises(bench.BenchError):
+                bench.remanence_stimulus(stop="2920n")
+        finally:
+            bench.REMANENCE = saved
 
     def test_phases_of_the_shared_run(self):
         self.assertEqual(bench.phases(bench.read(bench.RUN), "run"),
