@@ -340,14 +340,14 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - at least 97%
      - 98.05 to 99.61% at tt (CI of 5abe23e); 97.66 to 100% at tt and 96.09 to 99.61% at ss,
        ff, sf, fs, under 97% only at ff, sample 2 (``make model-corners``,
-       ``doc/runs/model_corners.txt``, a437839)
+       ``doc/runs/model_corners.txt``, a437839 and db172dc)
      - tt (row); 5 corners
      - 4
      - model against transistors
    * - model FHD at 125 C with noise (stretch)
      - at most 5%
      - 3.13 to 4.69% at tt (CI of 5abe23e), 1.17 to 4.69% over the five corners
-       (``doc/runs/model_corners.txt``, a437839)
+       (``doc/runs/model_corners.txt``, a437839 and db172dc)
      - 5 corners
      - 4
      - model

@@ -430,8 +430,9 @@ changed.
 Model agreement at the corners
 ------------------------------
 
-The model fix of M5 was checked by ``make model-corners`` on a437839, 2026-12-25
-(doc/runs/model_corners.txt, 2,640 s user CPU for 20 runs). model_agreement was met on 19 of the
+The model fix of M5 was checked by ``make model-corners`` on a437839, 2026-12-25 (2,640 s user
+CPU for 20 runs), and again on db172dc with the control block of the replica column, with the
+same figures (doc/runs/model_corners.txt, 2,534 s user CPU). model_agreement was met on 19 of the
 20 runs, 97.66 to 100% at tt, 99.22 to 99.61% at ss, 98.05 to 99.22% at sf and 97.27 to 98.05%
 at fs, and missed at ff, sample 2, with 96.09%. The weights are fitted by
 ``scripts/model_train.py`` (doc/runs/model_training.txt). Its training power-ups on samples 90001

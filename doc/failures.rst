@@ -636,9 +636,14 @@ latch with its NMOS pair on DIL and DIR, reset by SAE and read through two NOR g
 to 29.9 mV at tt, sf and fs (two samples each), worse, most likely because both outputs dip
 through the isolation inverters' trip before they separate. The latch PMOS pair at four times
 its area (2 by 0.4 um) with the hold pair at twice its width gave 10.4 to 13.4 mV at tt and
-19.3 to 24.3 mV at fs (two samples each), still above 10 mV and at more read power. Neither is
-kept. The split at SAE is instead set for 100 mV plus six of the measured sigmas at every
-corner, and the row sense_offset is listed in signoff/pending.
+19.3 to 24.3 mV at fs (two samples each), still above 10 mV and at more read power. The hold pair at half and at twice its
+width gave 19.1 to 22.4 and 12.3 to 16.4 mV at tt. A latch supplied through a PMOS on SAE, so that
+it is powered before DIL and DIR move and the hold pair lets go while the input pair is still in
+saturation, with the latch PMOS pair at 2 by 0.4 um, gave 7.9 to 9.5 mV at tt, ss and sf and 11.1
+to 14.7 mV at fs and ff (two samples each), but its crowbar current through the hold pair raised
+the read power to 145.7 and 145.9 uW. None is kept. The split at SAE is instead set for 100 mV
+plus six of the measured sigmas at every corner, and the row sense_offset is listed in
+signoff/pending.
 
 Remanence power-up from an operating point with the supply up
 -------------------------------------------------------------

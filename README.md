@@ -129,7 +129,8 @@ pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights
 `make cell-margins` (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in
 0.98 ns at sf, -40 C, 1.08 V), and the clocked tolerances of the function and read power benches
 (doc/runs/function_tolerances.txt). The model at all five corners on the four scored samples,
-`make model-corners` on a437839 (doc/runs/model_corners.txt, all 20 runs complete): agreement
+`make model-corners` on a437839 and again on db172dc with the replica column's control block
+(doc/runs/model_corners.txt, all 20 runs complete, the same figures): agreement
 97.66 to 100% at tt, 99.22 to 99.61% at ss, 98.05 to 99.22% at sf, 97.27 to 98.05% at fs and
 96.09 to 98.05% at ff, and fhd_hot 1.17 to 4.69%; its weights are refitted on rerun training
 power-ups (doc/runs/model_training.txt).
