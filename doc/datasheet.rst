@@ -235,9 +235,9 @@ FHD at 125 C with noise against an enrollment at 1.2 V and 27 C with noise.
 Characteristics
 ---------------
 
-The figures come from ``.ci/run`` on a clean clone, 2026-12-25, of 5abe23e (CI below), unless
-another run is named; the clean-clone run of 417550f, with the power-ups' phased charge tolerance,
-gave the same figures except the VDDA fall during the ramp. Transistor figures simulate the extracted array
+The figures come from ``.ci/run`` on a clean clone, 2026-12-25, of 3025bf2 (CI below), unless
+another run is named. The start-up figures equal those of the earlier clean-clone runs of 5abe23e
+and 417550f, except the VDDA fall during the ramp since the phased charge tolerance of 417550f. Transistor figures simulate the extracted array
 (capacitance only) and every other block as a schematic with junction areas. Seeds are the
 sign-off's fixed mismatch samples. The sweep is ``make sweep`` (eight more seeds at tt) and the
 crossings are ``make crossings`` (``doc/runs/crossings.txt``).
@@ -338,7 +338,7 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - layout, CI
    * - model start-up values equal to the transistors', noise off
      - at least 97%
-     - 98.05 to 99.61% at tt (CI of 5abe23e); 97.66 to 100% at tt and 96.09 to 99.61% at ss,
+     - 97.66 to 100% at tt (CI); 96.09 to 99.61% at ss,
        ff, sf, fs, under 97% only at ff, sample 2 (``make model-corners``,
        ``doc/runs/model_corners.txt``, a437839 and db172dc)
      - tt (row); 5 corners
@@ -346,7 +346,7 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - model against transistors
    * - model FHD at 125 C with noise (stretch)
      - at most 5%
-     - 3.13 to 4.69% at tt (CI of 5abe23e), 1.17 to 4.69% over the five corners
+     - 2.73 to 4.69% at tt (CI), 1.17 to 4.69% over the five corners
        (``doc/runs/model_corners.txt``, a437839 and db172dc)
      - 5 corners
      - 4

@@ -305,8 +305,9 @@ A second reviewer then checked the amended plan against the measured figures (P1
        fewer iterations, and the power-ups take their charge tolerance by phase, relaxed only
        while the clear holds or has just set the cells, at the same start-up values (``make
        sweep``, the halving check). CI on a clean clone of 417550f took 29.6 minutes and 188
-       core-minutes; the powerup deck, function and read power runs still miss their per-run
-       budgets and are listed.
+       core-minutes, and of 3025bf2, with the replica column's smaller bitline swing, 27.4
+       minutes and 164 core-minutes; the powerup deck run, the remanence power-up and the
+       function runs at ss and sf still miss their per-run budgets and are listed.
      - core-minutes of each bench and of CI in the README; doc/runs/function_tolerances.txt,
        doc/runs/powerup_phases.txt
    * - M3

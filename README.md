@@ -44,11 +44,13 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 5abe23e, 2026-12-25 (`signoff run` on
-both configurations, SIGNOFF PASS on each), at the sign-off's fixed mismatch samples. The same
-run on 89d7807 and on 40bbf60 gave SIGNOFF PASS on each with the same figures, and so did the run
-on 417550f, whose power-ups take their charge tolerance by phase (benches/powerup_run.inc), except
-the VDDA fall during the ramp. Every bench
+The figures below come from `.ci/run` on a clean clone of 3025bf2, 2026-12-25 (`signoff run` on
+both configurations), at the sign-off's fixed mismatch samples: keyram_array SIGNOFF PASS, and
+keyram SIGNOFF OPEN, with every row met except the own row sense_offset, which is listed in
+signoff/pending. The start-up rows equal those of the earlier clean-clone runs (5abe23e, 89d7807,
+40bbf60, 417550f, 77104b2), apart from the VDDA fall during the ramp since the phased power-up
+tolerance of 417550f; the read path rows and the model rows changed with the replica column and
+the model's refit. Every bench
 of the macro simulates the extracted array (capacitance only) with every other block as a
 schematic with junction areas. The model rows compare the real-number model with transistor
 power-ups of the same seeds.
@@ -57,8 +59,8 @@ power-ups of the same seeds.
 |---|---|---|---|---|---|
 | function_typical | 0 bits | 0 and 0 | tt | 2 | function |
 | function | 0 bits | 0 on both seeds at every corner | all five | 2 | function |
-| access | at most 6 ns | 1.59 (ff, -40 C) to 4.12 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
-| read_power | at most 150 uW | 135.91 and 135.97 uW, 0 read errors | tt | 2 | power |
+| access | at most 6 ns | 0.54 (ff, -40 C) to 1.40 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
+| read_power | at most 150 uW | 127.65 and 127.36 uW, 0 read errors | tt | 2 | power |
 | ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
 | ramp_stability | at most 50 mV | at most 0.21 mV from the 10% point on (417550f; 0.17 mV on 5abe23e) | all five | 2, 4 at tt | powerup |
 | fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
@@ -70,24 +72,25 @@ power-ups of the same seeds.
 | margining_off_current | at most 10 nA | 0.012 to 0.077 nA at tt, ss, sf; 1.6 to 3.6 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
-| model_agreement | at least 97% | 98.44, 99.61, 99.61, 98.05% | tt | 4 | model |
-| fhd_hot_model (stretch) | at most 5% | 3.13 to 4.69% (model, noise sigma an estimate) | tt | 4 | model |
+| model_agreement | at least 97% | 98.83, 99.22, 100, 97.66% | tt | 4 | model |
+| fhd_hot_model (stretch) | at most 5% | 2.73 to 4.69% (model, noise sigma an estimate) | tt | 4 | model |
 | sequencer_bench, sequencer_reset | 0 checks, 0 outputs | 0 and 0 (Icarus, the sequencer against the real-number model) | none | none | sequencer |
 | sequencer_setup_slack, sequencer_hold_slack | at least 0 ns | 1.19 ns setup (slow), 0.12 ns hold (fast), 5% derate | slow and fast libraries | none | flow |
 | sequencer_route | 0 violations | 0; 2,599 cells, 54,813 um2 of cells | | none | flow |
 
 Own rows of the same run: late_address_and_data 0 and 0 bits; margining_first_read_supply 1080 mV
 and margining_readout 0 errors on both seeds at 1.08 V (function_margin); model_agreement_typical
-98.44 and 99.61%; divider_off_current 0.0016 to 3.68 nA over the five corners (the margin block
-alone on a settled array supply).
+98.83 and 99.22%; divider_off_current 0.0016 to 3.68 nA over the five corners (the margin block
+alone on a settled array supply); remanence_bits 0 and 0; sense_offset 12.97 and 16.82 mV at tt,
+15.49 and 17.60 at ss, 20.77 and 25.39 at ff, 9.17 and 12.15 at sf and 23.46 and 28.54 mV at fs,
+against its 10 mV (open).
 
-The own row remanence_bits came after that run. `signoff sim signoff/keyram.toml reproducibility
---corner tt --samples 2` on 48146cd and again on f6d0a6d, 2026-12-25, gave 0 and 0 bits. In that
-power-up all 256 cells hold the complement of the enrollment on a settled array supply until
-PWR_EN falls, and the sequencer's power-down, clear and power-up follow. Every cell ends at its enrollment value, and the
-residue at the PWR_EN edge, 6.74 and 6.67 mV with Q to QB 1.61 and 1.50 mV, is within 0.06 mV of
-the enrollment's. The run's other figures equal the table's. Without the CLEAR pulse, 255 and 256
-of the 256 cells keep the imprint (`make remanence` on 48146cd, doc/runs/remanence.txt).
+In the remanence power-up all 256 cells hold the complement of the enrollment on a settled array
+supply until PWR_EN falls (remanence_imprint_bits 256, split 1200 mV), and the sequencer's
+power-down, clear and power-up follow. Every cell ends at its enrollment value, and the residue at
+the PWR_EN edge, 6.74 mV with Q to QB 1.61 mV on sample 1, is within 0.06 mV of the enrollment's.
+Without the CLEAR pulse, 255 and 256 of the 256 cells keep the imprint (`make remanence` on
+48146cd, doc/runs/remanence.txt).
 
 The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with a read current of
 42.9 uA at tt, 24.5 uA at ss and 56.0 uA at ff against its own 4 uA row, and an area of 9,758 um2
@@ -97,8 +100,8 @@ The three planted faults of the macro were caught in the same run: the enable st
 to VDD (`tests/faults/divider_stack_gate.patch`) by divider_off_current, 16.3 nA at ff; MARGIN_EN
 released before WL_ALL in the sequencer (`margin_released_first.patch`) by sequencer_bench, 41
 failed checks; the BLB follower gated from PCBLB (`bitline_follower_gate.patch`), which leaves the
-DC imbalance unchanged and moves the power-up towards all ones, by model_agreement_typical, 57.03
-and 59.77%.
+DC imbalance unchanged and moves the power-up towards all ones, by model_agreement_typical, 55.47
+and 58.59%.
 
 Figures printed beside the locked ones:
 
@@ -115,7 +118,9 @@ Figures printed beside the locked ones:
 | taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.68, 0.68, 0.66 and 0.26, 0.26, 0.22 | |
 | bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | 0.05 to 0.22%, 0.52 to 0.79%, 5.7 to 6.3% of the skew | small while the cells decide |
 | vdda_at_read_mv | function | within 0.2 mV of VDD at every corner | within 30 mV of VDD |
-| split_mv | access | 1093 to 1346 mV at SAE | at least 100 mV at sf |
+| split_mv | access | 254 (ss) to 336 mV (ff) at SAE; 259 to 265 mV at sf | 150 to 300 mV at sf, -40 C, 1.08 V; 100 mV plus six offset sigmas at each corner (182 to 282 mV) |
+| replica_delay_ns | access | 0.17 (ff) to 0.43 ns (ss), RWL to DONE | |
+| wl_width_ns, swing_mv | access | wordline open 0.23 to 0.59 ns; read bitline swing 459 to 623 mV | the split alone |
 
 Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
 noise is absent from ngspice transients, and its share comes with the model.
@@ -169,8 +174,8 @@ Every item below is listed in `signoff/pending`, which CI prints.
   input pair's drains and a latch pair of four times the area were tried and missed too
   (doc/failures.rst). The split at SAE is set for 100 mV plus six of the measured sigmas at every
   corner instead.
-- Run budgets (below): a powerup deck run, the remanence power-up, a whole-macro function run and a
-  read power run take more CPU time than their budgets; CI's time and total are within theirs.
+- Run budgets (below): a powerup deck run, the remanence power-up and a whole-macro function run
+  at ss and sf take more CPU time than their budgets; CI's time and total are within theirs.
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
 cold, fast and hot at 1.08 V, and each process extreme with the other extreme of the passives;
@@ -182,38 +187,30 @@ the halving check of the 5 ns power-up step with the phased tolerance on 689dd2c
 Core-minutes are user and system CPU time of the runs themselves, with up to eight simulations on
 the 8-core machine; each ngspice run has one thread. The start-up and function benches print
 their own CPU time (`core_minutes`, `powerup_core_minutes`, `clocked_core_minutes`), and the
-figures below without a commit come from the clean-clone CI run of 417550f.
+figures below without a commit come from the clean-clone CI run of 3025bf2.
 
 | Run | Budget | Measured |
 |---|---|---|
-| one array power-up | 1.5 core-minutes | 1.43 (uniqueness, two power-ups a sample: 2.87 and 2.85); the reproducibility bench's nine power-ups, one of them the whole top cell, and its divider run took 14.0 and 14.4, against 19.4 and 19.9 on 5abe23e; the remanence power-up added later takes 1.80 to 1.87 (48146cd and f6d0a6d, two power-ups at a time) |
+| one array power-up | 1.5 core-minutes | 1.32 (uniqueness, two power-ups a sample: 2.66 and 2.63); the enrollment of the reproducibility bench 1.55 and 1.57, which also saves every node for the remanence power-up; the remanence power-up 1.93 and 2.06; the reproducibility bench's ten power-ups and divider run 15.3 and 15.4 |
 | one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.2 (ss and sf, eight samples each, 2,135 s, `make powerup-completion` on 689dd2c); 2.6 at tt and ss on 5abe23e |
-| one whole-macro function run | 6 core-minutes | 6.9 to 8.5 (2.3 to 3.3 the power-up, 4.6 to 5.3 the clocked part); function_margin 6.9 and 7.2 |
+| one whole-macro function run | 6 core-minutes | 5.2 to 5.8 at ff, fs and tt, 6.3 at sf and 6.5 to 6.6 at ss (2.0 to 2.9 the power-up, 3.2 to 3.7 the clocked part, against 4.6 to 5.3 with the full bitline swing); function_margin 5.7 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
-| one read power run | 3 core-minutes | 5.2 (two runs in 626 s, 81adfb1) |
-| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.7 (tt, two samples, 324 s, 5abe23e); 2.2 over the five corners (20 runs, 2,640 s, `make model-corners` on a437839) |
-| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 29.6 minutes and 188 core-minutes (1,775 s; 11,243 s user and 59 s system CPU), of which the spec check took 26.3 minutes and the faults 2.2 |
+| one read power run | 3 core-minutes | 2.5 (two runs in 301 s, `signoff sim signoff/keyram.toml power --corner tt --samples 2` on 3025bf2) |
+| one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.1 over the five corners (20 runs, 2,534 s, `make model-corners` on db172dc) |
+| one sense_offset run | | 0.55 (30 runs in 985 s, `make sense-offset` on 07e5eb8) |
+| .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 27.4 minutes and 164 core-minutes (1,641 s; 9,753 s user and 59 s system CPU), of which the spec check took 24.3 minutes and the faults 2.1 |
 
-The clean-clone run of 77104b2, whose commits after 417550f change only tests and text, gave the
-same figures in 28.1 minutes and 178 core-minutes (1,685 s; 10,601 s user and 56 s system CPU).
-Earlier clean-clone runs of the same circuits, before the phased power-up tolerance, took 32.5
-minutes and 209 core-minutes (5abe23e), 30.9 and 202 (89d7807) and 37.3 and 236 (40bbf60), the
-spread coming from the machine. The power-ups now take their charge tolerance by phase
-(benches/powerup_run.inc, doc/runs/powerup_phases.txt): 0.1 fC through the supply ramp and the
-PWR_EN edge, while the clear holds or has just set every cell, 1e-18 C through the clear release
-and from 330 ns on, with a truncation error factor of 2 while the cells decide; and the start-up
-benches stop at 2.2 us. The function bench's power-up, written only from 3590 ns, runs at 1e-18 C
-throughout. The function and function_margin benches take 92 core-minutes of this CI, the
-reproducibility bench 28 and the uniqueness bench 6. On a 2-core machine the same CPU time alone
-would take about 95 minutes. The per-run misses and the attempts on them are listed in
-`signoff/pending` and doc/failures.rst.
-
-The remanence power-up adds about 2 core-minutes to each sample of the reproducibility bench: 1.80
-to 1.87 for its own run, and about 0.13 for the enrollment, which saves every node to hand its end
-state on (87.8 against 80.6 s of CPU for the same enrollment deck with and without saving them,
-sample 1). With both samples CI gains about 4 core-minutes, so the 178 and 188 core-minutes of the
-clean-clone runs above would become about 182 and 192, within the 200. The reproducibility bench
-took 15.2 to 16.5 core-minutes a sample with it, two power-ups at a time (48146cd and f6d0a6d).
+The function runs are cheaper than before the replica column, because the bitlines now swing by
+about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
+on each access edge. The clean-clone runs before the replica column took 29.6 minutes and 188
+core-minutes (417550f) and 28.1 minutes and 178 core-minutes (77104b2). The power-ups take their
+charge tolerance by phase (benches/powerup_run.inc, doc/runs/powerup_phases.txt): 0.1 fC through
+the supply ramp and the PWR_EN edge, while the clear holds or has just set every cell, 1e-18 C
+through the clear release and from 330 ns on, with a truncation error factor of 2 while the cells
+decide; and the start-up benches stop at 2.2 us. The function bench's power-up, written only from
+3590 ns, and the remanence power-up run at 1e-18 C through their PWR_EN edge (doc/failures.rst).
+On a 2-core machine the same CPU time alone would take about 82 minutes. The per-run misses and
+the attempts on them are listed in `signoff/pending` and doc/failures.rst.
 
 ## Use
 
