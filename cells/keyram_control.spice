@@ -87,7 +87,7 @@ xact act_b act VDD VSS keyram_control_inv wn=0.8u wp=1.6u
 * open for the whole high phase.
 xwlen act_b DONE WLEN VDD VSS keyram_control_nor2 wn=1u wp=5u
 
-* replica wordline, reads only, eight access gates
+* replica wordline, reads only, ten access gates
 * It rises four gates ahead of a selected wordline, which covers the detector and the sense
 * enable gates, so that the replica bitline alone sets the split.
 xrwl act_b we_l RWL VDD VSS keyram_control_nor2 wn=0.5u wp=2u

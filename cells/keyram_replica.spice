@@ -10,8 +10,8 @@ xpg_qb RBLB WL VDD VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.0555p pd=0.74u as=0.1005
 .subckt keyram_replica VDD VSS RWL CLEAR PCBL PCBLB EQ_N DONE
 
 * replica cells
-* Three cells pull RBL, so that it falls to the detector's trip while a read column splits by
-* about a third of that. The other thirteen stay off and load RBL as the rest of a column does.
+* Five cells pull RBL, so that it falls to the detector's trip while a read column splits by
+* about a fifth of that. The other eleven stay off and load RBL as the rest of a column does.
 * They sit on VDD: reads start only after READY, when VDDA is within a millivolt of VDD.
 xcell0 RBL RBLB RWL VDD VSS keyram_replica_cell
 xcell1 RBL RBLB RWL VDD VSS keyram_replica_cell
