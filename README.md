@@ -144,6 +144,11 @@ input-referred offset on six samples of 32 instances at each of the five corners
 applied before SAE rises: its sigma is 12.3 to 18.4 mV at tt, 8.3 to 13.7 mV at sf and up to
 30.4 mV at fs, against the 10 mV budget of the own row sense_offset. A run takes 0.55
 core-minutes (985 s for the 30 runs), so the row's ten runs add about 5.5 core-minutes to CI.
+`make read-after-write` on 716d0ec (doc/runs/read_after_write.txt) wrote row 14 with the
+complement of row 15 in the two read columns, so that the write pulls the read's reference
+bitlines to ground, and read row 15 in the next cycle at every corner at -40 and 125 C: the
+written bitlines were back within 0.34 mV of the supply at the clock edge, the split at SAE was
+260 to 345 mV and every read was right (438 s of CPU for the ten runs).
 
 ## Ports, timing and operation
 
