@@ -5,13 +5,11 @@ import argparse
 import math
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 import time
 
 import startup_bench
+from startup_bench import read
 
 CELLS = ("keyram_sense_input", "keyram_sense")
 
@@ -32,14 +30,6 @@ ALL = "all"
 
 class SharesError(RuntimeError):
     pass
-
-
-def read(path):
-    try:
-        with open(path) as handle:
-            return handle.read()
-    except OSError as error:
-        raise SharesError(f"{path}: {error.strerror}") from None
 
 
 def grouped_devices():
@@ -111,17 +101,10 @@ def largest(shares):
 
 
 def simulate(run, folder, group):
-    path = os.path.join(folder, group)
-    os.makedirs(path, exist_ok=True)
-    shutil.copyfile(os.path.join(run, "run.sp"), os.path.join(path, "run.sp"))
+    path = startup_bench.prepare(folder, group, read(os.path.join(run, "run.sp")))
     with open(os.path.join(path, "cells.spice"), "w") as handle:
         handle.write(with_mismatch_only(read(os.path.join(run, "cells.spice")), group))
-    with open(os.path.join(path, ".spiceinit"), "w") as handle:
-        handle.write(startup_bench.spiceinit())
-    with open(os.path.join(path, "run.log"), "w") as log:
-        status = subprocess.call(["ngspice", "-b", "run.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
-    if status:
-        raise SharesError(f"{group}: ngspice exited with {status}")
+    startup_bench.simulate(path, group)
     return parse_figures(read(os.path.join(path, "run.log")))
 
 
@@ -163,9 +146,8 @@ def main(argv=None):
     except (SharesError, startup_bench.BenchError) as error:
         print(f"sense_offset_shares: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     command = "python3 scripts/sense_offset_shares.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    text = report(args.run, results, command, usage.ru_utime + usage.ru_stime)
+    text = report(args.run, results, command, sum(startup_bench.CPU_SECONDS.values()))
     print(text, end="")
     print(f"wall time {time.time() - started:.0f} s", file=sys.stderr)
     if args.output:
