@@ -205,6 +205,10 @@ figures below without a commit come from the clean-clone CI run of 3025bf2.
 | one sense_offset run | | 0.55 (30 runs in 985 s, `make sense-offset` on 07e5eb8) |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 27.4 minutes and 164 core-minutes (1,641 s; 9,753 s user and 59 s system CPU), of which the spec check took 24.3 minutes and the faults 2.1 |
 
+The clean-clone run of cee8354, whose commits after 3025bf2 change text, comments, the sharing of
+the read path's bench instances and the offset share script, gave the same figures in 29.0 minutes
+and 173 core-minutes (1,740 s; 10,333 s user and 65 s system CPU).
+
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
 on each access edge. The clean-clone runs before the replica column took 29.6 minutes and 188
