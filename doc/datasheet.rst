@@ -60,18 +60,19 @@ Timing
 
 CS, WE, A and D pass latches that are transparent while CLK is low and hold while it is high.
 
-==================================  ===========================  ====================================
-Parameter                           Value                        Source
-==================================  ===========================  ====================================
-setup of CS, WE, A, D to CLK rise   1 ns                         function bench, every corner
-hold of CS, WE, A, D after CLK rise 0.5 ns                       function bench, every corner
-WL to Q access                      0.54 to 1.40 ns              access bench, 5 corners x 3 temps
-CLEAR falling to PWR_EN rising      at least 260 ns              every power-up bench
-PWR_EN rising to RDY_RAW            2.0 to 2.1 us (tt), up to    powerup bench, ``t_ready_us``
-                                    2.7 us (ss, -40 C)
-RDY_RAW to READY                    three rising CLK edges       function bench
-VDDA ramp, 10 to 90%                0.69 to 1.33 us              powerup bench, every corner
-==================================  ===========================  ====================================
+====================================  ===========================  ======================================
+Parameter                             Value                        Source
+====================================  ===========================  ======================================
+setup of CS, WE, A, D to CLK rise     1 ns                         function bench, every corner
+hold of CS, WE, A, D after CLK rise   0.5 ns                       function bench, every corner
+WL to Q access                        0.54 to 1.40 ns              access bench, 5 corners x 3 temps,
+                                                                   10 fF on Q, cells without mismatch
+CLEAR falling to PWR_EN rising        at least 260 ns              every power-up bench
+PWR_EN rising to RDY_RAW              2.0 to 2.1 us (tt), up to    powerup bench, ``t_ready_us``
+                                      2.7 us (ss, -40 C)
+RDY_RAW to READY                      three rising CLK edges       function bench
+VDDA ramp, 10 to 90%                  0.69 to 1.33 us              powerup bench, every corner
+====================================  ===========================  ======================================
 
 The function bench changes A and D 0.5 ns after every rising edge and sets them up 19.5 ns ahead
 of the next. Neither time was searched for, so the table gives what the benches exercise.
@@ -117,15 +118,16 @@ fs, 1.32 V        0.83 ns     322-324 mV  0.20-0.24 ns  0.27-0.32 ns  619-623 mV
 ================  ==========  ==========  ============  ============  ==========
 
 The figures span -40, 27 and 125 C (``signoff sim signoff/keyram.toml access``, every corner and
-temperature, on 2e2dc0a). The split is the smaller of the two read columns at SAE, with the other
-fifteen cells of each column holding the complement of the read cell. The replica delay runs from
-RWL to DONE, the wordline time from its rise to its fall at half the supply, and the swing is the
-largest fall of a read bitline. The sense pair's offset sigma (``make sense-offset``,
-doc/runs/sense_offset.txt) is at most 13.7 mV at sf, 18.4 at tt, 20.4 at ss, 26.4 at ff and 30.4
-at fs, so each corner's split covers 100 mV and six sigmas (182, 210, 222, 258 and 282 mV). A
-read right after a write that pulls the read's reference bitlines to ground finds them restored
-within 0.34 mV and reads correctly with a split of 260 to 345 mV at every corner, -40 and 125 C
-(``make read-after-write``, doc/runs/read_after_write.txt).
+temperature, on 2e2dc0a). The split is the smaller of the two read columns at SAE, for cells without
+mismatch, with 10 fF on each Q, with the other fifteen cells of each column holding the complement
+of the read cell. The replica delay runs from RWL to DONE, the wordline time from its rise to its
+fall at half the supply, and the swing is the largest fall of a read bitline. The sense pair's
+offset sigma (``make sense-offset``, doc/runs/sense_offset.txt) is at most 13.7 mV at sf, 18.4 at
+tt, 20.4 at ss, 26.4 at ff and 30.4 at fs, so the split of a cell without mismatch covers 100 mV and
+six sigmas at each corner (182, 210, 222, 258 and 282 mV). With cell mismatch the split is smaller,
+and at ss it falls below that aim. A read right after a write that pulls the read's reference
+bitlines to ground finds them restored within 0.34 mV and reads correctly with a split of 260 to 345
+mV at every corner, -40 and 125 C (``make read-after-write``, doc/runs/read_after_write.txt).
 
 Power-down and clear
 ~~~~~~~~~~~~~~~~~~~~

@@ -317,9 +317,9 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - SAE comes from a replica column (keyram_replica): five cells that hold 0 pull a replica
        bitline loaded as a real one, a detector closes the wordline one gate later, and SAE
        follows four stages after it. The split at SAE is 259 to 265 mV at sf and 254 to 336 mV
-       over every corner and temperature, above 100 mV plus six offset sigmas of the sense
-       pair at each corner, and access is 1.40 ns worst. The unselected cells of the read
-       columns hold the complement of the read cell. Read power is 127.4 and 127.7 uW against
+       over every corner and temperature for cells without mismatch, above 100 mV plus six
+       offset sigmas of the sense pair at each corner, and access is 1.40 ns worst. The
+       unselected cells of the read columns hold the complement of the read cell. Read power is 127.4 and 127.7 uW against
        the plan's 100 uW, with three attempts in doc/failures.rst.
      - split_mv, replica_delay_ns and t_access_ns of the access bench at every corner and
        temperature; ``make read-after-write`` (doc/runs/read_after_write.txt); ``make
@@ -354,6 +354,12 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - The reproducibility bench adds a power-up from the complement of its own enrollment, held
        on a settled array supply, through the sequencer's power-down, clear and power-up.
      - own row ``remanence_bits`` in CI; ``make remanence`` (doc/runs/remanence.txt)
+   * - M7
+     - The tables gave the access bench's split and access, for two cells without mismatch and
+       10 fF on Q, as the macro's.
+     - low
+     - They name those conditions; with mismatch the split at ss falls below its aim.
+     - datasheet; README
    * - P1
      - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
        little for the faults, the model and the flow.

@@ -118,7 +118,7 @@ Figures printed beside the locked ones:
 | taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.68, 0.68, 0.66 and 0.26, 0.26, 0.22 | |
 | bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | 0.05 to 0.22%, 0.52 to 0.79%, 5.7 to 6.3% of the skew | small while the cells decide |
 | vdda_at_read_mv | function | within 0.2 mV of VDD at every corner | within 30 mV of VDD |
-| split_mv | access | 254 (ss) to 336 mV (ff) at SAE; 259 to 265 mV at sf | 150 to 300 mV at sf, -40 C, 1.08 V; 100 mV plus six offset sigmas at each corner (182 to 282 mV) |
+| split_mv | access | 254 (ss) to 336 mV (ff) at SAE; 259 to 265 mV at sf (cells without mismatch) | 150 to 300 mV at sf, -40 C, 1.08 V; 100 mV plus six offset sigmas at each corner (182 to 282 mV); with cell mismatch missed at ss |
 | replica_delay_ns | access | 0.17 (ff) to 0.43 ns (ss), RWL to DONE | |
 | wl_width_ns, swing_mv | access | wordline open 0.23 to 0.59 ns; read bitline swing 459 to 623 mV | the split alone |
 
