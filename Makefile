@@ -10,7 +10,12 @@ SWEEP_SAMPLES ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares layout-png plots clean
+# a record in doc/runs starts with the target, the commit and whether the files that the run reads
+# (PATHS) had uncommitted changes, $(call record_header,TARGET,PATHS), and ends with the runs' CPU time
+record_time = /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system, %e s wall'
+record_header = echo "Output of 'make $(1)' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(2) || echo ' with uncommitted changes in $(2)'), $$(date -u +%F):"
+
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners margining-die layout-png plots clean
 
 all: build test
 
@@ -93,18 +98,40 @@ COMPLETION_JOBS ?= 2
 COMPLETION_OUT ?= build/signoff/powerup_completion
 powerup-completion:
 	mkdir -p doc/runs
-	{ echo "Output of 'make powerup-completion' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted cell or bench changes'), $$(date -u +%F):"; \
-	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	{ $(call record_header,powerup-completion,cells benches); \
+	  $(record_time) \
 	  signoff sim $(CONFIG) powerup --corner ss,sf --samples 8 -j $(COMPLETION_JOBS) --out $(COMPLETION_OUT) 2>&1; } \
 	  | tee doc/runs/powerup_completion.txt
+
+# margining at the four process corners other than tt, two samples each (signoff/keyram_margining.toml);
+# MARGINING_JOBS samples at a time, each with its power-ups on KEYRAM_WORKERS cores
+MARGINING_JOBS ?= 2
+MARGINING_OUT ?= build/signoff/margining_corners
+margining-corners:
+	mkdir -p doc/runs
+	{ $(call record_header,margining-corners,cells benches scripts signoff); \
+	  $(record_time) \
+	  signoff sim signoff/keyram_margining.toml margining --corner ss,ff,sf,fs --samples 2 -j $(MARGINING_JOBS) \
+	  --out $(MARGINING_OUT) 2>&1; } | tee doc/runs/margining_corners.txt
+
+# a die of a whole-macro test deck at tt: sample 3 with that deck's 184 buffer devices placed ahead
+# of the core (tests/cases/margining_die_tt_ahead.spice), so that its cells draw that die's
+# mismatch; samples 1 and 2 run too, as two more dice with the same devices ahead
+DIE_OUT ?= build/signoff/margining_die
+margining-die:
+	mkdir -p doc/runs
+	{ $(call record_header,margining-die,cells benches scripts signoff tests/cases); \
+	  KEYRAM_AHEAD=tests/cases/margining_die_tt_ahead.spice $(record_time) \
+	  signoff sim signoff/keyram_margining.toml margining --corner tt --samples 3 -j $(MARGINING_JOBS) \
+	  --out $(DIE_OUT) 2>&1; } | tee doc/runs/margining_die.txt
 
 # the remanence power-up of the reproducibility bench with the clear and with only its CLEAR pulse
 # left out, one sample at a time
 REMANENCE_OUT ?= build/signoff/remanence
 remanence:
 	mkdir -p doc/runs
-	{ echo "Output of 'make remanence' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches scripts || echo ' with uncommitted cell, bench or script changes'), $$(date -u +%F):"; \
-	  KEYRAM_REMANENCE_CHECK=1 /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	{ $(call record_header,remanence,cells benches scripts); \
+	  KEYRAM_REMANENCE_CHECK=1 $(record_time) \
 	  signoff sim $(CONFIG) reproducibility --corner tt --samples 2 -j 1 --out $(REMANENCE_OUT) 2>&1; } \
 	  | tee doc/runs/remanence.txt
 
@@ -113,8 +140,8 @@ OFFSET_SAMPLES ?= 6
 OFFSET_OUT ?= build/signoff/sense_offset
 sense-offset:
 	mkdir -p doc/runs
-	{ echo "Output of 'make sense-offset' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted cell or bench changes'), $$(date -u +%F):"; \
-	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	{ $(call record_header,sense-offset,cells benches); \
+	  $(record_time) \
 	  signoff sim $(CONFIG) sense_offset --corner tt,ss,ff,sf,fs --samples $(OFFSET_SAMPLES) -j 1 --out $(OFFSET_OUT) 2>&1; } \
 	  | tee doc/runs/sense_offset.txt
 
@@ -157,8 +184,8 @@ model-train:
 MODEL_OUT ?= build/signoff/model_corners
 model-corners:
 	mkdir -p doc/runs
-	{ echo "Output of 'make model-corners' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches rtl scripts || echo ' with uncommitted changes'), $$(date -u +%F):"; \
-	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system, %e s wall' \
+	{ $(call record_header,model-corners,cells benches rtl scripts); \
+	  $(record_time) \
 	  signoff sim $(CONFIG) model --corner tt,ss,ff,sf,fs --samples 4 -j $(MODEL_JOBS) --out $(MODEL_OUT) 2>&1 || true; } \
 	  | tee doc/runs/model_corners.txt
 	grep -q '^row model_agreement, met' doc/runs/model_corners.txt
@@ -167,8 +194,8 @@ model-corners:
 RAW_OUT ?= build/signoff/read_after_write
 read-after-write:
 	mkdir -p doc/runs
-	{ echo "Output of 'make read-after-write' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted cell or bench changes'), $$(date -u +%F):"; \
-	  /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system' \
+	{ $(call record_header,read-after-write,cells benches); \
+	  $(record_time) \
 	  signoff sim signoff/keyram_crossings.toml read_after_write --corner tt,ss,ff,sf,fs --at temp=-40,125 -j 2 \
 	  --out $(RAW_OUT) 2>&1; } | tee doc/runs/read_after_write.txt
 

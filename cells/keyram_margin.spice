@@ -23,25 +23,39 @@ xtap_comp_ip TAP_COMP TAP_COMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * divider
-* Unloaded, the taps sit at the length ratios, counting the enable stack and bypass as 5.9 um of
-* the bottom segment. Decided cells draw read current from the tapped bitlines while the near-tie
-* cells still decide (VDDA of 0.45 to 0.6 V), so the string is 4.8 kohm until the detector trips,
-* and m is 0.68, where that current is half of its value at 0.75. The flagged share follows m - k,
-* about 12% at 0.42. Measured at the WL_ALL release: m = 0.66, k = 0.22. Retune by length only.
-xdiv_top VDDA WLTAP VSS rppd w=2u l=11.68u b=0  $ m = 0.68
-xdiv_mid WLTAP BLTAP VSS rppd w=2u l=15.33u b=0  $ k = 0.26
-xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=3.59u b=0
+* The skew acts through the tapped side's access device, in weak inversion while the cells decide.
+* From taps that are fixed fractions of VDDA its pull would follow the NMOS corner, because the
+* cells decide at a lower VDDA at fast NMOS, and the tracking device below takes that back.
+* Unloaded and without the tracking device the taps sit at the length ratios, counting the enable
+* stack and bypass as 5.9 um of the bottom segment: m = 0.72, k = 0.15. The string is 6.3 kohm
+* until the detector trips, so that decided cells' read current moves the bitline tap little while
+* the others decide. Retune the flagged share by m, the corner spread by the tracking device.
+xdiv_top VDDA WLTAP VSS rppd w=2u l=13.44u b=0  $ m = 0.72
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=27.36u b=0
+xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=1.30u b=0  $ k = 0.15
+
+* corner tracking
+* An NMOS across the middle segment, its gate at a fixed 0.4 of ENABLE (VDD in the mode), narrows
+* the gap between the taps by its own conductance. Its gate-source voltage is about 0.4 V while
+* the cells decide, near its threshold, so it conducts several times more at fast NMOS than at
+* typical and little at slow NMOS: it lowers the skew where the faster access devices raise it.
+* Same device type and channel length as the cells' pull-downs, so it follows their corner. Its
+* gate follows VDD, so margining is specified at 1.2 V and 27 C. The bias string runs from ENABLE
+* and draws nothing with the mode off.
+xdiv_track_top ENABLE DIV_TRACK_GATE VSS rppd w=1u l=91.3u b=0  $ with the bottom 40 kohm, 30 uA
+xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=60.8u b=0  $ gate at 0.4 ENABLE
+xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ wide, so the string sees it at tt
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
-* Longer channels leak more here because of the halo implant. The stack is two thirds of the
-* bottom segment, so m - k moves from 0.43 at fs to 0.40 at sf and ss.
+* Longer channels leak more here because of the halo implant. The stack is most of the bottom
+* segment, so k falls a little at fast NMOS, against the tracking device, which is sized with it.
 xdiv_en_a DIV_FOOT MARGIN_EN DIV_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 0.7 kohm on
 xdiv_en_b DIV_STACK MARGIN_EN DIV_LIMIT VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * current limit
-* Above the trip the limit segment comes in series, so that the divider draws at most 181 uA
-* at 1.32 V, less than the 8.2 kohm string before it.
+* Above the trip the limit segment comes in series, so that the string draws at most about 155 uA
+* at 1.32 V, and with the tracking bias's 33 uA the mode stays under 200 uA.
 xdiv_limit DIV_LIMIT VSS VSS rppd w=2u l=16.7u b=0  $ 2.2 kohm
 xdiv_bypass DIV_LIMIT STIFF VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.4p ad=2.4p ps=16.6u pd=16.6u  $ 0.1 kohm
 

@@ -33,6 +33,11 @@ PARTNER_SEED = 99991
 # power-ups stop at 2.2 us, before RDY_RAW rises at tt; every cell is checked to be settled there.
 STOP = "3600n"
 STARTUP_STOP = "2200n"
+# At ss and sf VDDA comes up later: at ss, 1.08 V and -40 C (sample 2) a near-tie cell decided at
+# 2.2 us with VDDA at 0.8 V and split by the full supply from 2.4 us, so the margining bench's
+# power-ups at those corners stop at 3.0 us.
+SLOW_STOP = "3000n"
+SLOW_PROCESSES = ("ss", "sf")
 MAXIMUM_STEP = "5n"
 
 WORKERS = int(os.environ.get("KEYRAM_WORKERS", "3"))
@@ -135,6 +140,12 @@ foreach level 350 450 550 1320
   echo "unloaded_k_$level = $&tap_k"
   echo "divider_ua_$level = $&current_ua"
 end
+* the tracking device's gate and the bias string's current from VDD, at the end
+meas tran track_gate_v find v(xmargin.div_track_gate) at=2150n
+meas tran supply_vdd_a find i(vsupply) at=2150n
+let bias_ua = -1e6 * supply_vdd_a
+echo "track_gate_v = $&track_gate_v"
+echo "divider_vdd_ua = $&bias_ua"
 .endc
 .end
 """
@@ -240,14 +251,15 @@ def without_margin(core):
 
 
 def zero_skew(netlist):
-    """The bitline taps moved from BLTAP to VDDA: k = 1, while the divider still sets the wordline tap."""
+    """The bitline taps moved from BLTAP to VDDA: k = 1, while the divider still sets the wordline
+    tap. The divider's own devices (xdiv_...) stay where they are."""
     start, end = subcircuit_span(netlist, "keyram_margin")
     lines = netlist[start:end].split("\n")
     moved = 0
     for number, line in enumerate(lines):
         fields = line.split()
-        if fields and fields[0].lower().startswith("x") and "BLTAP" in fields[1:4] \
-                and any(field.startswith("sg13_lv_") for field in fields):
+        if fields and fields[0].lower().startswith("x") and not fields[0].lower().startswith("xdiv_") \
+                and "BLTAP" in fields[1:4] and any(field.startswith("sg13_lv_") for field in fields):
             lines[number] = " ".join(["VDDA" if field == "BLTAP" else field for field in fields])
             moved += 1
     if moved == 0:
@@ -564,8 +576,9 @@ class PowerUp:
 
     def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
                  maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra="", keep_state=False,
-                 imprint=None, state=None, clear=True):
+                 imprint=None, state=None, clear=True, ahead=""):
         self.name = name
+        self.ahead = ahead
         self.header = header
         self.margin_en = margin_en
         self.margin_pol = margin_pol
@@ -596,6 +609,11 @@ class PowerUp:
         if self.imprint is None:
             text = stimulus(self.maximum_step, self.macro, stop=self.stop)
             run = None
+            if self.ahead:
+                if self.macro:
+                    raise BenchError(f"{self.name}: instances ahead of the core need the core deck")
+                start, _ = instance_span(text, "xcore")
+                text = text[:start] + self.ahead.rstrip("\n") + "\n" + text[start:]
         else:
             if self.macro or self.state is None:
                 raise BenchError(f"{self.name}: an imprinted power-up runs on the core, from a start state")
@@ -699,6 +717,8 @@ def parse_divider(log, name="divider"):
         for tap in "mk":
             taps[f"tap_{tap}_{moment}"] = parse_figure(log, f"unloaded_{tap}_{level}", name)
     taps["divider_on_ua"] = parse_figure(log, "divider_ua_1320", name)
+    taps["track_gate_v"] = parse_figure(log, "track_gate_v", name)
+    taps["divider_vdd_ua"] = parse_figure(log, "divider_vdd_ua", name)
     if not all(0 < taps[f"tap_k_{moment}"] < taps[f"tap_m_{moment}"] < 1 for moment in MOMENTS):
         raise BenchError(f"{name}: unloaded taps out of order or range: {taps}")
     return taps
@@ -802,9 +822,8 @@ def halved(step):
 def reproducibility(folder, header, netlist):
     """Enrollment, the four corners, both skewed power-ups, the macro without its margin block, the top cell."""
     nominal = header_at(header, *ENROLLMENT)
-    power_ups = [PowerUp("enrollment", nominal, keep_state=True)]
-    power_ups += [PowerUp(name, header_at(header, vdd, temp)) for name, (vdd, temp) in CORNERS.items()]
-    power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity) for polarity in (0, 1)]
+    power_ups = margining_power_ups(header)
+    power_ups[0].keep_state = True
     power_ups.append(PowerUp("no_margin", nominal, bare=True))
     power_ups.append(PowerUp("macro", nominal, macro=True))
     unloaded = unloaded_divider(folder, "divider", nominal, netlist)
@@ -812,20 +831,9 @@ def reproducibility(folder, header, netlist):
 
     enrollment = results["enrollment"][0]
     corners = {name: results[name][0] for name in CORNERS}
-    skewed = [results[f"skew_pol{polarity}"][0] for polarity in (0, 1)]
     worst_name, worst = stats.worst_fhd(enrollment, corners)
-    flipped = stats.flipped_cells(enrollment, corners.values())
-    flagged = stats.flagged_cells(enrollment, skewed)
-
     print(f"fhd_pct = {worst:.4g}")
-    for name, bits in corners.items():
-        print(f"fhd_{name}_pct = {stats.fhd_pct(enrollment, bits):.4g}")
-        print(f"flips_{name} = {len(stats.differing(enrollment, bits))}")
-    print(f"flips = {len(flipped)}")
-    print(f"coverage_pct = {stats.coverage_pct(flipped, flagged):.4g}")
-    print(f"flagged_pct = {stats.flagged_pct(flagged):.4g}")
-    print(f"flagged_flips = {len(flipped & flagged)}")
-    print(f"masked_fhd_pct = {stats.masked_fhd(enrollment, corners, flagged)[1]:.4g}")
+    print_margining(results)
     print(f"mode_off_diff_bits = {len(stats.differing(enrollment, results['no_margin'][0]))}")
     print(f"macro_diff_bits = {len(stats.differing(enrollment, results['macro'][0]))}")
     print(f"ones_pct = {stats.fraction_ones_pct(enrollment):.4g}")
@@ -837,9 +845,73 @@ def reproducibility(folder, header, netlist):
         print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
         print_taps(f"pol{polarity}", measured, unloaded)
     print(f"divider_on_ua = {unloaded['divider_on_ua']:.4g}")
+    print(f"divider_vdd_ua = {unloaded['divider_vdd_ua']:.4g}")
+    print(f"track_gate_v = {unloaded['track_gate_v']:.4g}")
     print(f"worst_corner = {list(CORNERS).index(worst_name)}")
     print_remanence("remanence", enrollment, results["remanence"])
     print(f"enrollment_core_minutes = {CPU_SECONDS['enrollment'] / 60:.3g}")
+
+
+def margining_power_ups(header, stop=STARTUP_STOP, ahead=""):
+    """Enrollment, the four supply and temperature corners, and one skewed power-up per polarity.
+
+    AHEAD is placed before the core in every deck: devices there draw their mismatch first, so the
+    cells take the draws that they take in a deck with those devices ahead of the macro."""
+    nominal = header_at(header, *ENROLLMENT)
+    power_ups = [PowerUp("enrollment", nominal, stop=stop, ahead=ahead)]
+    power_ups += [PowerUp(name, header_at(header, vdd, temp), stop=stop, ahead=ahead)
+                  for name, (vdd, temp) in CORNERS.items()]
+    power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity, stop=stop, ahead=ahead) for polarity in (0, 1)]
+    return power_ups
+
+
+def ahead_text(path):
+    """The instances to place ahead of the core, from a file whose '{pdk_root}' is the kit's root."""
+    text = read(path)
+    if not re.search(r"^x", text, flags=re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{path}: no instance to place ahead of the core")
+    return text.replace("{pdk_root}", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def print_margining(results):
+    """Flips at each corner against the enrollment, the cells each skewed power-up moves, the
+    flagged share, and the flipped cells that margining flags."""
+    enrollment = results["enrollment"][0]
+    corners = {name: results[name][0] for name in CORNERS}
+    skewed = [results[f"skew_pol{polarity}"][0] for polarity in (0, 1)]
+    flipped = stats.flipped_cells(enrollment, corners.values())
+    flagged = stats.flagged_cells(enrollment, skewed)
+    for name, bits in corners.items():
+        print(f"fhd_{name}_pct = {stats.fhd_pct(enrollment, bits):.4g}")
+        print(f"flips_{name} = {len(stats.differing(enrollment, bits))}")
+    for polarity, bits in enumerate(skewed):
+        print(f"moved_pol{polarity} = {len(stats.differing(enrollment, bits))}")
+    print(f"flips = {len(flipped)}")
+    print(f"coverage_pct = {stats.coverage_pct(flipped, flagged):.4g}")
+    print(f"flagged_pct = {stats.flagged_pct(flagged):.4g}")
+    print(f"flagged_flips = {len(flipped & flagged)}")
+    for cell in sorted(flipped - flagged):
+        print(f"unflagged_flip_row{cell // stats.COLUMNS}_col{cell % stats.COLUMNS} = 1")
+    print(f"masked_fhd_pct = {stats.masked_fhd(enrollment, corners, flagged)[1]:.4g}")
+
+
+def margining_stop(process):
+    """End of the margining bench's power-ups at a process corner."""
+    if not process:
+        raise BenchError("SIGNOFF_PROCESS is not set; run this bench through signoff")
+    return SLOW_STOP if process in SLOW_PROCESSES else STARTUP_STOP
+
+
+def margining(folder, header, netlist, process, ahead=""):
+    """The margining figures alone, for the process corners: no remanence, mode-off or macro power-up."""
+    results = run_all(folder, margining_power_ups(header, margining_stop(process), ahead), netlist)
+    print_margining(results)
+    for polarity in (0, 1):
+        measured = results[f"skew_pol{polarity}"][1]
+        print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
+        for moment in MOMENTS:
+            for tap in "mk":
+                print(f"tap_{tap}_{moment}_pol{polarity} = {measured[f'tap_{tap}_{moment}']:.4g}")
 
 
 def remanence_check(folder, header, netlist):
@@ -919,7 +991,7 @@ def parse_grid(text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["uniqueness", "reproducibility"])
+    parser.add_argument("bench", choices=["uniqueness", "reproducibility", "margining"])
     args = parser.parse_args()
     try:
         folder = environment("SIGNOFF_DIR")
@@ -931,6 +1003,9 @@ def main():
             remanence_check(folder, header, netlist)
         elif args.bench == "reproducibility" and os.environ.get("KEYRAM_MARGIN_GRID"):
             margin_search(folder, header, netlist, parse_grid(os.environ["KEYRAM_MARGIN_GRID"]))
+        elif args.bench == "margining":
+            ahead = ahead_text(os.environ["KEYRAM_AHEAD"]) if os.environ.get("KEYRAM_AHEAD") else ""
+            margining(folder, header, netlist, os.environ.get("SIGNOFF_PROCESS"), ahead)
         elif args.bench == "uniqueness":
             uniqueness(folder, header, netlist, int(environment("SIGNOFF_SEED")))
         else:

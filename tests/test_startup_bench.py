@@ -89,10 +89,74 @@ class Netlist(unittest.TestCase):
         self.assertIn("xtap BLB0 off VDDA VDDA sg13_lv_pmos", margin)
         self.assertIn("xtop VDDA BLTAP VSS rppd", margin)
         self.assertIn("xmiddle BLTAP WLTAP VSS rppd", margin)
+        self.assertIn("xdiv_track WLTAP VG BLTAP VSS sg13_lv_nmos", margin)
 
     def test_zero_skew_needs_a_tap(self):
         with self.assertRaises(bench.BenchError):
             bench.zero_skew(".subckt keyram_margin A\n.ends keyram_margin\n")
+
+
+class Margining(unittest.TestCase):
+    """The margining figures from known start-up values: enrollment all 0, cell 3 flips at lh and
+    cell 40 at hh, polarity 0 moves cells 3 and 7, polarity 1 moves cell 9."""
+
+    def results(self, moved0=(3, 7), moved1=(9,)):
+        def bits(ones):
+            return [1 if cell in ones else 0 for cell in range(stats.CELLS)]
+        results = {"enrollment": (bits(()), {}), "lc": (bits(()), {}), "lh": (bits((3,)), {}),
+                   "hc": (bits(()), {}), "hh": (bits((40,)), {})}
+        results["skew_pol0"] = (bits(moved0), {})
+        results["skew_pol1"] = (bits(moved1), {})
+        return results
+
+    def printed(self, results):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            bench.print_margining(results)
+        return dict(line.split(" = ") for line in out.getvalue().splitlines())
+
+    def test_known_figures(self):
+        figures = self.printed(self.results())
+        self.assertEqual(figures["flips"], "2")
+        self.assertEqual(figures["flips_lh"], "1")
+        self.assertEqual(figures["moved_pol0"], "2")
+        self.assertEqual(figures["moved_pol1"], "1")
+        self.assertAlmostEqual(float(figures["flagged_pct"]), 100 * 3 / 256, places=3)
+        self.assertAlmostEqual(float(figures["coverage_pct"]), 50.0)
+        self.assertEqual(figures["unflagged_flip_row2_col8"], "1")
+        self.assertNotIn("unflagged_flip_row0_col3", figures)
+        self.assertAlmostEqual(float(figures["masked_fhd_pct"]), 100 / 253, places=3)  # over the 253 unflagged cells
+
+    def test_either_polarity_flags(self):
+        one = self.printed(self.results(moved0=(3, 40), moved1=()))
+        other = self.printed(self.results(moved0=(), moved1=(3, 40)))
+        for figures in (one, other):
+            self.assertAlmostEqual(float(figures["coverage_pct"]), 100.0)
+            self.assertFalse(any(name.startswith("unflagged_flip") for name in figures))
+
+    def test_missing_power_up_fails(self):
+        results = self.results()
+        del results["skew_pol1"]
+        with self.assertRaises(KeyError):
+            bench.print_margining(results)
+
+    def test_margining_stop_by_process(self):
+        self.assertEqual(bench.margining_stop("ss"), bench.SLOW_STOP)
+        self.assertEqual(bench.margining_stop("sf"), bench.SLOW_STOP)
+        self.assertEqual(bench.margining_stop("ff"), bench.STARTUP_STOP)
+        self.assertGreater(bench.nanoseconds(bench.SLOW_STOP, "slow"), bench.nanoseconds(bench.STARTUP_STOP, "start-up"))
+        power_ups = bench.margining_power_ups(".param vdd=1.2\n.temp 27\n.option seed=3 klu\n", bench.SLOW_STOP)
+        self.assertEqual({power_up.stop for power_up in power_ups}, {bench.SLOW_STOP})
+        with self.assertRaises(bench.BenchError):
+            bench.margining_stop(None)
+
+    def test_margining_power_ups(self):
+        power_ups = bench.margining_power_ups(".param vdd=1.2\n.temp 27\n.option seed=3 klu\n")
+        self.assertEqual([power_up.name for power_up in power_ups],
+                         ["enrollment", "lc", "lh", "hc", "hh", "skew_pol0", "skew_pol1"])
+        self.assertEqual([(power_up.margin_en, power_up.margin_pol) for power_up in power_ups[-2:]], [(1, 0), (1, 1)])
+        self.assertIn(".temp -40", power_ups[1].header)
+        self.assertIn(".param vdd=1.32", power_ups[4].header)
 
 
 class Divider(unittest.TestCase):
@@ -132,11 +196,18 @@ class UnloadedDivider(unittest.TestCase):
         self.assertEqual(taps["tap_k_450"], 0.3009)
         self.assertEqual(taps["tap_k_release"], 0.3012)
         self.assertEqual(taps["divider_on_ua"], 133.9)
+        self.assertEqual(taps["track_gate_v"], 0.4713)
+        self.assertEqual(taps["divider_vdd_ua"], 29.4)
 
     def test_bad_logs_fail(self):
         for name in ("divider_log_swapped.txt", "divider_log_missing.txt", "divider_log_garbled.txt"):
             with self.subTest(name=name), self.assertRaises(bench.BenchError):
                 bench.parse_divider(case(name), name)
+
+    def test_log_without_the_tracking_gate_fails(self):
+        text = case("divider_log_good.txt").replace("track_gate_v = 0.4713\n", "")
+        with self.assertRaises(bench.BenchError):
+            bench.parse_divider(text)
 
     def test_sag_known_answer(self):
         unloaded = {"tap_k_450": 0.30, "tap_k_release": 0.30}
