@@ -27,11 +27,11 @@ xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad
 * From taps that are fixed fractions of VDDA its pull would follow the NMOS corner, because the
 * cells decide at a lower VDDA at fast NMOS, and the tracking device below takes that back.
 * Unloaded and without the tracking device the taps sit at the length ratios, counting the enable
-* stack and bypass as 5.9 um of the bottom segment: m = 0.72, k = 0.15. The string is 6.3 kohm
+* stack and bypass as 5.9 um of the bottom segment: m = 0.725, k = 0.15. The string is 6.3 kohm
 * until the detector trips, so that decided cells' read current moves the bitline tap little while
 * the others decide. Retune the flagged share by m, the corner spread by the tracking device.
-xdiv_top VDDA WLTAP VSS rppd w=2u l=13.44u b=0  $ m = 0.72
-xdiv_mid WLTAP BLTAP VSS rppd w=2u l=27.36u b=0
+xdiv_top VDDA WLTAP VSS rppd w=2u l=13.20u b=0  $ m = 0.725
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=27.60u b=0
 xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=1.30u b=0  $ k = 0.15
 
 * corner tracking
@@ -44,7 +44,7 @@ xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=1.30u b=0  $ k = 0.15
 * and draws nothing with the mode off.
 xdiv_track_top ENABLE DIV_TRACK_GATE VSS rppd w=1u l=91.3u b=0  $ with the bottom 40 kohm, 30 uA
 xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=60.8u b=0  $ gate at 0.4 ENABLE
-xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=32u l=0.13u as=9.6p ad=9.6p ps=64.6u pd=64.6u  $ wide, so the string sees it at tt
+xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=30u l=0.13u as=9p ad=9p ps=60.6u pd=60.6u  $ wide, so the string sees it at tt
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.

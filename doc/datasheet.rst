@@ -152,14 +152,26 @@ Margining
 
 Margining takes three power-ups, each after a clear: a normal one, one with MARGIN_POL low and one
 with MARGIN_POL high. In a skewed power-up MARGIN_EN and WL_ALL are high and the precharge devices
-are off. Every wordline sits at the wordline tap (0.66 VDDA at the WL_ALL release), and the margin
-block drives one bitline of each column from VDDA and the other from the bitline tap (0.22 VDDA)
-through equal transmission gates, so the skew acts while the cells decide. The skew acts through
-the access device on the tapped side, whose gate-source voltage is about (m - k) VDDA. While VDDA
-is below about 0.77 V the divider is a 4.8 kohm string, so that the read current of the cells that
-have already decided moves the bitline tap by under 1% of the skew at a VDDA of 0.45 V. Above that
-a limit segment comes in series, and the divider draws at most 181 uA at 1.32 V. A cell whose value
-differs from the normal start-up in either pass is flagged. After a skewed power-up the order is:
+are off. Every wordline sits at the wordline tap, and the margin block drives one bitline of each
+column from VDDA and the other from the bitline tap through equal transmission gates, so the skew
+acts while the cells decide. A cell whose value differs from the normal start-up in either pass
+is flagged.
+
+The skew acts through the access device on the tapped side, in weak inversion while the cells
+decide. The cells decide at a lower VDDA at fast NMOS, so from taps that are fixed fractions of
+VDDA the skew would grow from ss to ff. An NMOS across the divider between the two taps, with its
+gate at 0.4 of VDD, conducts several times more at fast NMOS than at typical and little at slow
+NMOS, and narrows the gap between the taps where the access devices are faster. At a VDDA of
+0.35 V the taps measure m = @TAPS@. The tracking device's gate follows VDD, so the production test
+margins at 1.2 V and 27 C, where the figures below hold: at other supplies or temperatures the
+flagged share moves.
+
+@TABLE@
+
+While VDDA is below about 0.77 V the divider string is 6.3 kohm, so that the read current of the
+cells that have already decided moves the bitline tap little while the others decide (@SAG@). Above that
+a limit segment comes in series; with the mode on the divider draws @ONUA@ from VDDA at
+1.32 V and the tracking bias @VDDUA@ from VDD. After a skewed power-up the order is:
 
 1. WL_ALL low once MID is high,
 2. then MARGIN_EN low, which turns the divider and the taps off,

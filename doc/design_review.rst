@@ -360,6 +360,12 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - low
      - They name those conditions; with mismatch the split at ss falls below its aim.
      - datasheet; README
+   * - M8
+     - Margining flagged 30 to 45% at fs and ff: the tapped access device's pull followed the NMOS
+       corner.
+     - high
+     - An NMOS across the divider, gated at 0.4 VDD, tracks that corner.
+     - ``make margining-corners``, ``make margining-die``
    * - P1
      - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
        little for the faults, the model and the flow.

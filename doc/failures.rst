@@ -203,6 +203,40 @@ divider's 200 uA. On the same run the sag became 1.0% of the skew at 0.45 V, 5.4
 11% at the release. The enable stack is unchanged, and the mode-off divider current with it
 (3.64 nA at ff, 125 C, sample 1, in a ramp of the margin block alone).
 
+Margining strength followed the NMOS corner
+-------------------------------------------
+
+With taps that were fixed fractions of VDDA (m = 0.68, k = 0.26) margining flagged 12.50 and
+15.23% of the cells at tt but 44.53 and 45.31% at ff and 29.69 and 32.81% at fs (the margining
+bench on the two sign-off samples, enrollment and margining at 1.2 V and 27 C), against at most
+20%. The skew acts through the tapped side's access device, in weak inversion while the cells
+decide, and the cells decide at a VDDA that follows the NMOS corner: in the enrollment power-ups
+of sample 1 the median cell reached a 50 mV split at 0.32 V at ff, 0.35 V at fs, 0.39 V at tt,
+0.44 V at sf and 0.48 V at ss. The access device's pull against the cell's pull-downs falls
+exponentially with that VDDA, about 13 per volt in the log of the flagged cells' skew, so the
+flagged share spread by about nine times from ss to ff. The benches had not shown it: the two
+margining rows are judged at tt, and the reproducibility bench runs at tt only.
+
+Attempts, each on sample 1 with the enrollment and both skewed power-ups at tt, ss and ff
+(netlist variants of the margin block, run by a script outside the project):
+
+- taps with m - 1.15 k near the cells' node level of about 0.85 VDDA, so that the pull no
+  longer moves with VDDA (m = 0.85 and 0.75 at k = 0.10): 99.2, 97.7 and 99.6% and 92.6, 64.8 and
+  98.4% flagged, since the pull of a ratiometric tap is then fixed by the cell's own geometry;
+- a bitline tap raised by a fixed share of VDD through a gated resistor (0.07 V at k = 0.12):
+  89.5, 92.2 and 84.8%, since that tap sits above the cell nodes early in the ramp and pulls the
+  tapped node up;
+- an NMOS across the divider's middle segment with its gate at 0.4 VDD, whose conductance follows
+  the cells' NMOS corner: 25.8, 6.3 and 55.1% at 4 um and 17.6, 6.3 and 29.7% at 12 um (k = 0.20);
+  5.5, 6.3 and 7.0% at 48 um (k = 0.15), flat but weak; 13.3, 14.1 and 8.2% with m = 0.77;
+- 32 um with m = 0.74, k = 0.15: 16.0, 14.1 and 11.3% and 17.6% at sf and 14.8% at fs, every flip
+  flagged at all five corners; on sample 2 the margining bench gave 21.09% at sf.
+
+The divider now has m = 0.72 and k = 0.15 with the 32 um tracking device, which flagged 10.6 to
+16.0% at the five corners on both samples in the same runs. The margining bench's power-ups at
+ss and sf end at 3.0 us: at ss, 1.08 V and -40 C (sample 2) a near-tie cell decided at 2.2 us with
+VDDA at 0.8 V and the 2.2 us power-up stopped with it unsettled.
+
 Read power above its limit after the cell grew
 ----------------------------------------------
 
