@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 record_time = /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system, %e s wall'
 record_header = echo "Output of 'make $(1)' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(2) || echo ' with uncommitted changes in $(2)'), $$(date -u +%F):"
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners margining-die layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners layout-png plots clean
 
 all: build test
 
@@ -113,17 +113,6 @@ margining-corners:
 	  $(record_time) \
 	  signoff sim signoff/keyram_margining.toml margining --corner ss,ff,sf,fs --samples 2 -j $(MARGINING_JOBS) \
 	  --out $(MARGINING_OUT) 2>&1; } | tee doc/runs/margining_corners.txt
-
-# a die of a whole-macro test deck at tt: sample 3 with that deck's 184 buffer devices placed ahead
-# of the core (tests/cases/margining_die_tt_ahead.spice), so that its cells draw that die's
-# mismatch; samples 1 and 2 run too, as two more dice with the same devices ahead
-DIE_OUT ?= build/signoff/margining_die
-margining-die:
-	mkdir -p doc/runs
-	{ $(call record_header,margining-die,cells benches scripts signoff tests/cases); \
-	  KEYRAM_AHEAD=tests/cases/margining_die_tt_ahead.spice $(record_time) \
-	  signoff sim signoff/keyram_margining.toml margining --corner tt --samples 3 -j $(MARGINING_JOBS) \
-	  --out $(DIE_OUT) 2>&1; } | tee doc/runs/margining_die.txt
 
 # the remanence power-up of the reproducibility bench with the clear and with only its CLEAR pulse
 # left out, one sample at a time

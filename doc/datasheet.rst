@@ -161,17 +161,14 @@ The skew acts through the access device on the tapped side, in weak inversion wh
 decide. The cells decide at a lower VDDA at fast NMOS, so from taps that are fixed fractions of
 VDDA the skew would grow from ss to ff. An NMOS across the divider between the two taps, with its
 gate at 0.4 of VDD, conducts several times more at fast NMOS than at typical and little at slow
-NMOS, and narrows the gap between the taps where the access devices are faster. At a VDDA of
-0.35 V the taps measure m = @TAPS@. The tracking device's gate follows VDD, so the production test
+NMOS, and narrows the gap between the taps where the access devices are faster. The tracking
+device's gate follows VDD, so the production test
 margins at 1.2 V and 27 C, where the figures below hold: at other supplies or temperatures the
 flagged share moves.
 
-@TABLE@
-
 While VDDA is below about 0.77 V the divider string is 6.3 kohm, so that the read current of the
-cells that have already decided moves the bitline tap little while the others decide (@SAG@). Above that
-a limit segment comes in series; with the mode on the divider draws @ONUA@ from VDDA at
-1.32 V and the tracking bias @VDDUA@ from VDD. After a skewed power-up the order is:
+cells that have already decided moves the bitline tap little while the others decide. Above that
+a limit segment comes in series. After a skewed power-up the order is:
 
 1. WL_ALL low once MID is high,
 2. then MARGIN_EN low, which turns the divider and the taps off,

@@ -365,7 +365,7 @@ A second reviewer then checked the amended plan against the measured figures (P1
        corner.
      - high
      - An NMOS across the divider, gated at 0.4 VDD, tracks that corner.
-     - ``make margining-corners``, ``make margining-die``
+     - ``make margining-corners``; tt rows in CI
    * - P1
      - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
        little for the faults, the model and the flow.

@@ -230,12 +230,20 @@ Attempts, each on sample 1 with the enrollment and both skewed power-ups at tt, 
   the cells' NMOS corner: 25.8, 6.3 and 55.1% at 4 um and 17.6, 6.3 and 29.7% at 12 um (k = 0.20);
   5.5, 6.3 and 7.0% at 48 um (k = 0.15), flat but weak; 13.3, 14.1 and 8.2% with m = 0.77;
 - 32 um with m = 0.74, k = 0.15: 16.0, 14.1 and 11.3% and 17.6% at sf and 14.8% at fs, every flip
-  flagged at all five corners; on sample 2 the margining bench gave 21.09% at sf.
+  flagged at all five corners; on sample 2 the margining bench gave 21.09% at sf;
+- 32 um with m = 0.72: 10.6 to 16.0% at the five corners on both samples, but on sample 1 at fs
+  (11.33%) one of the 8 flips went unflagged, a cell that is 1 at 27 C and 0 at 125 C with an
+  imbalance at 27 C larger than the skew; 24 um at m = 0.72 flagged 25.00% at tt and 21.48% at
+  sf on sample 2.
 
-The divider now has m = 0.72 and k = 0.15 with the 32 um tracking device, which flagged 10.6 to
-16.0% at the five corners on both samples in the same runs. The margining bench's power-ups at
-ss and sf end at 3.0 us: at ss, 1.08 V and -40 C (sample 2) a near-tie cell decided at 2.2 us with
-VDDA at 0.8 V and the 2.2 us power-up stopped with it unsettled.
+The divider now has m = 0.725 and k = 0.15 with a 30 um tracking device: 14.45% at fs on sample 1
+with all 8 flips flagged, and 17.97% at tt and 18.36% at sf on sample 2, in the same kind of run.
+The share of cells flagged moves by a fifth to a third between the two samples at every corner,
+sample 2 higher, since the same cells serve every corner of a sample; the set point is therefore
+near 15%, below the 20% limit by that spread, and the coverage depends on a die's flips lying
+within the skew. The margining bench's power-ups at ss and sf end at 3.0 us: at ss, 1.08 V and
+-40 C (sample 2) a near-tie cell decided at 2.2 us with VDDA at 0.8 V, and the 2.2 us power-up
+stopped with it unsettled.
 
 Read power above its limit after the cell grew
 ----------------------------------------------

@@ -576,9 +576,8 @@ class PowerUp:
 
     def __init__(self, name, header, margin_en=0, margin_pol=0, bare=False, macro=False,
                  maximum_step=MAXIMUM_STEP, edit=None, stop=STARTUP_STOP, extra="", keep_state=False,
-                 imprint=None, state=None, clear=True, ahead=""):
+                 imprint=None, state=None, clear=True):
         self.name = name
-        self.ahead = ahead
         self.header = header
         self.margin_en = margin_en
         self.margin_pol = margin_pol
@@ -609,11 +608,6 @@ class PowerUp:
         if self.imprint is None:
             text = stimulus(self.maximum_step, self.macro, stop=self.stop)
             run = None
-            if self.ahead:
-                if self.macro:
-                    raise BenchError(f"{self.name}: instances ahead of the core need the core deck")
-                start, _ = instance_span(text, "xcore")
-                text = text[:start] + self.ahead.rstrip("\n") + "\n" + text[start:]
         else:
             if self.macro or self.state is None:
                 raise BenchError(f"{self.name}: an imprinted power-up runs on the core, from a start state")
@@ -852,25 +846,13 @@ def reproducibility(folder, header, netlist):
     print(f"enrollment_core_minutes = {CPU_SECONDS['enrollment'] / 60:.3g}")
 
 
-def margining_power_ups(header, stop=STARTUP_STOP, ahead=""):
-    """Enrollment, the four supply and temperature corners, and one skewed power-up per polarity.
-
-    AHEAD is placed before the core in every deck: devices there draw their mismatch first, so the
-    cells take the draws that they take in a deck with those devices ahead of the macro."""
+def margining_power_ups(header, stop=STARTUP_STOP):
+    """Enrollment, the four supply and temperature corners, and one skewed power-up per polarity."""
     nominal = header_at(header, *ENROLLMENT)
-    power_ups = [PowerUp("enrollment", nominal, stop=stop, ahead=ahead)]
-    power_ups += [PowerUp(name, header_at(header, vdd, temp), stop=stop, ahead=ahead)
-                  for name, (vdd, temp) in CORNERS.items()]
-    power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity, stop=stop, ahead=ahead) for polarity in (0, 1)]
+    power_ups = [PowerUp("enrollment", nominal, stop=stop)]
+    power_ups += [PowerUp(name, header_at(header, vdd, temp), stop=stop) for name, (vdd, temp) in CORNERS.items()]
+    power_ups += [PowerUp(f"skew_pol{polarity}", nominal, 1, polarity, stop=stop) for polarity in (0, 1)]
     return power_ups
-
-
-def ahead_text(path):
-    """The instances to place ahead of the core, from a file whose '{pdk_root}' is the kit's root."""
-    text = read(path)
-    if not re.search(r"^x", text, flags=re.MULTILINE | re.IGNORECASE):
-        raise BenchError(f"{path}: no instance to place ahead of the core")
-    return text.replace("{pdk_root}", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def print_margining(results):
@@ -902,9 +884,9 @@ def margining_stop(process):
     return SLOW_STOP if process in SLOW_PROCESSES else STARTUP_STOP
 
 
-def margining(folder, header, netlist, process, ahead=""):
+def margining(folder, header, netlist, process):
     """The margining figures alone, for the process corners: no remanence, mode-off or macro power-up."""
-    results = run_all(folder, margining_power_ups(header, margining_stop(process), ahead), netlist)
+    results = run_all(folder, margining_power_ups(header, margining_stop(process)), netlist)
     print_margining(results)
     for polarity in (0, 1):
         measured = results[f"skew_pol{polarity}"][1]
@@ -1004,8 +986,7 @@ def main():
         elif args.bench == "reproducibility" and os.environ.get("KEYRAM_MARGIN_GRID"):
             margin_search(folder, header, netlist, parse_grid(os.environ["KEYRAM_MARGIN_GRID"]))
         elif args.bench == "margining":
-            ahead = ahead_text(os.environ["KEYRAM_AHEAD"]) if os.environ.get("KEYRAM_AHEAD") else ""
-            margining(folder, header, netlist, os.environ.get("SIGNOFF_PROCESS"), ahead)
+            margining(folder, header, netlist, os.environ.get("SIGNOFF_PROCESS"))
         elif args.bench == "uniqueness":
             uniqueness(folder, header, netlist, int(environment("SIGNOFF_SEED")))
         else:

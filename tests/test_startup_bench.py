@@ -140,6 +140,18 @@ class Margining(unittest.TestCase):
         with self.assertRaises(KeyError):
             bench.print_margining(results)
 
+    def test_die_with_fixed_fraction_taps(self):
+        """ff, sample 1, with the divider's taps at fixed fractions of VDDA: margining flags 114 of
+        the 256 cells (44.53%), and the 10 cells that flip are all among them."""
+        folder = os.path.join(HERE, "cases", "margining_ff_sample1_fixed_taps")
+        results = {name: (stats.read_bits(os.path.join(folder, f"{name}.bits")), {})
+                   for name in ["enrollment", *bench.CORNERS, "skew_pol0", "skew_pol1"]}
+        figures = self.printed(results)
+        self.assertAlmostEqual(float(figures["flagged_pct"]), 44.53, places=2)
+        self.assertEqual(figures["flips"], "10")
+        self.assertAlmostEqual(float(figures["coverage_pct"]), 100.0)
+        self.assertEqual((figures["moved_pol0"], figures["moved_pol1"]), ("54", "60"))
+
     def test_margining_stop_by_process(self):
         self.assertEqual(bench.margining_stop("ss"), bench.SLOW_STOP)
         self.assertEqual(bench.margining_stop("sf"), bench.SLOW_STOP)

@@ -179,6 +179,10 @@ Every item below is listed in `signoff/pending`, which CI prints.
   input pair's drains and a latch pair of four times the area were tried and missed too
   (doc/failures.rst). The split at SAE is set for 100 mV plus six of the measured sigmas at every
   corner instead.
+- CI runs margining at tt only, in the locked rows. The same limits at ss, ff, sf and fs
+  (margining_coverage_corners and margining_flagged_corners in `signoff/keyram_margining.toml`)
+  take eight runs of about 13 to 18 core-minutes, beyond CI's 200, and run in `make
+  margining-corners` (doc/runs/margining_corners.txt).
 - Run budgets (below): a powerup deck run, the remanence power-up and a whole-macro function run
   at ss and sf take more CPU time than their budgets; CI's time and total are within theirs.
 
@@ -248,6 +252,7 @@ does not score), `make sweep` (the reproducibility bench over eight more seeds),
 (each cell device's weight in the start-up decision), `make cell-margins` (read margin at fs, write
 time at sf), `make crossings` (each block's shortest bench at the crossing corners of
 `signoff/keyram_crossings.toml`), `make flow` (the sequencer through the stock flow into
-`build/flow`), `make sense-offset` (the sense amplifier's offset on six samples at the five
+`build/flow`), `make margining-corners` (the margining rows at ss, ff, sf and fs on the two
+sign-off samples), `make sense-offset` (the sense amplifier's offset on six samples at the five
 corners), `make sense-offset-shares` (its offset sigma with mismatch on one device group at a
 time), `make plots` (the datasheet's plots) and `make layout-png`.
