@@ -141,10 +141,10 @@ foreach level 350 450 550 1320
   echo "divider_ua_$level = $&current_ua"
 end
 * the tracking device's gate and the bias string's current from VDD, at the end
-meas tran track_gate_v find v(xmargin.div_track_gate) at=2150n
-meas tran supply_vdd_a find i(vsupply) at=2150n
-let bias_ua = -1e6 * supply_vdd_a
-echo "track_gate_v = $&track_gate_v"
+meas tran gate_at_end find v(xmargin.div_track_gate) at=2150n
+meas tran vdd_current_at_end find i(vsupply) at=2150n
+let bias_ua = -1e6 * vdd_current_at_end
+echo "track_gate_v = $&gate_at_end"
 echo "divider_vdd_ua = $&bias_ua"
 .endc
 .end

@@ -216,6 +216,17 @@ class UnloadedDivider(unittest.TestCase):
             with self.subTest(name=name), self.assertRaises(bench.BenchError):
                 bench.parse_divider(case(name), name)
 
+    def test_measures_are_not_echoed_under_their_own_names(self):
+        """ngspice prints every measure as 'NAME = value', so an echo under the same name would
+        print the figure twice and fail the parse."""
+        for name, template in (("DIVIDER", bench.DIVIDER), ("CONTROL", bench.CONTROL),
+                               ("RELEASE", bench.RELEASE), ("IMPRINT", bench.IMPRINT)):
+            measures = set(re.findall(r"^\s*meas tran (\w+)", template, flags=re.MULTILINE))
+            echoed = set(re.findall(r'^\s*echo "(\w+) =', template, flags=re.MULTILINE))
+            with self.subTest(template=name):
+                self.assertTrue(measures)
+                self.assertFalse(measures & echoed, measures & echoed)
+
     def test_log_without_the_tracking_gate_fails(self):
         text = case("divider_log_good.txt").replace("track_gate_v = 0.4713\n", "")
         with self.assertRaises(bench.BenchError):
