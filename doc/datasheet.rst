@@ -164,11 +164,28 @@ gate at 0.4 of VDD, conducts several times more at fast NMOS than at typical and
 NMOS, and narrows the gap between the taps where the access devices are faster. The tracking
 device's gate follows VDD, so the production test
 margins at 1.2 V and 27 C, where the figures below hold: at other supplies or temperatures the
-flagged share moves.
+flagged share moves. At a VDDA of 0.35 V the taps measure m = 0.54 to 0.55 and k = 0.27 at ff and
+m = 0.67 to 0.68 and k = 0.17 at ss.
+
+=======  ==================  ==========================  ==========================================
+Corner   Cells flagged       Flipped cells flagged       Source
+=======  ==================  ==========================  ==========================================
+tt       15.23 and 17.97%    8 of 8 and 6 of 6           reproducibility bench, CI of f0ee337
+ss       12.50 and 16.02%    8 of 8 and 5 of 5           ``make margining-corners`` on 967788d
+ff       10.94 and 15.23%    10 of 10 and 13 of 13       ``make margining-corners`` on 967788d
+sf       14.84 and 18.36%    6 of 6 and 6 of 6           ``make margining-corners`` on 967788d
+fs       14.45 and 16.41%    8 of 8 and 8 of 8           ``make margining-corners`` on 967788d
+=======  ==================  ==========================  ==========================================
+
+Each corner has the two sign-off samples. The flipped cells are those that differ from the
+enrollment at 1.08 or 1.32 V and -40 or 125 C. The flagged share moves by a fifth to a third
+between the samples at every corner, since each sample's cells serve all five corners.
 
 While VDDA is below about 0.77 V the divider string is 6.3 kohm, so that the read current of the
-cells that have already decided moves the bitline tap little while the others decide. Above that
-a limit segment comes in series. After a skewed power-up the order is:
+cells that have already decided moves the bitline tap by under 0.2% of the skew at a VDDA of
+0.45 V. Above that a limit segment comes in series. With the mode on the divider draws 128.8 and
+130.5 uA from VDDA at 1.32 V, unloaded, and the tracking device's bias 30.2 uA from VDD, which puts
+its gate at 0.473 V (reproducibility bench, CI of f0ee337). After a skewed power-up the order is:
 
 1. WL_ALL low once MID is high,
 2. then MARGIN_EN low, which turns the divider and the taps off,
@@ -313,16 +330,16 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - transistors, CI
    * - margining coverage of flipped cells
      - at least 90%
-     - 100 and 100% (8 of 8 and 6 of 6 flipped cells)
-     - tt
+     - 100 and 100% at tt; 100% on every sample at ss, ff, sf and fs
+     - all five, margined at 1.2 V and 27 C
      - 2
-     - transistors, CI
+     - transistors; CI at tt, ``make margining-corners`` elsewhere
    * - cells flagged by margining
      - at most 20%
-     - 12.50 and 15.23%
-     - tt
+     - 15.23 and 17.97% at tt; 10.94 (ff) to 18.36% (sf) elsewhere
+     - all five, margined at 1.2 V and 27 C
      - 2
-     - transistors, CI
+     - transistors; CI at tt, ``make margining-corners`` elsewhere
    * - start-up bits that differ without the margin block
      - 0
      - 0 and 0

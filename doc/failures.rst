@@ -238,6 +238,8 @@ Attempts, each on sample 1 with the enrollment and both skewed power-ups at tt, 
 
 The divider now has m = 0.725 and k = 0.15 with a 30 um tracking device: 14.45% at fs on sample 1
 with all 8 flips flagged, and 17.97% at tt and 18.36% at sf on sample 2, in the same kind of run.
+``make margining-corners`` on 967788d then gave 10.94 to 18.36% at ss, ff, sf and fs with every
+flip flagged, and the CI of f0ee337 15.23 and 17.97% at tt with every flip flagged.
 The share of cells flagged moves by a fifth to a third between the two samples at every corner,
 sample 2 higher, since the same cells serve every corner of a sample; the set point is therefore
 near 15%, below the 20% limit by that spread, and the coverage depends on a die's flips lying

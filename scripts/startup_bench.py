@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Start-up benches of the keyram macro: uniqueness, reproducibility with margining and remanence, and the step check."""
+"""Start-up benches of the keyram macro: uniqueness, reproducibility with margining and remanence,
+margining alone at a process corner, and the step check."""
 
 import argparse
 import concurrent.futures

@@ -44,13 +44,13 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 3025bf2, 2026-12-25 (`signoff run` on
+The figures below come from `.ci/run` on a clean clone of f0ee337, 2026-12-26 (`signoff run` on
 both configurations), at the sign-off's fixed mismatch samples: keyram_array SIGNOFF PASS, and
 keyram SIGNOFF OPEN, with every row met except the own row sense_offset, which is listed in
-signoff/pending. The start-up rows equal those of the earlier clean-clone runs (5abe23e, 89d7807,
-40bbf60, 417550f, 77104b2), apart from the VDDA fall during the ramp since the phased power-up
-tolerance of 417550f; the read path rows and the model rows changed with the replica column and
-the model's refit. Every bench
+signoff/pending. The margining rows changed with the divider's tracking device; the other start-up
+rows equal those of the earlier clean-clone runs (3025bf2, 417550f, 77104b2), and the read power,
+the supply's fall during the ramp and the mode-off divider current moved by under 0.2 uW, 0.02 mV
+and 1 nA, since the devices after the margin block now draw other mismatch. Every bench
 of the macro simulates the extracted array (capacitance only) with every other block as a
 schematic with junction areas. The model rows compare the real-number model with transistor
 power-ups of the same seeds.
@@ -60,16 +60,16 @@ power-ups of the same seeds.
 | function_typical | 0 bits | 0 and 0 | tt | 2 | function |
 | function | 0 bits | 0 on both seeds at every corner | all five | 2 | function |
 | access | at most 6 ns | 0.54 (ff, -40 C) to 1.40 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
-| read_power | at most 150 uW | 127.65 and 127.36 uW, 0 read errors | tt | 2 | power |
+| read_power | at most 150 uW | 127.79 and 127.48 uW, 0 read errors | tt | 2 | power |
 | ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
-| ramp_stability | at most 50 mV | at most 0.21 mV from the 10% point on (417550f; 0.17 mV on 5abe23e) | all five | 2, 4 at tt | powerup |
+| ramp_stability | at most 50 mV | at most 0.19 mV from the 10% point on | all five | 2, 4 at tt | powerup |
 | fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
 | uniqueness | 35 to 65% | 55.08 and 49.61% | tt | 2 | uniqueness |
 | reproducibility | at most 10% | 2.73 and 2.34% (1.08 and 1.32 V at 125 C) | tt, four supply and temperature corners | 2 | reproducibility |
 | margining_coverage | at least 90% | 100 and 100% (8 of 8 and 6 of 6 flipped cells flagged) | tt | 2 | reproducibility |
-| margining_flagged | at most 20% | 12.50 and 15.23% | tt | 2 | reproducibility |
+| margining_flagged | at most 20% | 15.23 and 17.97% | tt | 2 | reproducibility |
 | margining_off_bits | 0 bits | 0 and 0 | tt | 2 | reproducibility |
-| margining_off_current | at most 10 nA | 0.012 to 0.077 nA at tt, ss, sf; 1.6 to 3.6 nA at fs and ff | all five | 2, 4 at tt | powerup |
+| margining_off_current | at most 10 nA | 0.034 to 0.15 nA at tt, ss, sf; 2.1 to 4.6 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
 | model_agreement | at least 97% | 98.83, 99.22, 100, 97.66% | tt | 4 | model |
@@ -80,7 +80,7 @@ power-ups of the same seeds.
 
 Own rows of the same run: late_address_and_data 0 and 0 bits; margining_first_read_supply 1080 mV
 and margining_readout 0 errors on both seeds at 1.08 V (function_margin); model_agreement_typical
-98.83 and 99.22%; divider_off_current 0.0016 to 3.68 nA over the five corners (the margin block
+98.83 and 99.22%; divider_off_current 0.0069 to 4.50 nA over the five corners (the margin block
 alone on a settled array supply); remanence_bits 0 and 0; sense_offset 12.97 and 16.82 mV at tt,
 15.49 and 17.60 at ss, 20.77 and 25.39 at ff, 9.17 and 12.15 at sf and 23.46 and 28.54 mV at fs,
 against its 10 mV (open).
@@ -97,7 +97,7 @@ The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with
 with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
 
 The three planted faults of the macro were caught in the same run: the enable stack's gate tied
-to VDD (`tests/faults/divider_stack_gate.patch`) by divider_off_current, 16.3 nA at ff; MARGIN_EN
+to VDD (`tests/faults/divider_stack_gate.patch`) by divider_off_current, 17.1 nA at ff; MARGIN_EN
 released before WL_ALL in the sequencer (`margin_released_first.patch`) by sequencer_bench, 41
 failed checks; the BLB follower gated from PCBLB (`bitline_follower_gate.patch`), which leaves the
 DC imbalance unchanged and moves the power-up towards all ones, by model_agreement_typical, 55.47
@@ -115,8 +115,8 @@ Figures printed beside the locked ones:
 | clear residue over the process corners | powerup | 0.6 (ff) to 10.0 mV (ss), Q to QB 0.6 to 1.8 mV | ground, about 1 mV |
 | macro_diff_bits | reproducibility | 0 and 0: the top cell's power-up equals the core bench's | 0 |
 | vdda_release_pol0_mv, vdda_release_pol1_mv | reproducibility | 551 to 558 mV; the cells decide at 0.35 to 0.45 V | above the decision |
-| taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.68, 0.68, 0.66 and 0.26, 0.26, 0.22 | |
-| bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | 0.05 to 0.22%, 0.52 to 0.79%, 5.7 to 6.3% of the skew | small while the cells decide |
+| taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.61 to 0.62, 0.65, 0.65 and 0.22, 0.19 to 0.20, 0.16 to 0.17: the tracking device draws them together from the string's 0.725 and 0.15 | |
+| bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | -0.32 to 0.08%, -0.10 to 0.16%, 2.6 to 2.7% of the skew, against the unloaded divider with its tracking device | small while the cells decide |
 | vdda_at_read_mv | function | within 0.2 mV of VDD at every corner | within 30 mV of VDD |
 | split_mv | access | 254 (ss) to 336 mV (ff) at SAE; 259 to 265 mV at sf (cells without mismatch) | 150 to 300 mV at sf, -40 C, 1.08 V; 100 mV plus six offset sigmas at each corner (182 to 282 mV); with cell mismatch missed at ss |
 | replica_delay_ns | access | 0.17 (ff) to 0.43 ns (ss), RWL to DONE | |
@@ -125,10 +125,20 @@ Figures printed beside the locked ones:
 Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
 noise is absent from ngspice transients, and its share comes with the model.
 
+Margining at the other four process corners, `make margining-corners` on 967788d
+(doc/runs/margining_corners.txt, enrollment and margining at 1.2 V and 27 C on the two sign-off
+samples, 134 core-minutes for the eight runs): flagged 12.50 and 16.02% at ss, 10.94 and 15.23% at
+ff, 14.84 and 18.36% at sf and 14.45 and 16.41% at fs, with every flipped cell flagged (8 and 5,
+10 and 13, 6 and 6, 8 and 8 flips), so margining_coverage_corners and margining_flagged_corners
+are met on all eight runs. At a VDDA of 0.35 V in the polarity-0 power-ups the taps measure
+m = 0.54 to 0.55 and k = 0.27 at ff, 0.57 and 0.24 at fs, 0.65 to 0.66 and 0.20 at sf and 0.67 to
+0.68 and 0.17 at ss: the tracking device narrows them at fast NMOS. CI does not run these rows
+(signoff/pending).
+
 Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt, four rounds with the
-zero-skew share and the taps), `make sweep` on 689dd2c (doc/runs/sweep_reproducibility.txt: coverage
-100% on all eight seeds with 11.3 to 17.2% flagged, FHD at most 2.34%, masked FHD 0, the figures
-of 545eebc), `make powerup-completion` on 689dd2c (doc/runs/powerup_completion.txt: 16 of 16 ss
+zero-skew share and the taps), `make sweep` on 689dd2c, before the divider's tracking device and not rerun on it
+(doc/runs/sweep_reproducibility.txt: coverage 100% on all eight seeds with 11.3 to 17.2% flagged,
+FHD at most 2.34%, masked FHD 0, the figures of 545eebc), `make powerup-completion` on 689dd2c (doc/runs/powerup_completion.txt: 16 of 16 ss
 and sf power-ups complete), the power-ups' charge tolerance by phase (doc/runs/powerup_phases.txt), `make sensitivity` (doc/runs/sensitivity.txt: the pull-down pair decides, with
 pull-up weights of +0.18 at -40 C and -0.20 to -0.22 at 125 C and access weights under 0.004),
 `make cell-margins` (doc/runs/cell_margins.txt: read margin 166 mV at fs, 125 C, 1.32 V; write in
@@ -161,7 +171,8 @@ Every item below is listed in `signoff/pending`, which CI prints.
 
 - The noiseless drift at 125 C is 2.73 and 2.34% (7 and 6 flips) on the CI seeds and up to 2.34%
   on the sweep, against the 2% design budget per supply and temperature corner; the
-  specification's 10% is met, and margining flags every cell that flips.
+  specification's 10% is met, and margining flagged every cell that flips on every die run with
+  the present divider (the two of CI at tt and the eight of `make margining-corners`).
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
   1.8 mV apart, against the aim of ground and about 1 mV.
 - Outside the locked rows, the model's agreement is under 97% on one of the 20 runs of `make
@@ -181,8 +192,8 @@ Every item below is listed in `signoff/pending`, which CI prints.
   corner instead.
 - CI runs margining at tt only, in the locked rows. The same limits at ss, ff, sf and fs
   (margining_coverage_corners and margining_flagged_corners in `signoff/keyram_margining.toml`)
-  take eight runs of about 13 to 18 core-minutes, beyond CI's 200, and run in `make
-  margining-corners` (doc/runs/margining_corners.txt).
+  take eight runs of 14 to 19 core-minutes, beyond CI's 200, and run in `make margining-corners`
+  (doc/runs/margining_corners.txt: met on all eight runs on 967788d).
 - Run budgets (below): a powerup deck run, the remanence power-up and a whole-macro function run
   at ss and sf take more CPU time than their budgets; CI's time and total are within theirs.
 
@@ -205,6 +216,7 @@ figures below without a commit come from the clean-clone CI run of 3025bf2.
 | one whole-macro function run | 6 core-minutes | 5.2 to 5.8 at ff, fs and tt, 6.3 at sf and 6.5 to 6.6 at ss (2.0 to 2.9 the power-up, 3.2 to 3.7 the clocked part, against 4.6 to 5.3 with the full bitline swing); function_margin 5.7 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 2.5 (two runs in 301 s, `signoff sim signoff/keyram.toml power --corner tt --samples 2` on 3025bf2) |
+| one margining run (seven power-ups, outside CI) | | 13.8 to 15.0 at ff and fs, 18.7 to 19.4 at sf and ss, whose power-ups run to 3.0 us (`make margining-corners` on 967788d, with other simulations on the machine) |
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.1 over the five corners (20 runs, 2,534 s, `make model-corners` on db172dc) |
 | one sense_offset run | | 0.55 (30 runs in 985 s, `make sense-offset` on 07e5eb8) |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 27.4 minutes and 164 core-minutes (1,641 s; 9,753 s user and 59 s system CPU), of which the spec check took 24.3 minutes and the faults 2.1 |
@@ -212,6 +224,13 @@ figures below without a commit come from the clean-clone CI run of 3025bf2.
 The clean-clone run of cee8354, whose commits after 3025bf2 change text, comments, the sharing of
 the read path's bench instances and the offset share script, gave the same figures in 29.0 minutes
 and 173 core-minutes (1,740 s; 10,333 s user and 65 s system CPU).
+
+The clean-clone run of f0ee337 that gave the results above shared the machine with other
+simulations for its first 33 minutes and took 41.6 minutes and 238.8 core-minutes (2,497 s;
+14,242 s user and 90 s system CPU). Benches whose circuits the margin block does not touch took
+34 to 50% more CPU there than in the run of 3025bf2 (uniqueness 3.56 and 3.62 core-minutes against
+2.66 and 2.63, the function bench's clocked part at tt 5.2 and 5.4 against 3.2 to 3.7), so that run
+does not measure CI's cost.
 
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
