@@ -229,8 +229,11 @@ The clean-clone run of f0ee337 that gave the results above shared the machine wi
 simulations for its first 33 minutes and took 41.6 minutes and 238.8 core-minutes (2,497 s;
 14,242 s user and 90 s system CPU). Benches whose circuits the margin block does not touch took
 34 to 50% more CPU there than in the run of 3025bf2 (uniqueness 3.56 and 3.62 core-minutes against
-2.66 and 2.63, the function bench's clocked part at tt 5.2 and 5.4 against 3.2 to 3.7), so that run
-does not measure CI's cost.
+2.66 and 2.63, the function bench's clocked part at tt 5.2 and 5.4 against 3.2 to 3.7). A second
+clean-clone run of f0ee337, with the machine to itself, gave the same verdicts in 36.1 minutes and
+234.8 core-minutes (2,164 s; 14,005 s user and 82 s system CPU), over the 30-minute and
+200-core-minute aims; the cause of the higher CPU time of unchanged benches was not found, and it
+is listed in signoff/pending as budget_ci.
 
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
