@@ -835,10 +835,7 @@ def reproducibility(folder, header, netlist):
     for name in ["enrollment", *CORNERS]:
         print(f"residue_{name}_mv = {results[name][1]['residue_mv']:.4g}")
         print(f"split_{name}_mv = {results[name][1]['split_mv']:.4g}")
-    for polarity in (0, 1):
-        measured = results[f"skew_pol{polarity}"][1]
-        print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
-        print_taps(f"pol{polarity}", measured, unloaded)
+    print_skews(results, unloaded)
     print(f"divider_on_ua = {unloaded['divider_on_ua']:.4g}")
     print(f"divider_vdd_ua = {unloaded['divider_vdd_ua']:.4g}")
     print(f"track_gate_v = {unloaded['track_gate_v']:.4g}")
@@ -889,12 +886,7 @@ def margining(folder, header, netlist, process):
     """The margining figures alone, for the process corners: no remanence, mode-off or macro power-up."""
     results = run_all(folder, margining_power_ups(header, margining_stop(process)), netlist)
     print_margining(results)
-    for polarity in (0, 1):
-        measured = results[f"skew_pol{polarity}"][1]
-        print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
-        for moment in MOMENTS:
-            for tap in "mk":
-                print(f"tap_{tap}_{moment}_pol{polarity} = {measured[f'tap_{tap}_{moment}']:.4g}")
+    print_skews(results)
 
 
 def remanence_check(folder, header, netlist):
@@ -910,12 +902,22 @@ def remanence_check(folder, header, netlist):
     print(f"enrollment_core_minutes = {CPU_SECONDS['enrollment'] / 60:.3g}")
 
 
-def print_taps(prefix, measured, unloaded):
-    """Both taps against VDDA at each moment, and the bitline tap's sag in % of the skew."""
+def print_taps(prefix, measured, unloaded=None):
+    """Both taps against VDDA at each moment, and with the UNLOADED divider's taps the bitline
+    tap's sag in % of the skew."""
     for moment in MOMENTS:
         print(f"tap_m_{moment}_{prefix} = {measured[f'tap_m_{moment}']:.4g}")
         print(f"tap_k_{moment}_{prefix} = {measured[f'tap_k_{moment}']:.4g}")
-        print(f"tap_sag_{moment}_{prefix}_pct = {sag(measured, unloaded, moment):.3g}")
+        if unloaded is not None:
+            print(f"tap_sag_{moment}_{prefix}_pct = {sag(measured, unloaded, moment):.3g}")
+
+
+def print_skews(results, unloaded=None):
+    """VDDA at the WL_ALL release and the taps of each skewed power-up."""
+    for polarity in (0, 1):
+        measured = results[f"skew_pol{polarity}"][1]
+        print(f"vdda_release_pol{polarity}_mv = {measured['vdda_release_mv']:.4g}")
+        print_taps(f"pol{polarity}", measured, unloaded)
 
 
 def margin_search(folder, header, netlist, grid):

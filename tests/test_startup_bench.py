@@ -152,6 +152,20 @@ class Margining(unittest.TestCase):
         self.assertAlmostEqual(float(figures["coverage_pct"]), 100.0)
         self.assertEqual((figures["moved_pol0"], figures["moved_pol1"]), ("54", "60"))
 
+    def test_skews_print_the_sag_only_against_an_unloaded_divider(self):
+        taps = {f"tap_{tap}_{moment}": value for moment in bench.MOMENTS for tap, value in (("m", 0.6), ("k", 0.2))}
+        results = {f"skew_pol{polarity}": ([], dict(taps, vdda_release_mv=550.0)) for polarity in (0, 1)}
+        unloaded = {f"tap_k_{moment}": 0.3 for moment in bench.MOMENTS}
+        for given, sags in ((None, 0), (unloaded, 6)):
+            out = io.StringIO()
+            with contextlib.redirect_stdout(out):
+                bench.print_skews(results, given)
+            figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+            self.assertEqual(figures["vdda_release_pol1_mv"], "550")
+            self.assertEqual(figures["tap_k_450_pol0"], "0.2")
+            self.assertEqual(sum(name.startswith("tap_sag") for name in figures), sags)
+        self.assertAlmostEqual(float(figures["tap_sag_350_pol1_pct"]), 100 * 0.1 / 0.7, places=1)
+
     def test_margining_stop_by_process(self):
         self.assertEqual(bench.margining_stop("ss"), bench.SLOW_STOP)
         self.assertEqual(bench.margining_stop("sf"), bench.SLOW_STOP)
