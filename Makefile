@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 record_time = /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system, %e s wall'
 record_header = echo "Output of 'make $(1)' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(2) || echo ' with uncommitted changes in $(2)'), $$(date -u +%F):"
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners margining-dice margining-cases layout-png plots clean
 
 all: build test
 
@@ -103,16 +103,37 @@ powerup-completion:
 	  signoff sim $(CONFIG) powerup --corner ss,sf --samples 8 -j $(COMPLETION_JOBS) --out $(COMPLETION_OUT) 2>&1; } \
 	  | tee doc/runs/powerup_completion.txt
 
-# margining at the four process corners other than tt, two samples each (signoff/keyram_margining.toml);
-# MARGINING_JOBS samples at a time, each with its power-ups on KEYRAM_WORKERS cores
+# margining on the rows of signoff/keyram_margining.toml at each row's own corners: eight samples at
+# tt and two at each other process corner; MARGINING_JOBS samples at a time, each with its
+# power-ups on KEYRAM_WORKERS cores
 MARGINING_JOBS ?= 2
 MARGINING_OUT ?= build/signoff/margining_corners
 margining-corners:
 	mkdir -p doc/runs
 	{ $(call record_header,margining-corners,cells benches scripts signoff); \
 	  $(record_time) \
-	  signoff sim signoff/keyram_margining.toml margining --corner ss,ff,sf,fs --samples 2 -j $(MARGINING_JOBS) \
-	  --out $(MARGINING_OUT) 2>&1; } | tee doc/runs/margining_corners.txt
+	  signoff sim signoff/keyram_margining.toml margining -j $(MARGINING_JOBS) --out $(MARGINING_OUT) 2>&1; \
+	  } | tee doc/runs/margining_corners.txt
+
+# the same bench at tt on eight samples of another draw, MARGINING_SEED's; every row of the file
+# is then judged at tt
+MARGINING_SEED ?= 5
+MARGINING_DICE_OUT ?= build/signoff/margining_dice
+margining-dice:
+	mkdir -p doc/runs
+	{ $(call record_header,margining-dice,cells benches scripts signoff); \
+	  $(record_time) \
+	  signoff sim signoff/keyram_margining.toml margining --corner tt --seed $(MARGINING_SEED) \
+	  -j $(MARGINING_JOBS) --out $(MARGINING_DICE_OUT) 2>&1; } | tee doc/runs/margining_dice.txt
+
+# the two single-cell margining cases of signoff/keyram_margining.toml, each at its own process corner
+MARGINING_CASES_OUT ?= build/signoff/margining_cases
+margining-cases:
+	mkdir -p doc/runs
+	{ $(call record_header,margining-cases,cells benches scripts signoff tests/cases); \
+	  $(record_time) \
+	  signoff sim signoff/keyram_margining.toml margining_case_tt margining_case_ff -j 2 \
+	  --out $(MARGINING_CASES_OUT) 2>&1; } | tee doc/runs/margining_cases.txt
 
 # the remanence power-up of the reproducibility bench with the clear and with only its CLEAR pulse
 # left out, one sample at a time

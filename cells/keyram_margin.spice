@@ -23,33 +23,39 @@ xtap_comp_ip TAP_COMP TAP_COMP_B VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.
 xtap_comp_in TAP_COMP TAP_COMP_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * divider
-* The skew acts through the tapped side's access device, in weak inversion while the cells decide.
-* From taps that are fixed fractions of VDDA its pull would follow the NMOS corner, because the
-* cells decide at a lower VDDA at fast NMOS, and the tracking device below takes that back.
-* Unloaded and without the tracking device the taps sit at the length ratios, counting the enable
-* stack and bypass as 5.9 um of the bottom segment: m = 0.725, k = 0.15. The string is 6.3 kohm
-* until the detector trips, so that decided cells' read current moves the bitline tap little while
-* the others decide. Retune the flagged share by m, the corner spread by the tracking device.
-xdiv_top VDDA WLTAP VSS rppd w=2u l=13.20u b=0  $ m = 0.725
-xdiv_mid WLTAP BLTAP VSS rppd w=2u l=27.60u b=0
-xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=1.30u b=0  $ k = 0.15
+* The skew acts through both access devices of a cell, in weak inversion while the cells decide:
+* the one on the high bitline pulls its node up, the one on the tapped bitline pulls its node
+* down, and each one's threshold mismatch (23 mV sigma) scales its share. m = 0.85 with k = 0.30
+* gives the high side a larger share than m = 0.725 with k = 0.15 did, and with the tracking
+* device below a lower flagged share at tt for the same coverage on the dice run. The cells decide
+* at a lower VDDA at fast NMOS, so from fixed fractions of VDDA the pull would grow from ss to ff,
+* and the tracking device takes that back. Unloaded and without the tracking device the taps sit
+* at the length ratios, counting the enable stack and bypass as 5.9 um of the bottom segment. The
+* string is 6.3 kohm until the detector trips, so that decided cells' read current moves the
+* bitline tap little while the others decide. Retune the flagged share by k and the tracking
+* device together, the corner spread by the tracking device.
+xdiv_top VDDA WLTAP VSS rppd w=2u l=7.20u b=0  $ m = 0.85
+xdiv_mid WLTAP BLTAP VSS rppd w=2u l=26.40u b=0
+xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=8.50u b=0  $ k = 0.30
 
 * corner tracking
 * An NMOS across the middle segment, its gate at a fixed 0.4 of ENABLE (VDD in the mode), narrows
-* the gap between the taps by its own conductance. Its gate-source voltage is about 0.4 V while
-* the cells decide, near its threshold, so it conducts several times more at fast NMOS than at
-* typical and little at slow NMOS: it lowers the skew where the faster access devices raise it.
-* Same device type and channel length as the cells' pull-downs, so it follows their corner. Its
-* gate follows VDD, so margining is specified at 1.2 V and 27 C. The bias string runs from ENABLE
-* and draws nothing with the mode off.
+* the gap between the taps by its own conductance. Its gate-source voltage is about 0.35 V while
+* the cells decide, near its threshold, so it conducts far more at fast NMOS than at typical and
+* less at slow NMOS: it lowers the skew where the faster access devices raise it. At this width it
+* draws the taps together at every corner (at a VDDA of 0.35 V, m = 0.79 and k = 0.41 at tt,
+* 0.77 and 0.45 at fs, 0.75 and 0.49 at ff). Same device type and channel length as
+* the cells' pull-downs, so it follows their corner. Its gate follows VDD, so margining is
+* specified at 1.2 V and 27 C. The bias string runs from ENABLE and draws nothing with the mode off.
 xdiv_track_top ENABLE DIV_TRACK_GATE VSS rppd w=1u l=91.3u b=0  $ with the bottom 40 kohm, 30 uA
 xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=60.8u b=0  $ gate at 0.4 ENABLE
-xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=30u l=0.13u as=9p ad=9p ps=60.6u pd=60.6u  $ wide, so the string sees it at tt
+xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=105u l=0.13u as=31.5p ad=31.5p ps=210.6u pd=210.6u  $ sets the tt share against ff
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
-* Longer channels leak more here because of the halo implant. The stack is most of the bottom
-* segment, so k falls a little at fast NMOS, against the tracking device, which is sized with it.
+* Longer channels leak more here because of the halo implant. The stack is 5.9 um of the 14.4 um
+* of the bottom segment, so k falls a little at fast NMOS, against the tracking device, which is
+* sized with it.
 xdiv_en_a DIV_FOOT MARGIN_EN DIV_STACK VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ 0.7 kohm on
 xdiv_en_b DIV_STACK MARGIN_EN DIV_LIMIT VSS sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 

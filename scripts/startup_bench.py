@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Start-up benches of the keyram macro: uniqueness, reproducibility with margining and remanence,
-margining alone at a process corner, and the step check."""
+margining alone at a process corner, margining of one cell set to given device values, and the
+step check."""
 
 import argparse
 import concurrent.futures
@@ -11,6 +12,7 @@ import subprocess
 import sys
 import tempfile
 
+import cell_case
 import startup_stats as stats
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -889,6 +891,35 @@ def margining(folder, header, netlist, process):
     print_skews(results)
 
 
+def margining_case(folder, header, netlist, process, path):
+    """Margining of the one cell of the case file at PATH, its six devices set to the case's values
+    and the rest of the array as the header has it."""
+    case = cell_case.read_case(path)
+    if case["process"] != process:
+        raise BenchError(f"{path}: the case is for process {case['process']}, the run is at {process}")
+    library, models = cell_case.kit_library()
+    netlist = cell_case.apply_case(netlist, case, library, models)
+    results = run_all(folder, margining_power_ups(header, margining_stop(process)), netlist)
+    print_case(results, case["row"], case["column"])
+    print_skews(results)
+
+
+def print_case(results, row, column):
+    """The cell's value at each power-up, the supply and temperature corners at which it differs
+    from its enrollment, and whether either skewed power-up moves it (flagged)."""
+    cell = row * stats.COLUMNS + column
+    enrollment = results["enrollment"][0][cell]
+    print(f"case_enrollment = {enrollment}")
+    for name in CORNERS:
+        print(f"case_{name} = {results[name][0][cell]}")
+    for polarity in (0, 1):
+        print(f"case_skew_pol{polarity} = {results[f'skew_pol{polarity}'][0][cell]}")
+    flipped = sum(results[name][0][cell] != enrollment for name in CORNERS)
+    moved = any(results[f"skew_pol{polarity}"][0][cell] != enrollment for polarity in (0, 1))
+    print(f"case_flipped_corners = {flipped}")
+    print(f"case_flagged = {int(moved)}")
+
+
 def remanence_check(folder, header, netlist):
     """The remanence power-up with the clear and with its pulse left out, each against the enrollment."""
     nominal = header_at(header, *ENROLLMENT)
@@ -976,8 +1007,11 @@ def parse_grid(text):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["uniqueness", "reproducibility", "margining"])
+    parser.add_argument("bench", choices=["uniqueness", "reproducibility", "margining", "margining_case"])
+    parser.add_argument("case", nargs="?", help="margining_case: the case file (tests/cases/margining_cell_*.txt)")
     args = parser.parse_args()
+    if (args.bench == "margining_case") != (args.case is not None):
+        parser.error("a case file goes with margining_case, and only with it")
     try:
         folder = environment("SIGNOFF_DIR")
         header = read(environment("SIGNOFF_HEADER"))
@@ -988,6 +1022,8 @@ def main():
             remanence_check(folder, header, netlist)
         elif args.bench == "reproducibility" and os.environ.get("KEYRAM_MARGIN_GRID"):
             margin_search(folder, header, netlist, parse_grid(os.environ["KEYRAM_MARGIN_GRID"]))
+        elif args.bench == "margining_case":
+            margining_case(folder, header, netlist, os.environ.get("SIGNOFF_PROCESS"), args.case)
         elif args.bench == "margining":
             margining(folder, header, netlist, os.environ.get("SIGNOFF_PROCESS"))
         elif args.bench == "uniqueness":
@@ -997,7 +1033,7 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"power_ups = {len(SIMULATED)}")
         print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
-    except (BenchError, stats.BitsError) as error:
+    except (BenchError, stats.BitsError, cell_case.CaseError) as error:
         sys.exit(f"startup_bench: {error}")
 
 

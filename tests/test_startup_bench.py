@@ -166,6 +166,31 @@ class Margining(unittest.TestCase):
             self.assertEqual(sum(name.startswith("tap_sag") for name in figures), sags)
         self.assertAlmostEqual(float(figures["tap_sag_350_pol1_pct"]), 100 * 0.1 / 0.7, places=1)
 
+    def case_printed(self, results, row, column):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            bench.print_case(results, row, column)
+        return dict(line.split(" = ") for line in out.getvalue().splitlines())
+
+    def test_case_cell(self):
+        # cell 3 is row 0, column 3: it flips at lh and polarity 0 moves it; cell 40 (row 2,
+        # column 8) flips at hh and neither polarity moves it; cell 9 moves but never flips
+        flagged = self.case_printed(self.results(), 0, 3)
+        self.assertEqual((flagged["case_flipped_corners"], flagged["case_flagged"]), ("1", "1"))
+        self.assertEqual((flagged["case_lh"], flagged["case_hh"], flagged["case_skew_pol0"]), ("1", "0", "1"))
+        missed = self.case_printed(self.results(), 2, 8)
+        self.assertEqual((missed["case_flipped_corners"], missed["case_flagged"]), ("1", "0"))
+        steady = self.case_printed(self.results(), 0, 9)
+        self.assertEqual((steady["case_flipped_corners"], steady["case_flagged"]), ("0", "1"))
+        # row and column not swapped: row 3, column 0 is cell 48, which nothing moves
+        swapped = self.case_printed(self.results(), 3, 0)
+        self.assertEqual((swapped["case_flipped_corners"], swapped["case_flagged"]), ("0", "0"))
+
+    def test_case_at_another_process_fails(self):
+        path = os.path.join(HERE, "cases", "margining_cell_tt_r3c11.txt")
+        with self.assertRaises(bench.BenchError):
+            bench.margining_case(tempfile.gettempdir(), "", "", "ff", path)
+
     def test_margining_stop_by_process(self):
         self.assertEqual(bench.margining_stop("ss"), bench.SLOW_STOP)
         self.assertEqual(bench.margining_stop("sf"), bench.SLOW_STOP)
