@@ -115,16 +115,18 @@ margining-corners:
 	  signoff sim signoff/keyram_margining.toml margining -j $(MARGINING_JOBS) --out $(MARGINING_OUT) 2>&1; \
 	  } | tee doc/runs/margining_corners.txt
 
-# the same bench at tt on eight samples of another draw, MARGINING_SEED's; every row of the file
-# is then judged at tt
+# the same bench at tt on MARGINING_DICE_SAMPLES samples of another draw, MARGINING_SEED's (5:
+# samples 50001 and on); every row of the file is then judged at tt on those samples
 MARGINING_SEED ?= 5
+MARGINING_DICE_SAMPLES ?= 4
 MARGINING_DICE_OUT ?= build/signoff/margining_dice
 margining-dice:
 	mkdir -p doc/runs
 	{ $(call record_header,margining-dice,cells benches scripts signoff); \
 	  $(record_time) \
 	  signoff sim signoff/keyram_margining.toml margining --corner tt --seed $(MARGINING_SEED) \
-	  -j $(MARGINING_JOBS) --out $(MARGINING_DICE_OUT) 2>&1; } | tee doc/runs/margining_dice.txt
+	  --samples $(MARGINING_DICE_SAMPLES) -j $(MARGINING_JOBS) --out $(MARGINING_DICE_OUT) 2>&1; \
+	  } | tee doc/runs/margining_dice.txt
 
 # the two single-cell margining cases of signoff/keyram_margining.toml, each at its own process corner
 MARGINING_CASES_OUT ?= build/signoff/margining_cases

@@ -43,13 +43,13 @@ xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=8.50u b=0  $ k = 0.30
 * the gap between the taps by its own conductance. Its gate-source voltage is about 0.35 V while
 * the cells decide, near its threshold, so it conducts far more at fast NMOS than at typical and
 * less at slow NMOS: it lowers the skew where the faster access devices raise it. At this width it
-* draws the taps together at every corner (at a VDDA of 0.35 V, m = 0.79 and k = 0.41 at tt,
-* 0.77 and 0.45 at fs, 0.75 and 0.49 at ff). Same device type and channel length as
+* draws the taps together at every corner (at a VDDA of 0.35 V, m = 0.82 and k = 0.34 at ss,
+* 0.79 and 0.40 at tt, 0.76 and 0.47 at ff). Same device type and channel length as
 * the cells' pull-downs, so it follows their corner. Its gate follows VDD, so margining is
 * specified at 1.2 V and 27 C. The bias string runs from ENABLE and draws nothing with the mode off.
 xdiv_track_top ENABLE DIV_TRACK_GATE VSS rppd w=1u l=91.3u b=0  $ with the bottom 40 kohm, 30 uA
 xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=60.8u b=0  $ gate at 0.4 ENABLE
-xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=105u l=0.13u as=31.5p ad=31.5p ps=210.6u pd=210.6u  $ sets the tt share against ff
+xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=90u l=0.13u as=27p ad=27p ps=180.6u pd=180.6u  $ sets the tt share against ff
 
 * enable stack
 * Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
