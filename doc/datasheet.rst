@@ -157,15 +157,21 @@ column from VDDA and the other from the bitline tap through equal transmission g
 acts while the cells decide. A cell whose value differs from the normal start-up in either pass
 is flagged.
 
-The skew acts through the access device on the tapped side, in weak inversion while the cells
-decide. The cells decide at a lower VDDA at fast NMOS, so from taps that are fixed fractions of
-VDDA the skew would grow from ss to ff. An NMOS across the divider between the two taps, with its
-gate at 0.4 of VDD, conducts several times more at fast NMOS than at typical and little at slow
-NMOS, and narrows the gap between the taps where the access devices are faster. The tracking
-device's gate follows VDD, so the production test
-margins at 1.2 V and 27 C, where the figures below hold: at other supplies or temperatures the
-flagged share moves. At a VDDA of 0.35 V the taps measure m = 0.54 to 0.55 and k = 0.27 at ff and
-m = 0.67 to 0.68 and k = 0.17 at ss.
+The skew acts through both access devices of a cell, in weak inversion while the cells decide:
+the one on the high bitline pulls its node up and the one on the tapped bitline pulls its node
+down. Unloaded, the wordline tap is at m = 0.85 and the bitline tap at k = 0.30 of VDDA. The
+cells decide at a lower VDDA at fast NMOS, so from taps that are fixed fractions of VDDA the skew
+would grow from ss to ff. An NMOS across the divider between the two taps, with its gate at 0.4
+of VDD, conducts far more at fast NMOS than at typical and less at slow NMOS, and draws the taps
+together, most where the access devices are faster. The tracking device's gate follows VDD, so
+the production test margins at 1.2 V and 27 C, where the figures below hold: at other supplies or
+temperatures the flagged share moves. At a VDDA of 0.35 V the taps measure TAPS.
+
+Each access device's threshold mismatch, 23 mV sigma, scales its share of the skew by about two
+at one sigma, so a cell whose tapped access device is slow gets less of the skew. Two such cells
+that flip at 125 C, kept as cases (``tests/cases/margining_cell_tt_r3c11.txt`` at tt and
+``margining_cell_ff_r4c10.txt`` at ff), are not flagged: margining fails the rows
+margining_case_tt_flagged and margining_case_ff_flagged (``make margining-cases`` on 92d03fa).
 
 =======  ==================  ==========================  ==========================================
 Corner   Cells flagged       Flipped cells flagged       Source

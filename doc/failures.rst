@@ -247,6 +247,56 @@ within the skew. The margining bench's power-ups at ss and sf end at 3.0 us: at 
 -40 C (sample 2) a near-tie cell decided at 2.2 us with VDDA at 0.8 V, and the 2.2 us power-up
 stopped with it unsettled.
 
+Margining set near its limit, and flips whose skew a weak access device took away
+-----------------------------------------------------------------------------------
+
+The divider with m = 0.725, k = 0.15 and a 30 um tracking device flagged 12.11 to 23.44% of the
+cells on tt samples 50001 to 50004 (the margining bench's own decks, enrollment and both skewed
+power-ups at 1.2 V and 27 C), against at most 20%, and 15.23 and 17.97% on the two sign-off
+samples. At 256 cells and a share near 18% the binomial spread alone is about 2.4% of the
+cells a die, so a set point within a spread of the limit misses on some dice; the rows judged it
+on two samples. Two flipped cells went unflagged: cell (3, 11) of a tt die and cell (4, 10) of an
+ff die, now ``tests/cases/margining_cell_tt_r3c11.txt`` and ``margining_cell_ff_r4c10.txt``,
+each set on the extracted array without other mismatch by ``scripts/cell_case.py``. With both
+access devices of the cell set to their drawn size and no mismatch, cell (3, 11) still flips at
+125 C and the same divider flags it, and cell (4, 10) no longer flips. The skew passes through the
+tapped side's access device, whose threshold mismatch (23 mV sigma) scales its pull by about
+two per sigma: it was 44 mV slow at (3, 11) and 18 mV slow at (4, 10). At (4, 10) the other
+access device, 37 mV fast, lets the bitlines' leakage turn the cell at 125 C, in the very
+direction that the slow tapped device serves.
+
+Attempts, each a netlist variant of the margin block run by a script outside the project with the
+margining bench's decks (enrollment and corner power-ups once a die, both skewed power-ups a
+variant) on tt samples 1 and 50001, sample 1 at ss, ff, sf and fs, and the two cases; the
+tracking device is 30 um unless named:
+
+- m = 1 (the wordline tap on VDDA) with k = 0.50, 0.75 and 0.85: 98.8 and 99.6%, 9.0 and 9.8%,
+  and 1.2 and 3.5% at tt; at k = 0.75 100% at ff and 1.56% at ss with 3 of 8 flips flagged;
+- m = 0.90, k = 0.55: 7.4 to 10.2% at tt, 3.1% at ss with 5 of 8 flips flagged, 15.6% at ff;
+- m = 0.85, k = 0.30: 36.7 and 42.6% at tt, 28.9% at ff, 11.3% at ss, both cases flagged;
+- m = 0.85, k = 0.40 and 0.45: 15.6 to 22.3% and 9.4 to 13.7% at tt, 4.7% and 3.9% at ss with 7
+  and 5 of 8 flips flagged, 30.9% and 19.5% at fs; cell (4, 10) flagged, cell (3, 11) not;
+- m = 0.90, k = 0.45: 21.5 and 28.5% at tt;
+- m = 0.70, k = 0.15: 12.1 to 16.4% at tt, 9.8 to 12.9% elsewhere, 7 of 8 flips flagged at fs,
+  neither case flagged;
+- m = 0.85, k = 0.33, 60 um: 18.0 and 25.4% at tt, 7.8 to 19.9% elsewhere, every flip flagged,
+  cell (4, 10) flagged and cell (3, 11) not;
+- m = 0.85, k = 0.30, 90 um: 10.6 to 19.5% on six tt dice (samples 1, 2, 50001 to 50004), 7.8 to
+  13.7% elsewhere, every flip flagged, neither case flagged; m = 0.87, k = 0.33, 90 um and
+  m = 0.85, k = 0.31, 75 um: 23.4 and 22.7% on sample 50001.
+
+The divider now has m = 0.85, k = 0.30 and a 105 um tracking device, which in the same kind of
+run flagged 13.7 to 16.8% on tt samples 2, 50001 and 50003, 7.0% at ff and 11.7% at fs with every
+flip flagged, and neither case. Cell (3, 11) was flagged only at m = 1, k = 0.50 and at m = 0.85,
+k = 0.30 with 30 um, which flag 37% or more at tt. Cell (4, 10) was flagged by every divider tried
+whose high side had a larger share with at most 60 um of tracking (m of 0.85 to 1, k of 0.30 to
+0.85), and each of those missed on another die: over 20% flagged at tt or fs, or under 90% of the
+flips flagged at ss or tt. With the skew passing through access devices in weak inversion, whose
+own mismatch scales it cell by cell, no divider tried meets both limits on those two cells, and
+margining_case_tt_flagged and margining_case_ff_flagged stay listed as unmet in signoff/pending
+(``make margining-cases`` on 92d03fa: both cells flip at 1.08 and 1.32 V at 125 C and keep their
+value in both skewed power-ups).
+
 Read power above its limit after the cell grew
 ----------------------------------------------
 
