@@ -171,7 +171,7 @@ Each access device's threshold mismatch, 23 mV sigma, scales its share of the sk
 at one sigma, so a cell whose tapped access device is slow gets less of the skew. Two such cells
 that flip at 125 C, kept as cases (``tests/cases/margining_cell_tt_r3c11.txt`` at tt and
 ``margining_cell_ff_r4c10.txt`` at ff), are not flagged: margining fails the rows
-margining_case_tt_flagged and margining_case_ff_flagged (``make margining-cases`` on 92d03fa).
+margining_case_tt_flagged and margining_case_ff_flagged (``make margining-cases`` on 08b910f).
 
 =======  ==================  ==========================  ==========================================
 Corner   Cells flagged       Flipped cells flagged       Source

@@ -366,6 +366,12 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - high
      - An NMOS across the divider, gated at 0.4 VDD, tracks that corner.
      - ``make margining-corners``; tt rows in CI
+   * - M9
+     - Margining flagged up to 23% on other tt dice, and missed flips whose tapped access device
+       is slow.
+     - high
+     - m = 0.85, k = 0.30, 90 um tracking; the two such cases stay unmet.
+     - ``make margining-corners``, ``-dice``, ``-cases``
    * - P1
      - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
        little for the faults, the model and the flow.

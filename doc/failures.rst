@@ -285,16 +285,19 @@ tracking device is 30 um unless named:
   13.7% elsewhere, every flip flagged, neither case flagged; m = 0.87, k = 0.33, 90 um and
   m = 0.85, k = 0.31, 75 um: 23.4 and 22.7% on sample 50001.
 
-The divider now has m = 0.85, k = 0.30 and a 105 um tracking device, which in the same kind of
-run flagged 13.7 to 16.8% on tt samples 2, 50001 and 50003, 7.0% at ff and 11.7% at fs with every
-flip flagged, and neither case. Cell (3, 11) was flagged only at m = 1, k = 0.50 and at m = 0.85,
+A 105 um tracking device (m = 0.85, k = 0.30) flagged 13.7 to 16.8% on tt samples 2, 50001 and
+50003, 7.0% at ff and 11.7% at fs in the same kind of run, and ``make margining-corners`` on
+92d03fa then gave 7.03 to 16.41% on the sixteen dice of its rows, with every flip flagged except
+one on tt sample 1 (11.72% flagged, 7 of 8 flips), which the locked margining_coverage judges in
+CI: cell (6, 7), 1 at 27 C and 0 at 125 C, whose tapped access device is 28 mV slow. The divider
+now has the 90 um device, which flagged that cell at 13.28%. Cell (3, 11) was flagged only at m = 1, k = 0.50 and at m = 0.85,
 k = 0.30 with 30 um, which flag 37% or more at tt. Cell (4, 10) was flagged by every divider tried
 whose high side had a larger share with at most 60 um of tracking (m of 0.85 to 1, k of 0.30 to
 0.85), and each of those missed on another die: over 20% flagged at tt or fs, or under 90% of the
 flips flagged at ss or tt. With the skew passing through access devices in weak inversion, whose
 own mismatch scales it cell by cell, no divider tried meets both limits on those two cells, and
 margining_case_tt_flagged and margining_case_ff_flagged stay listed as unmet in signoff/pending
-(``make margining-cases`` on 92d03fa: both cells flip at 1.08 and 1.32 V at 125 C and keep their
+(``make margining-cases`` on 08b910f: both cells flip at 1.08 and 1.32 V at 125 C and keep their
 value in both skewed power-ups).
 
 Read power above its limit after the cell grew
