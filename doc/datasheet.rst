@@ -165,7 +165,9 @@ would grow from ss to ff. An NMOS across the divider between the two taps, with 
 of VDD, conducts far more at fast NMOS than at typical and less at slow NMOS, and draws the taps
 together, most where the access devices are faster. The tracking device's gate follows VDD, so
 the production test margins at 1.2 V and 27 C, where the figures below hold: at other supplies or
-temperatures the flagged share moves. At a VDDA of 0.35 V the taps measure TAPS.
+temperatures the flagged share moves. At a VDDA of 0.35 V the taps measure m = 0.79 to 0.80 and k = 0.40 to 0.41 at tt, m = 0.76 and
+k = 0.47 at ff and m = 0.82 to 0.83 and k = 0.34 at ss (polarity 0, ``make margining-corners`` on
+08b910f).
 
 Each access device's threshold mismatch, 23 mV sigma, scales its share of the skew by about two
 at one sigma, so a cell whose tapped access device is slow gets less of the skew. Two such cells
