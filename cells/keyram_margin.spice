@@ -52,7 +52,8 @@ xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=60.8u b=0  $ gate at 0.4 EN
 xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=90u l=0.13u as=27p ad=27p ps=180.6u pd=180.6u  $ sets the tt share against ff
 
 * enable stack
-* Two short narrow devices in series keep the off current near 3 nA at ff, 125 C.
+* Two short narrow devices in series keep the divider's off current near 6 nA at ff, 125 C,
+* with the tracking device's junctions, against 10 nA.
 * Longer channels leak more here because of the halo implant. The stack is 5.9 um of the 14.4 um
 * of the bottom segment, so k falls a little at fast NMOS, against the tracking device, which is
 * sized with it.

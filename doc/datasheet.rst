@@ -165,9 +165,9 @@ would grow from ss to ff. An NMOS across the divider between the two taps, with 
 of VDD, conducts far more at fast NMOS than at typical and less at slow NMOS, and draws the taps
 together, most where the access devices are faster. The tracking device's gate follows VDD, so
 the production test margins at 1.2 V and 27 C, where the figures below hold: at other supplies or
-temperatures the flagged share moves. At a VDDA of 0.35 V the taps measure m = 0.79 to 0.80 and k = 0.40 to 0.41 at tt, m = 0.76 and
-k = 0.47 at ff and m = 0.82 to 0.83 and k = 0.34 at ss (polarity 0, ``make margining-corners`` on
-08b910f).
+temperatures the flagged share moves. At a VDDA of 0.35 V the taps measure m = 0.79 to 0.80 and
+k = 0.40 to 0.41 at tt, m = 0.76 and k = 0.47 at ff and m = 0.82 to 0.83 and k = 0.34 at ss
+(polarity 0, ``make margining-corners`` on 08b910f).
 
 Each access device's threshold mismatch, 23 mV sigma, scales its share of the skew by about two
 at one sigma, so a cell whose tapped access device is slow gets less of the skew. Two such cells
@@ -175,25 +175,33 @@ that flip at 125 C, kept as cases (``tests/cases/margining_cell_tt_r3c11.txt`` a
 ``margining_cell_ff_r4c10.txt`` at ff), are not flagged: margining fails the rows
 margining_case_tt_flagged and margining_case_ff_flagged (``make margining-cases`` on 08b910f).
 
-=======  ==================  ==========================  ==========================================
-Corner   Cells flagged       Flipped cells flagged       Source
-=======  ==================  ==========================  ==========================================
-tt       15.23 and 17.97%    8 of 8 and 6 of 6           reproducibility bench, CI of f0ee337
-ss       12.50 and 16.02%    8 of 8 and 5 of 5           ``make margining-corners`` on 967788d
-ff       10.94 and 15.23%    10 of 10 and 13 of 13       ``make margining-corners`` on 967788d
-sf       14.84 and 18.36%    6 of 6 and 6 of 6           ``make margining-corners`` on 967788d
-fs       14.45 and 16.41%    8 of 8 and 8 of 8           ``make margining-corners`` on 967788d
-=======  ==================  ==========================  ==========================================
+=======  ===================  ==========================  ============================================
+Corner   Cells flagged        Flipped cells flagged       Source
+=======  ===================  ==========================  ============================================
+tt       13.28 to 18.75%      all, 3 to 8 a die           samples 1 to 8, ``make margining-corners``
+tt       10.55 to 19.53%      all, 1 to 8 a die           samples 50001 to 50004, ``make margining-dice``
+ss       8.98 and 12.89%      8 of 8 and 5 of 5           samples 1 and 2, ``make margining-corners``
+ff       7.81 and 12.11%      10 of 10 and 13 of 13       samples 1 and 2, ``make margining-corners``
+sf       13.67 and 16.41%     6 of 6 and 6 of 6           samples 1 and 2, ``make margining-corners``
+fs       12.89 and 16.02%     8 of 8 and 8 of 8           samples 1 and 2, ``make margining-corners``
+=======  ===================  ==========================  ============================================
 
-Each corner has the two sign-off samples. The flipped cells are those that differ from the
-enrollment at 1.08 or 1.32 V and -40 or 125 C. The flagged share moves by a fifth to a third
-between the samples at every corner, since each sample's cells serve all five corners.
+All runs are on 08b910f. The flipped cells are those that differ from the enrollment at 1.08 or
+1.32 V and -40 or 125 C. At 256 cells the flagged share of a die spreads by about 2.3% of the
+cells for the binomial draw alone (at a share of 16%), and from die to die at tt it runs from
+10.55 to 19.53%, so the set point sits near 15% at tt. The two single-cell cases are the
+exception to the coverage above (margining_case_tt_flagged and margining_case_ff_flagged,
+unmet).
 
 While VDDA is below about 0.77 V the divider string is 6.3 kohm, so that the read current of the
-cells that have already decided moves the bitline tap by under 0.2% of the skew at a VDDA of
-0.45 V. Above that a limit segment comes in series. With the mode on the divider draws 128.8 and
+cells that have already decided moves the bitline tap by under 2% of the skew at a VDDA of
+0.45 V. Above that a limit segment comes in series. With the mode on the divider draws 128.9 and
 130.5 uA from VDDA at 1.32 V, unloaded, and the tracking device's bias 30.2 uA from VDD, which puts
-its gate at 0.473 V (reproducibility bench, CI of f0ee337). After a skewed power-up the order is:
+its gate at 0.474 V (reproducibility bench, CI of a20ef81). With the mode off the divider draws
+3.0 to 6.3 nA at fs and ff, 125 C, and under 0.4 nA at the other corners (powerup bench, CI of
+a20ef81); at ff the 90 um tracking device, whose drain and source sit at VDDA with the mode off,
+came with 6.2 nA where the 30 um one gave 4.5 nA (divider bench). After a skewed power-up the
+order is:
 
 1. WL_ALL low once MID is high,
 2. then MARGIN_EN low, which turns the divider and the taps off,
@@ -338,16 +346,17 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - transistors, CI
    * - margining coverage of flipped cells
      - at least 90%
-     - 100 and 100% at tt; 100% on every sample at ss, ff, sf and fs
+     - 100% on every die run: two at tt in CI, eight more at tt and two at each other corner;
+       not met on the two single-cell cases (0 of 1 each)
      - all five, margined at 1.2 V and 27 C
-     - 2
-     - transistors; CI at tt, ``make margining-corners`` elsewhere
+     - 2; 12 at tt
+     - transistors; CI at tt, ``make margining-corners``, ``-dice`` and ``-cases``
    * - cells flagged by margining
      - at most 20%
-     - 15.23 and 17.97% at tt; 10.94 (ff) to 18.36% (sf) elsewhere
+     - 10.55 to 19.53% at tt; 7.81 (ff) to 16.41% (sf) elsewhere
      - all five, margined at 1.2 V and 27 C
-     - 2
-     - transistors; CI at tt, ``make margining-corners`` elsewhere
+     - 2; 12 at tt
+     - transistors; CI at tt, ``make margining-corners`` and ``-dice``
    * - start-up bits that differ without the margin block
      - 0
      - 0 and 0
@@ -356,7 +365,7 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - transistors, CI
    * - divider current with the mode off
      - at most 10 nA
-     - 0.012 to 0.077 nA (tt, ss, sf), 1.6 to 3.6 nA (fs, ff)
+     - 0.079 to 0.32 nA (tt, ss, sf), 3.0 to 6.3 nA (fs, ff)
      - 5 corners
      - 2, 4 at tt
      - transistors, CI

@@ -3,7 +3,8 @@
 on a mismatch draw.
 
 A case file names the process corner, the cell's row and column, and for each of its six devices
-the drawn-out width, length, threshold shift (delvto) and mobility factor (factuo):
+the width and length with their mismatch, the threshold shift (delvto) and the mobility factor
+(factuo), the four values that the kit draws for a device:
 
     process tt
     row 3

@@ -44,13 +44,12 @@ WLTAP in margining. Everything else runs from VDD.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of f0ee337, 2026-12-26 (`signoff run` on
+The figures below come from `.ci/run` on a clean clone of a20ef81, 2026-12-26 (`signoff run` on
 both configurations), at the sign-off's fixed mismatch samples: keyram_array SIGNOFF PASS, and
 keyram SIGNOFF OPEN, with every row met except the own row sense_offset, which is listed in
-signoff/pending. The margining rows changed with the divider's tracking device; the other start-up
-rows equal those of the earlier clean-clone runs (3025bf2, 417550f, 77104b2), and the read power,
-the supply's fall during the ramp and the mode-off divider current moved by under 0.2 uW, 0.02 mV
-and 1 nA, since the devices after the margin block now draw other mismatch. Every bench
+signoff/pending. The margining rows, the mode-off divider current and the supply's fall during
+the ramp (0.15 mV at most, against 0.19) changed with the divider's taps and its 90 um tracking
+device; every other row equals the clean-clone run of f0ee337. Every bench
 of the macro simulates the extracted array (capacitance only) with every other block as a
 schematic with junction areas. The model rows compare the real-number model with transistor
 power-ups of the same seeds.
@@ -62,14 +61,14 @@ power-ups of the same seeds.
 | access | at most 6 ns | 0.54 (ff, -40 C) to 1.40 ns (ss, 125 C); 15 of 15 runs complete | all five, -40, 27, 125 C | none | access |
 | read_power | at most 150 uW | 127.79 and 127.48 uW, 0 read errors | tt | 2 | power |
 | ramp | 0.5 to 2 us | 0.69 (ff) to 1.33 us (ss); 0.92 to 0.94 us at tt | all five | 2, 4 at tt | powerup |
-| ramp_stability | at most 50 mV | at most 0.19 mV from the 10% point on | all five | 2, 4 at tt | powerup |
+| ramp_stability | at most 50 mV | at most 0.15 mV from the 10% point on | all five | 2, 4 at tt | powerup |
 | fraction_ones | 35 to 65% | 50.0, 54.7, 51.2, 49.2% | tt | 4 | powerup |
 | uniqueness | 35 to 65% | 55.08 and 49.61% | tt | 2 | uniqueness |
 | reproducibility | at most 10% | 2.73 and 2.34% (1.08 and 1.32 V at 125 C) | tt, four supply and temperature corners | 2 | reproducibility |
 | margining_coverage | at least 90% | 100 and 100% (8 of 8 and 6 of 6 flipped cells flagged) | tt | 2 | reproducibility |
-| margining_flagged | at most 20% | 15.23 and 17.97% | tt | 2 | reproducibility |
+| margining_flagged | at most 20% | 13.28 and 17.19% | tt | 2 | reproducibility |
 | margining_off_bits | 0 bits | 0 and 0 | tt | 2 | reproducibility |
-| margining_off_current | at most 10 nA | 0.034 to 0.15 nA at tt, ss, sf; 2.1 to 4.6 nA at fs and ff | all five | 2, 4 at tt | powerup |
+| margining_off_current | at most 10 nA | 0.079 to 0.32 nA at tt, ss, sf; 3.0 to 6.3 nA at fs and ff | all five | 2, 4 at tt | powerup |
 | cell_noise (stretch) | at most 3 mV | 0.49 mV, estimate from `.noise` of one cell inverter cut from the extracted array | tt, 125 C | none | noise |
 | latchup_rule, wide_metal_rule | 0 | 0 and 0 | drawn array | none | rules |
 | model_agreement | at least 97% | 98.83, 99.22, 100, 97.66% | tt | 4 | model |
@@ -80,7 +79,7 @@ power-ups of the same seeds.
 
 Own rows of the same run: late_address_and_data 0 and 0 bits; margining_first_read_supply 1080 mV
 and margining_readout 0 errors on both seeds at 1.08 V (function_margin); model_agreement_typical
-98.83 and 99.22%; divider_off_current 0.0069 to 4.50 nA over the five corners (the margin block
+98.83 and 99.22%; divider_off_current 0.018 to 6.19 nA over the five corners (the margin block
 alone on a settled array supply); remanence_bits 0 and 0; sense_offset 12.97 and 16.82 mV at tt,
 15.49 and 17.60 at ss, 20.77 and 25.39 at ff, 9.17 and 12.15 at sf and 23.46 and 28.54 mV at fs,
 against its 10 mV (open).
@@ -97,7 +96,7 @@ The array alone (`signoff/keyram_array.toml`) is DRC clean and LVS matched, with
 with the dummy ring; its planted fault (substrate ties left out) is caught by LU.b.
 
 The three planted faults of the macro were caught in the same run: the enable stack's gate tied
-to VDD (`tests/faults/divider_stack_gate.patch`) by divider_off_current, 17.1 nA at ff; MARGIN_EN
+to VDD (`tests/faults/divider_stack_gate.patch`) by divider_off_current, 18.8 nA at ff; MARGIN_EN
 released before WL_ALL in the sequencer (`margin_released_first.patch`) by sequencer_bench, 41
 failed checks; the BLB follower gated from PCBLB (`bitline_follower_gate.patch`), which leaves the
 DC imbalance unchanged and moves the power-up towards all ones, by model_agreement_typical, 55.47
@@ -114,9 +113,9 @@ Figures printed beside the locked ones:
 | residue at the ramp start, -40 C / 125 C | reproducibility | 8.4 to 8.5 / 2.6 to 2.9 mV, Q to QB 1.4 to 1.5 / 1.1 to 1.3 mV | ground, about 1 mV |
 | clear residue over the process corners | powerup | 0.6 (ff) to 10.0 mV (ss), Q to QB 0.6 to 1.8 mV | ground, about 1 mV |
 | macro_diff_bits | reproducibility | 0 and 0: the top cell's power-up equals the core bench's | 0 |
-| vdda_release_pol0_mv, vdda_release_pol1_mv | reproducibility | 551 to 558 mV; the cells decide at 0.35 to 0.45 V | above the decision |
-| taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.61 to 0.62, 0.65, 0.65 and 0.22, 0.19 to 0.20, 0.16 to 0.17: the tracking device draws them together from the string's 0.725 and 0.15 | |
-| bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | -0.32 to 0.08%, -0.10 to 0.16%, 2.6 to 2.7% of the skew, against the unloaded divider with its tracking device | small while the cells decide |
+| vdda_release_pol0_mv, vdda_release_pol1_mv | reproducibility | 551 to 557 mV; the cells decide at 0.35 to 0.45 V | above the decision |
+| taps against VDDA at 0.35 V, 0.45 V, the release (m, k) | reproducibility | 0.79 to 0.80, 0.81, 0.76 to 0.77 and 0.40, 0.34 to 0.35, 0.24 to 0.25: the tracking device draws them together from the string's 0.85 and 0.30 | |
+| bitline tap sag at 0.35 V, 0.45 V, the release | reproducibility | -0.91 to 0.33%, 0.79 to 1.78%, 11.9 to 12.6% of the skew, against the unloaded divider with its tracking device | small while the cells decide |
 | vdda_at_read_mv | function | within 0.2 mV of VDD at every corner | within 30 mV of VDD |
 | split_mv | access | 254 (ss) to 336 mV (ff) at SAE; 259 to 265 mV at sf (cells without mismatch) | 150 to 300 mV at sf, -40 C, 1.08 V; 100 mV plus six offset sigmas at each corner (182 to 282 mV); with cell mismatch missed at ss |
 | replica_delay_ns | access | 0.17 (ff) to 0.43 ns (ss), RWL to DONE | |
@@ -125,18 +124,21 @@ Figures printed beside the locked ones:
 Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
 noise is absent from ngspice transients, and its share comes with the model.
 
-Margining at the other four process corners, `make margining-corners` on 967788d
-(doc/runs/margining_corners.txt, enrollment and margining at 1.2 V and 27 C on the two sign-off
-samples, 134 core-minutes for the eight runs): flagged 12.50 and 16.02% at ss, 10.94 and 15.23% at
-ff, 14.84 and 18.36% at sf and 14.45 and 16.41% at fs, with every flipped cell flagged (8 and 5,
-10 and 13, 6 and 6, 8 and 8 flips), so margining_coverage_corners and margining_flagged_corners
-are met on all eight runs. At a VDDA of 0.35 V in the polarity-0 power-ups the taps measure
-m = 0.54 to 0.55 and k = 0.27 at ff, 0.57 and 0.24 at fs, 0.65 to 0.66 and 0.20 at sf and 0.67 to
-0.68 and 0.17 at ss: the tracking device narrows them at fast NMOS. CI does not run these rows
-(signoff/pending).
+Margining on more dice, outside CI, on 08b910f (enrollment and margining at 1.2 V and 27 C on each
+die's process; the rows of `signoff/keyram_margining.toml`): `make margining-corners`
+(doc/runs/margining_corners.txt, sixteen runs, 202 core-minutes) flagged 13.28 to 18.75% of the
+cells on tt samples 1 to 8, 8.98 and 12.89% at ss, 7.81 and 12.11% at ff, 13.67 and 16.41% at sf
+and 12.89 and 16.02% at fs, and `make margining-dice` (doc/runs/margining_dice.txt) 10.55 to
+19.53% on tt samples 50001 to 50004; every flipped cell was flagged on all twenty dice (1 to 13
+flips a die), so the corner and dice rows are met. At a VDDA of 0.35 V the polarity-0 power-ups
+measure m = 0.79 to 0.80 and k = 0.40 to 0.41 at tt, 0.76 and 0.47 at ff, 0.77 to 0.78 and 0.43 to
+0.44 at fs, 0.81 and 0.37 at sf and 0.82 to 0.83 and 0.34 at ss. `make margining-cases`
+(doc/runs/margining_cases.txt): the two single-cell cases flip at both 125 C corners and are not
+flagged, so margining fails margining_case_tt_flagged and margining_case_ff_flagged. CI does not
+run these rows (signoff/pending).
 
 Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt, four rounds with the
-zero-skew share and the taps), `make sweep` on 689dd2c, before the divider's tracking device and not rerun on it
+zero-skew share and the taps), `make sweep` on 689dd2c, before the divider's tracking device and present taps, and not rerun on them
 (doc/runs/sweep_reproducibility.txt: coverage 100% on all eight seeds with 11.3 to 17.2% flagged,
 FHD at most 2.34%, masked FHD 0, the figures of 545eebc), `make powerup-completion` on 689dd2c (doc/runs/powerup_completion.txt: 16 of 16 ss
 and sf power-ups complete), the power-ups' charge tolerance by phase (doc/runs/powerup_phases.txt), `make sensitivity` (doc/runs/sensitivity.txt: the pull-down pair decides, with
@@ -171,8 +173,8 @@ Every item below is listed in `signoff/pending`, which CI prints.
 
 - The noiseless drift at 125 C is 2.73 and 2.34% (7 and 6 flips) on the CI seeds and up to 2.34%
   on the sweep, against the 2% design budget per supply and temperature corner; the
-  specification's 10% is met, and margining flagged every cell that flips on every die run with
-  the present divider (the two of CI at tt and the eight of `make margining-corners`).
+  specification's 10% is met, and margining flagged every cell that flips on the twenty dice of
+  `make margining-corners` and `make margining-dice`, but not the two single-cell cases.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
   1.8 mV apart, against the aim of ground and about 1 mV.
 - Outside the locked rows, the model's agreement is under 97% on one of the 20 runs of `make
@@ -190,10 +192,15 @@ Every item below is listed in `signoff/pending`, which CI prints.
   input pair's drains and a latch pair of four times the area were tried and missed too
   (doc/failures.rst). The split at SAE is set for 100 mV plus six of the measured sigmas at every
   corner instead.
-- CI runs margining at tt only, in the locked rows. The same limits at ss, ff, sf and fs
-  (margining_coverage_corners and margining_flagged_corners in `signoff/keyram_margining.toml`)
-  take eight runs of 14 to 19 core-minutes, beyond CI's 200, and run in `make margining-corners`
-  (doc/runs/margining_corners.txt: met on all eight runs on 967788d).
+- Margining fails margining_case_tt_flagged and margining_case_ff_flagged: two cells that flip at
+  125 C (`tests/cases/margining_cell_tt_r3c11.txt` and `margining_cell_ff_r4c10.txt`) are not
+  flagged. The skew passes through the access devices in weak inversion, and the tapped access
+  device of each is slow (44 and 18 mV), which takes most of its skew away. The dividers tried
+  that flag them flag over 20% on some die or miss flips on another (doc/failures.rst).
+- CI runs margining at tt only, on the locked rows' two samples. The rows of
+  `signoff/keyram_margining.toml` (two samples at ss, ff, sf and fs, eight at tt and the two
+  cases) take runs of 11 to 15 core-minutes, beyond CI's 200, and run in `make
+  margining-corners`, `make margining-dice` and `make margining-cases` (above).
 - Run budgets (below): a powerup deck run, the remanence power-up and a whole-macro function run
   at ss and sf take more CPU time than their budgets; CI's time and total are within theirs.
 
@@ -216,7 +223,7 @@ figures below without a commit come from the clean-clone CI run of 3025bf2.
 | one whole-macro function run | 6 core-minutes | 5.2 to 5.8 at ff, fs and tt, 6.3 at sf and 6.5 to 6.6 at ss (2.0 to 2.9 the power-up, 3.2 to 3.7 the clocked part, against 4.6 to 5.3 with the full bitline swing); function_margin 5.7 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 2.5 (two runs in 301 s, `signoff sim signoff/keyram.toml power --corner tt --samples 2` on 3025bf2) |
-| one margining run (seven power-ups, outside CI) | | 13.8 to 15.0 at ff and fs, 18.7 to 19.4 at sf and ss, whose power-ups run to 3.0 us (`make margining-corners` on 967788d, with other simulations on the machine) |
+| one margining run (seven power-ups, outside CI) | | 11.1 to 12.9 at tt, ff and fs, 13.7 at sf and 15.2 to 15.4 at ss, whose power-ups run to 3.0 us (`make margining-corners` on 08b910f, six runs at a time with the cases beside them) |
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.1 over the five corners (20 runs, 2,534 s, `make model-corners` on db172dc) |
 | one sense_offset run | | 0.55 (30 runs in 985 s, `make sense-offset` on 07e5eb8) |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 27.4 minutes and 164 core-minutes (1,641 s; 9,753 s user and 59 s system CPU), of which the spec check took 24.3 minutes and the faults 2.1 |
@@ -225,7 +232,7 @@ The clean-clone run of cee8354, whose commits after 3025bf2 change text, comment
 the read path's bench instances and the offset share script, gave the same figures in 29.0 minutes
 and 173 core-minutes (1,740 s; 10,333 s user and 65 s system CPU).
 
-The clean-clone run of f0ee337 that gave the results above shared the machine with other
+The first clean-clone run of f0ee337 shared the machine with other
 simulations for its first 33 minutes and took 41.6 minutes and 238.8 core-minutes (2,497 s;
 14,242 s user and 90 s system CPU). Benches whose circuits the margin block does not touch took
 34 to 50% more CPU there than in the run of 3025bf2 (uniqueness 3.56 and 3.62 core-minutes against
@@ -233,7 +240,10 @@ simulations for its first 33 minutes and took 41.6 minutes and 238.8 core-minute
 clean-clone run of f0ee337, with the machine to itself, gave the same verdicts in 36.1 minutes and
 234.8 core-minutes (2,164 s; 14,005 s user and 82 s system CPU), over the 30-minute and
 200-core-minute aims; the cause of the higher CPU time of unchanged benches was not found, and it
-is listed in signoff/pending as budget_ci.
+is listed in signoff/pending as budget_ci. The clean-clone run of a20ef81 that gave the results
+above, with the machine to itself, took 32.9 minutes and 214.6 core-minutes (1,977 s; 12,793 s
+user and 81 s system CPU), the uniqueness bench 3.27 and 3.24 core-minutes and the
+reproducibility bench 20.4 and 20.5.
 
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
@@ -275,6 +285,8 @@ does not score), `make sweep` (the reproducibility bench over eight more seeds),
 time at sf), `make crossings` (each block's shortest bench at the crossing corners of
 `signoff/keyram_crossings.toml`), `make flow` (the sequencer through the stock flow into
 `build/flow`), `make margining-corners` (the margining rows at ss, ff, sf and fs on the two
-sign-off samples), `make sense-offset` (the sense amplifier's offset on six samples at the five
+sign-off samples and at tt on eight), `make margining-dice` (the margining bench at tt on four
+samples of another draw), `make margining-cases` (the two single-cell margining cases), `make
+sense-offset` (the sense amplifier's offset on six samples at the five
 corners), `make sense-offset-shares` (its offset sigma with mismatch on one device group at a
 time), `make plots` (the datasheet's plots) and `make layout-png`.
