@@ -198,17 +198,18 @@ cells that have already decided moves the bitline tap by under 2% of the skew at
 0.45 V. Above that a limit segment comes in series. With the mode on the divider draws 128.9 and
 130.5 uA from VDDA at 1.32 V, unloaded, and the tracking device's bias 30.2 uA from VDD, which puts
 its gate at 0.474 V (reproducibility bench, CI of a20ef81). With the mode off the divider draws
-3.0 to 6.3 nA at fs and ff, 125 C, and under 0.4 nA at the other corners (powerup bench, CI of
-a20ef81); at ff the 90 um tracking device, whose drain and source sit at VDDA with the mode off,
-came with 6.2 nA where the 30 um one gave 4.5 nA (divider bench). After a skewed power-up the
-order is:
+3.0 to 6.3 nA at the fs and ff corners (1.32 V, 125 C) and under 0.4 nA at the others (powerup
+bench, CI of a20ef81); at ff the 90 um tracking device, whose drain and source sit at VDDA with
+the mode off, came with 6.2 nA where the 30 um one gave 4.5 nA (divider bench, CI of a20ef81 and
+of f0ee337). After a skewed power-up the order is:
 
 1. WL_ALL low once MID is high,
 2. then MARGIN_EN low, which turns the divider and the taps off,
 3. then the precharge devices restore the bitlines,
 4. then READY rises three clock cycles later, and the 16 reads follow.
 
-With MARGIN_EN low the divider draws no current and its tap devices are off.
+With MARGIN_EN low the divider's enable stack is off, so that it draws only the leakage above,
+and its tap devices are off.
 
 Margining sequencer
 ~~~~~~~~~~~~~~~~~~~

@@ -250,12 +250,12 @@ stopped with it unsettled.
 Margining set near its limit, and flips whose skew a weak access device took away
 -----------------------------------------------------------------------------------
 
-The divider with m = 0.725, k = 0.15 and a 30 um tracking device flagged 12.11 to 23.44% of the
-cells on tt samples 50001 to 50004 (the margining bench's own decks, enrollment and both skewed
-power-ups at 1.2 V and 27 C), against at most 20%, and 15.23 and 17.97% on the two sign-off
-samples. At 256 cells and a share near 18% the binomial spread alone is about 2.4% of the
-cells a die, so a set point within a spread of the limit misses on some dice; the rows judged it
-on two samples. Two flipped cells went unflagged: cell (3, 11) of a tt die and cell (4, 10) of an
+The divider with m = 0.725, k = 0.15 and a 30 um tracking device flagged 23.44% of the cells on
+tt sample 50001 (the margining bench's own decks, enrollment and both skewed power-ups at 1.2 V
+and 27 C, run by a script outside the project), against at most 20%, and 15.23 and 17.97% on the
+two sign-off samples. At 256 cells and a share near 18% the binomial spread alone is about 2.4%
+of the cells a die, so a set point within a spread of the limit misses on some dice; the rows
+judged it on two samples. Two flipped cells went unflagged: cell (3, 11) of a tt die and cell (4, 10) of an
 ff die, now ``tests/cases/margining_cell_tt_r3c11.txt`` and ``margining_cell_ff_r4c10.txt``,
 each set on the extracted array without other mismatch by ``scripts/cell_case.py``. With both
 access devices of the cell set to their drawn size and no mismatch, cell (3, 11) still flips at
