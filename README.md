@@ -243,7 +243,9 @@ clean-clone run of f0ee337, with the machine to itself, gave the same verdicts i
 is listed in signoff/pending as budget_ci. The clean-clone run of a20ef81 that gave the results
 above, with the machine to itself, took 32.9 minutes and 214.6 core-minutes (1,977 s; 12,793 s
 user and 81 s system CPU), the uniqueness bench 3.27 and 3.24 core-minutes and the
-reproducibility bench 20.4 and 20.5.
+reproducibility bench 20.4 and 20.5. A clean-clone run of d28d6f4, whose commits after a20ef81
+change text, comments and the fault patch's context lines, gave the same verdicts and figures in
+31.8 minutes and 202.6 core-minutes (1,905 s; 12,083 s user and 75 s system CPU).
 
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
