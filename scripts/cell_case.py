@@ -24,6 +24,8 @@ that the model card still sees the drawn size, as in the kit. Nothing of the kit
 import os
 import re
 
+import startup_stats as stats
+
 ROLES = ("pulldown_q", "pulldown_qb", "access_q", "access_qb", "pullup_q", "pullup_qb")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -70,8 +72,9 @@ def parse_case(text, name="case"):
                     raise CaseError(f"{where}: process {fields[1]!r} is not one of {', '.join(PROCESSES)}")
                 case[key] = fields[1]
             else:
-                if not fields[1].isdigit() or not 0 <= int(fields[1]) < 16:
-                    raise CaseError(f"{where}: {key} {fields[1]!r} is not 0 to 15")
+                size = stats.ROWS if key == "row" else stats.COLUMNS
+                if not fields[1].isdigit() or not 0 <= int(fields[1]) < size:
+                    raise CaseError(f"{where}: {key} {fields[1]!r} is not 0 to {size - 1}")
                 case[key] = int(fields[1])
         elif key in ROLES:
             if len(fields) != 5:
@@ -95,13 +98,16 @@ def parse_case(text, name="case"):
     return case
 
 
-def read_case(path):
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise CaseError(f"{path}: {error.strerror}") from None
-    return parse_case(text, path)
+
+
+def read_case(path):
+    return parse_case(read_text(path), path)
 
 
 def kit_subcircuits(library, models_folder):
@@ -188,8 +194,4 @@ def kit_library():
     if not root:
         raise CaseError("PDK_ROOT is not set")
     path = os.path.join(root, *KIT_LIBRARY)
-    try:
-        with open(path) as handle:
-            return handle.read(), os.path.dirname(path)
-    except OSError as error:
-        raise CaseError(f"{path}: {error.strerror}") from None
+    return read_text(path), os.path.dirname(path)

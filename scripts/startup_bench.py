@@ -915,9 +915,9 @@ def print_case(results, row, column):
     for polarity in (0, 1):
         print(f"case_skew_pol{polarity} = {results[f'skew_pol{polarity}'][0][cell]}")
     flipped = sum(results[name][0][cell] != enrollment for name in CORNERS)
-    moved = any(results[f"skew_pol{polarity}"][0][cell] != enrollment for polarity in (0, 1))
+    flagged = stats.flagged_cells(results["enrollment"][0], [results[f"skew_pol{polarity}"][0] for polarity in (0, 1)])
     print(f"case_flipped_corners = {flipped}")
-    print(f"case_flagged = {int(moved)}")
+    print(f"case_flagged = {int(cell in flagged)}")
 
 
 def remanence_check(folder, header, netlist):
