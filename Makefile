@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 record_time = /usr/bin/time -f 'CPU time of the runs: %U s user, %S s system, %e s wall'
 record_header = echo "Output of 'make $(1)' on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(2) || echo ' with uncommitted changes in $(2)'), $$(date -u +%F):"
 
-.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners margining-dice margining-cases layout-png plots clean
+.PHONY: all build test sim flow check sweep crossings step-check powerup-completion remanence margin-search sensitivity cell-margins model-train model-corners read-after-write sense-offset sense-offset-shares margining-corners margining-dice margining-draw margining-cases layout-png plots clean
 
 all: build test
 
@@ -127,6 +127,16 @@ margining-dice:
 	  signoff sim signoff/keyram_margining.toml margining --corner tt --seed $(MARGINING_SEED) \
 	  --samples $(MARGINING_DICE_SAMPLES) -j $(MARGINING_JOBS) --out $(MARGINING_DICE_OUT) 2>&1; \
 	  } | tee doc/runs/margining_dice.txt
+
+# the margining_draw rows of signoff/keyram_margining.toml at tt on samples 210001 and 210002, a
+# draw whose first die flagged over 20% of its cells
+MARGINING_DRAW_OUT ?= build/signoff/margining_draw
+margining-draw:
+	mkdir -p doc/runs
+	{ $(call record_header,margining-draw,cells benches scripts signoff); \
+	  $(record_time) \
+	  signoff sim signoff/keyram_margining.toml margining_draw --corner tt --seed 21 --samples 2 \
+	  -j 2 --out $(MARGINING_DRAW_OUT) 2>&1; } | tee doc/runs/margining_draw.txt
 
 # the two single-cell margining cases of signoff/keyram_margining.toml, each at its own process corner
 MARGINING_CASES_OUT ?= build/signoff/margining_cases

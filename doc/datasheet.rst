@@ -465,5 +465,6 @@ The noiseless drift at 125 C is 2.73 and 2.34% on the CI seeds against the 2% de
 supply and temperature corner, within the specification's 10%. The clear leaves the cell nodes up
 to 10 mV below ground against the aim of ground. The model agrees with the transistors on at
 least 97% of bits at every corner except on one sample at ff, 96.09%. The run budgets and CI's
-time are above their aims (README, Run budgets). The column periphery is not drawn, and the read
-path has no replica timing. Each item is listed in ``signoff/pending`` with its best figure.
+time are above their aims (README, Run budgets). The column periphery is not drawn. Margining fails
+margining_case_tt_flagged and margining_case_ff_flagged: the two single-cell cases flip at 125 C
+and are not flagged (Margining). Each item is listed in ``signoff/pending`` with its best figure.
