@@ -184,14 +184,21 @@ ss       8.98 and 12.89%      8 of 8 and 5 of 5           samples 1 and 2, ``mak
 ff       7.81 and 12.11%      10 of 10 and 13 of 13       samples 1 and 2, ``make margining-corners``
 sf       13.67 and 16.41%     6 of 6 and 6 of 6           samples 1 and 2, ``make margining-corners``
 fs       12.89 and 16.02%     8 of 8 and 8 of 8           samples 1 and 2, ``make margining-corners``
+tt       20.31 and 14.84%     7 of 7 and 8 of 8           samples 210001 and 210002, ``make margining-draw``
 =======  ===================  ==========================  ============================================
 
-All runs are on 08b910f. The flipped cells are those that differ from the enrollment at 1.08 or
-1.32 V and -40 or 125 C. At 256 cells the flagged share of a die spreads by about 2.3% of the
-cells for the binomial draw alone (at a share of 16%), and from die to die at tt it runs from
-10.55 to 19.53%, so the set point sits near 15% at tt. The two single-cell cases are the
-exception to the coverage above (margining_case_tt_flagged and margining_case_ff_flagged,
-unmet).
+The runs are on 08b910f, the last row on 92b9e5c, with the same margin block. The flipped cells
+are those that differ from the enrollment at 1.08 or 1.32 V and -40 or 125 C. At 256 cells the
+flagged share of a die spreads by about 2.3% of the cells for the binomial draw alone (at a share
+of 16%), and from die to die at tt it runs from 10.55 to 20.31%: the set point sits near 15% at
+tt, about two spreads under the limit.
+
+Margining flags over 20% of the cells on some tt dice: sample 210001 flags 20.31% (52 cells, where
+20% allows 51), so the row margining_flagged_draw is not met. The set point can come down by about
+1% of the cells at most: tt sample 1, which CI runs, has a flip, cell (6, 7), that the divider
+flags only up to k = 0.32, and every divider tried that flagged fewer cells on that die left it
+unflagged (doc/failures.rst). The two single-cell cases are the other exception to the limits
+(margining_case_tt_flagged and margining_case_ff_flagged, unmet).
 
 While VDDA is below about 0.77 V the divider string is 6.3 kohm, so that the read current of the
 cells that have already decided moves the bitline tap by under 2% of the skew at a VDDA of
@@ -347,17 +354,17 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
      - transistors, CI
    * - margining coverage of flipped cells
      - at least 90%
-     - 100% on every die run: two at tt in CI, eight more at tt and two at each other corner;
+     - 100% on every die run: two at tt in CI, twelve more at tt and two at each other corner;
        not met on the two single-cell cases (0 of 1 each)
      - all five, margined at 1.2 V and 27 C
-     - 2; 12 at tt
-     - transistors; CI at tt, ``make margining-corners``, ``-dice`` and ``-cases``
+     - 2; 14 at tt
+     - transistors; CI at tt, ``make margining-corners``, ``-dice``, ``-draw`` and ``-cases``
    * - cells flagged by margining
      - at most 20%
-     - 10.55 to 19.53% at tt; 7.81 (ff) to 16.41% (sf) elsewhere
+     - not met: over 20% on some tt dice, 10.55 to 20.31% at tt; 7.81 (ff) to 16.41% (sf) elsewhere
      - all five, margined at 1.2 V and 27 C
-     - 2; 12 at tt
-     - transistors; CI at tt, ``make margining-corners`` and ``-dice``
+     - 2; 14 at tt
+     - transistors; CI at tt, ``make margining-corners``, ``-dice`` and ``-draw``
    * - start-up bits that differ without the margin block
      - 0
      - 0 and 0
@@ -467,4 +474,5 @@ to 10 mV below ground against the aim of ground. The model agrees with the trans
 least 97% of bits at every corner except on one sample at ff, 96.09%. The run budgets and CI's
 time are above their aims (README, Run budgets). The column periphery is not drawn. Margining fails
 margining_case_tt_flagged and margining_case_ff_flagged: the two single-cell cases flip at 125 C
-and are not flagged (Margining). Each item is listed in ``signoff/pending`` with its best figure.
+and are not flagged, and it flags over 20% of the cells on some tt dice, 20.31% on sample 210001
+(Margining). Each item is listed in ``signoff/pending`` with its best figure.

@@ -372,6 +372,11 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - high
      - m = 0.85, k = 0.30, 90 um tracking; the two such cases stay unmet.
      - ``make margining-corners``, ``-dice``, ``-cases``
+   * - M10
+     - Margining flagged 20.31% on tt sample 210001.
+     - medium
+     - Unchanged: a lower set point leaves a flip of tt sample 1 unflagged; listed unmet.
+     - ``make margining-draw``; three attempts in doc/failures.rst
    * - P1
      - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
        little for the faults, the model and the flow.

@@ -300,6 +300,44 @@ margining_case_tt_flagged and margining_case_ff_flagged stay listed as unmet in 
 (``make margining-cases`` on 08b910f: both cells flip at 1.08 and 1.32 V at 125 C and keep their
 value in both skewed power-ups).
 
+Margining over 20% of the cells on some tt dice
+-----------------------------------------------
+
+The margining bench's decks at tt (enrollment and both skewed power-ups, run by a script outside
+the project) on 31 dice of other draws, samples 80001 to 230001 (the first two of seeds 8 to 22
+and the first of seed 23), flagged 10.94 to 20.31% of the cells, 15.61% on average with a spread
+of 2.20% from die to die. Sample 210001 flagged 52 cells (28 moved by polarity 0, 24 by polarity
+1), where 20% allows 51; ``make margining-draw`` on 92b9e5c runs it with sample 210002 as the rows
+margining_flagged_draw and margining_coverage_draw (doc/runs/margining_draw.txt: 20.31 and 14.84%, with 7 of 7 and 8 of 8 flips flagged).
+The set point at tt sits about two spreads under the limit, and at 256 cells the binomial draw
+alone spreads a die's share by about 2.3% of the cells, so about two dice in a hundred pass 20%.
+How far the set point can come down is bounded by tt sample 1, the locked margining_coverage's
+sample: of its eight flips, (6, 7) (1 at 27 C, 0 at 125 C, its tapped access device 28 mV slow)
+is the last that each divider below flags.
+
+Attempts, each a netlist variant of the margin block with the 90 um tracking device, m and k the
+unloaded length ratios, the corner power-ups once a die and both skewed power-ups a variant, run by
+the same script:
+
+1. A lower set point, m = 0.85 with k = 0.32, 0.33 and 0.34 (now 0.30): k = 0.33 and 0.34 leave
+   (6, 7) of sample 1 unflagged, 7 of 8 flips (87.5%). k = 0.32 flags it with the same 34 cells as
+   now and brings sample 210001 to 49 cells (19.14%) with its seven flips flagged; on eleven tt
+   dice it flags 0 to 5 cells fewer, 2.9 on average, and at ss samples 1 and 2 7.81 and 10.55%
+   with every flip flagged. Not kept: the mean falls by about 1% of the cells, so at the measured
+   spread still about one die in a hundred passes 20%, and the locked sample's flip (6, 7) then
+   sits at its edge, lost at k = 0.33; its coverage was run only at tt on samples 1 and 210001 and
+   at ss on samples 1 and 2.
+2. More of the skew through the high bitline's access device, m = 0.90 with k = 0.60, 0.55, 0.50,
+   0.45 and 0.40, on sample 1: 4.69, 5.47, 8.20, 12.50 and 18.36% flagged. Down to k = 0.45 each
+   flags seven of the eight flips and leaves (6, 7) unflagged (87.5%); k = 0.40 flags all eight,
+   at 18.36% against the present 13.28% on that die.
+3. Less common mode on the wordlines, m = 0.80 with k = 0.30, on sample 1: 6.64% flagged, (6, 7)
+   unflagged (87.5%).
+
+No divider tried flags all of sample 1's flips at a lower share than the present one, so the set
+point cannot come down by the two points or more that room under 20% would take. The divider is
+unchanged, and margining_flagged_draw is listed in signoff/pending as unmet.
+
 Read power above its limit after the cell grew
 ----------------------------------------------
 

@@ -134,8 +134,10 @@ flips a die), so the corner and dice rows are met. At a VDDA of 0.35 V the polar
 measure m = 0.79 to 0.80 and k = 0.40 to 0.41 at tt, 0.76 and 0.47 at ff, 0.77 to 0.78 and 0.43 to
 0.44 at fs, 0.81 and 0.37 at sf and 0.82 to 0.83 and 0.34 at ss. `make margining-cases`
 (doc/runs/margining_cases.txt): the two single-cell cases flip at both 125 C corners and are not
-flagged, so margining fails margining_case_tt_flagged and margining_case_ff_flagged. CI does not
-run these rows (signoff/pending).
+flagged, so margining fails margining_case_tt_flagged and margining_case_ff_flagged. `make
+margining-draw` on 92b9e5c (doc/runs/margining_draw.txt, the same margin block) flagged 20.31% of
+the cells on tt sample 210001 and 14.84% on 210002, with 7 of 7 and 8 of 8 flips flagged, so
+margining fails margining_flagged_draw. CI does not run these rows (signoff/pending).
 
 Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt, four rounds with the
 zero-skew share and the taps), `make sweep` on 689dd2c, before the divider's tracking device and present taps, and not rerun on them
@@ -173,8 +175,9 @@ Every item below is listed in `signoff/pending`, which CI prints.
 
 - The noiseless drift at 125 C is 2.73 and 2.34% (7 and 6 flips) on the CI seeds and up to 2.34%
   on the sweep, against the 2% design budget per supply and temperature corner; the
-  specification's 10% is met, and margining flagged every cell that flips on the twenty dice of
-  `make margining-corners` and `make margining-dice`, but not the two single-cell cases.
+  specification's 10% is met, and margining flagged every cell that flips on the twenty-two dice
+  of `make margining-corners`, `make margining-dice` and `make margining-draw`, but not the two
+  single-cell cases.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
   1.8 mV apart, against the aim of ground and about 1 mV.
 - Outside the locked rows, the model's agreement is under 97% on one of the 20 runs of `make
@@ -197,12 +200,18 @@ Every item below is listed in `signoff/pending`, which CI prints.
   flagged. The skew passes through the access devices in weak inversion, and the tapped access
   device of each is slow (44 and 18 mV), which takes most of its skew away. The dividers tried
   that flag them flag over 20% on some die or miss flips on another (doc/failures.rst).
+- Margining flags over 20% of the cells on some tt dice: 20.31% (52 cells, where 20% allows 51) on
+  tt sample 210001 (`make margining-draw`, row margining_flagged_draw). The set point sits near
+  15% at tt, about two die-to-die spreads under the limit, and can come down by about 1% of the
+  cells at most before tt sample 1, which CI runs, loses a flip; three attempts are recorded in
+  doc/failures.rst.
 - CI runs margining at tt only, on the locked rows' two samples. The rows of
-  `signoff/keyram_margining.toml` (two samples at ss, ff, sf and fs, eight at tt and the two
-  cases) take runs of 11 to 15 core-minutes, beyond CI's 200, and run in `make
-  margining-corners`, `make margining-dice` and `make margining-cases` (above).
+  `signoff/keyram_margining.toml` (two samples at ss, ff, sf and fs, eight at tt, two on the draw
+  of `make margining-draw` and the two cases) take runs of 11 to 15 core-minutes, beyond CI's
+  200, and run in `make margining-corners`, `make margining-dice`, `make margining-draw` and
+  `make margining-cases` (above).
 - Run budgets (below): a powerup deck run, the remanence power-up and a whole-macro function run
-  at ss and sf take more CPU time than their budgets; CI's time and total are within theirs.
+  at ss and sf take more CPU time than their budgets, and CI's time and total are over their aims.
 
 Recorded outside CI and met: `make crossings` (doc/runs/crossings.txt), every row at slow and
 cold, fast and hot at 1.08 V, and each process extreme with the other extreme of the passives;
@@ -288,7 +297,8 @@ time at sf), `make crossings` (each block's shortest bench at the crossing corne
 `signoff/keyram_crossings.toml`), `make flow` (the sequencer through the stock flow into
 `build/flow`), `make margining-corners` (the margining rows at ss, ff, sf and fs on the two
 sign-off samples and at tt on eight), `make margining-dice` (the margining bench at tt on four
-samples of another draw), `make margining-cases` (the two single-cell margining cases), `make
+samples of another draw), `make margining-draw` (the margining bench at tt on the two samples of
+a draw with a die over 20%), `make margining-cases` (the two single-cell margining cases), `make
 sense-offset` (the sense amplifier's offset on six samples at the five
 corners), `make sense-offset-shares` (its offset sigma with mismatch on one device group at a
 time), `make plots` (the datasheet's plots) and `make layout-png`.
