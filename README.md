@@ -254,13 +254,13 @@ above, with the machine to itself, took 32.9 minutes and 214.6 core-minutes (1,9
 user and 81 s system CPU), the uniqueness bench 3.27 and 3.24 core-minutes and the
 reproducibility bench 20.4 and 20.5. A clean-clone run of d28d6f4, whose commits after a20ef81
 change text, comments and the fault patch's context lines, gave the same verdicts and figures in
-31.8 minutes and 202.6 core-minutes (1,905 s; 12,083 s user and 75 s system CPU). A clean-clone
-run of f463ab0, whose commits after d28d6f4 change text, records and the margining file outside
-CI, gave the same verdicts and figures in 58.8 minutes and 378.5 core-minutes (3,526 s; 22,591 s
-user and 119 s system CPU) on a machine where every simulation took about twice the CPU time (the
-reproducibility bench's enrollment 4.02 and 4.09 core-minutes against 1.55 and 1.57; the margining bench's
-enrollment deck alone on the idle machine 3.33); on two cores at that speed CI would pass its 120-minute
-limit (budget_ci).
+31.8 minutes and 202.6 core-minutes (1,905 s; 12,083 s user and 75 s system CPU). A clean-clone run
+of f463ab0, whose commits after d28d6f4 change text, records and the margining file outside CI,
+gave the same verdicts and figures in 58.8 minutes and 378.5 core-minutes (3,526 s; 22,591 s user
+and 119 s system CPU) on a machine where every simulation took about twice the CPU time (the
+reproducibility bench's enrollment 4.02 and 4.09 core-minutes against 1.55 and 1.57; the margining
+bench's enrollment deck alone on the idle machine 3.33); on two cores at that speed CI would pass
+its 120-minute limit (budget_ci).
 
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
