@@ -256,7 +256,8 @@ reproducibility bench 20.4 and 20.5. A clean-clone run of d28d6f4, whose commits
 change text, comments and the fault patch's context lines, gave the same verdicts and figures in
 31.8 minutes and 202.6 core-minutes (1,905 s; 12,083 s user and 75 s system CPU). A clean-clone run
 of f463ab0, whose commits after d28d6f4 change text, records and the margining file outside CI,
-gave the same verdicts and figures in 58.8 minutes and 378.5 core-minutes (3,526 s; 22,591 s user
+gave the same verdicts, and the figures compared (reproducibility, uniqueness, function,
+ramp_stability, remanence_bits and the margining rows) equal, in 58.8 minutes and 378.5 core-minutes (3,526 s; 22,591 s user
 and 119 s system CPU) on a machine where every simulation took about twice the CPU time (the
 reproducibility bench's enrollment 4.02 and 4.09 core-minutes against 1.55 and 1.57; the margining
 bench's enrollment deck alone on the idle machine 3.33); on two cores at that speed CI would pass
