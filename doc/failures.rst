@@ -296,9 +296,10 @@ whose high side had a larger share with at most 60 um of tracking (m of 0.85 to 
 0.85), and each of those missed on another die: over 20% flagged at tt or fs, or under 90% of the
 flips flagged at ss or tt. With the skew passing through access devices in weak inversion, whose
 own mismatch scales it cell by cell, no divider tried meets both limits on those two cells, and
-margining_case_tt_flagged and margining_case_ff_flagged stay listed as unmet in signoff/pending
+margining_case_tt_flagged and margining_case_ff_flagged were listed as unmet in signoff/pending
 (``make margining-cases`` on 08b910f: both cells flip at 1.08 and 1.32 V at 125 C and keep their
-value in both skewed power-ups).
+value in both skewed power-ups). Cell (4, 10) is flagged since the tracking device was moved above
+its threshold (below); cell (3, 11) is still unflagged.
 
 Margining over 20% of the cells on some tt dice
 -----------------------------------------------
@@ -334,9 +335,60 @@ the same script:
 3. Less common mode on the wordlines, m = 0.80 with k = 0.30, on sample 1: 6.64% flagged, (6, 7)
    unflagged (87.5%).
 
-No divider tried flags all of sample 1's flips at a lower share than the present one, so the set
-point cannot come down by the two points or more that room under 20% would take. The divider is
-unchanged, and margining_flagged_draw is listed in signoff/pending as unmet.
+No divider tried flags all of sample 1's flips at a lower share than the one of then, so with
+that tracking device the set point could not come down by the two points or more that room under
+20% would take, and margining_flagged_draw was listed as unmet. The next entry lowers it by
+changing the tracking device.
+
+Corner tracking near its threshold: too little skew at ff, too much at tt
+-------------------------------------------------------------------------
+
+With the 90 um tracking device gated at 0.4 of ENABLE, cell (4, 10) of the ff case
+(``tests/cases/margining_cell_ff_r4c10.txt``, its tapped access device 18 mV slow) flipped at
+125 C and was not flagged (``make margining-cases`` on 08b910f), and tt sample 210001 flagged 52
+cells, where 20% allows 51 (``make margining-draw`` on 92b9e5c). Its gate-source voltage, about
+0.35 V while the cells decide, sits near its threshold, so its conductance grows from tt to ff
+exponentially, by more than the access devices' drive: ff flagged the fewest cells of the five
+corners (7.81 and 12.11%), and a cell whose share of the skew its slow tapped device cuts was left
+out, while at tt the set point had to stay high for the slow flips there. At fast NMOS the cells
+decide at a lower VDDA (the median cell split by 50 mV at 0.32 V at ff and 0.39 V at tt in
+"Margining strength followed the NMOS corner"), and at 0.30 V this device took the unloaded
+bitline tap to 0.52 of VDDA at ff against 0.43 at tt.
+
+Variants of the tracking device, each run with the margining bench's decks (the enrollment and
+corner power-ups once a die, both skewed power-ups a variant) by a script outside the project on
+tt samples 1 and 210001 and the ff case, and the later ones on samples 1 and 2 at ss, ff and fs;
+the divider string stays at m = 0.85 unless k is named:
+
+1. Gate at 0.5 of ENABLE, 14 um, k = 0.32: 49 cells on sample 210001 and every flip of tt sample
+   1 flagged, but cell (4, 10) unflagged.
+2. Gate at 0.6, 3.5 um, k = 0.31: cell (4, 10) flagged, 52 cells on sample 210001.
+3. Gate at 0.7, 1.5 um, k = 0.31: cell (4, 10) flagged, 40 cells on sample 210001, but (6, 7) of
+   tt sample 1 unflagged (7 of 8 flips).
+4. Gate at 0.7, 1.5 um, k = 0.30 (79c120e): 32 cells on tt sample 1 and 46 on 210001 with every
+   flip flagged; ``make margining-cases`` flagged cell (4, 10) and ``make margining-draw`` 17.97
+   and 11.72% with every flip flagged, but ``make margining-corners``, stopped after its runs at
+   ss, ff, sf and fs, left cell (12, 5) of ss sample 1 unflagged (7 of 8 flips at 5.08% flagged)
+   and flagged 16.80 and 17.97% at ff. In strong inversion the device tracks the corner too
+   little: the unloaded bitline tap at 0.35 V rose to 0.38 of VDDA at ss (was 0.34). Reverted
+   (6b80d25).
+5. A 150 um device at 0.4 of ENABLE behind a 10 um rppd segment (2.6 kohm), whose conductance the
+   resistor caps at ff: tt samples 1 and 210001 29 and 41 cells and ss sample 1 7.81%, every flip
+   flagged, cell (4, 10) flagged, but ff samples 1 and 2 24.22 and 25.00%: at a VDDA of 0.30 V
+   the tap sat at 0.44 of VDDA at ff.
+6. Gate at 0.6 of ENABLE, 4 um, k = 0.30, now in the circuit: 33 cells on tt sample 1 and 47 on
+   210001 (18.36%), 6.25 and 9.38% at ss, 12.89 and 15.62% at ff, 15.23 and 16.80% at fs and
+   13.28% at sf sample 2, every flip flagged, and cell (4, 10) moved by polarity 0. Unloaded, at
+   a VDDA of 0.35 V, the taps sit at m = 0.81 and k = 0.37 at ss, 0.79 and 0.41 at tt and 0.78
+   and 0.46 at ff.
+
+``make margining-corners`` on d2eac36 then flagged 12.89 to 18.75% on tt samples 1 to 8, 6.25 and
+9.38% at ss, 12.89 and 15.62% at ff, 9.38 and 13.28% at sf and 15.23 and 16.80% at fs, ``make
+margining-dice`` 9.77 to 16.80% on tt samples 50001 to 50004 and ``make margining-draw`` 18.36 and
+13.67% on samples 210001 and 210002, with every flip flagged on all twenty-two dice; ``make
+margining-cases`` flags cell (4, 10) and not cell (3, 11). Over the fourteen tt dice the share is
+14.70% on average with a spread of 2.59% (the 90 um device gave 15.61% over 31 other tt dice), so
+the set point still sits about two spreads under 20%; those 31 dice were not run on this device.
 
 Read power above its limit after the cell grew
 ----------------------------------------------
