@@ -44,7 +44,7 @@ xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=8.50u b=0  $ k = 0.30
 * the cells decide, above its threshold, so it conducts more at fast NMOS than at typical and less
 * at slow NMOS, by less than a device near its threshold would: it lowers the skew where the
 * faster access devices raise it and leaves enough at ff for cells with a slow tapped access
-* device, while at ss it still leaves more skew than at tt. At this width it draws the taps
+* device, while the taps at ss stay further apart than at tt. At this width it draws the taps
 * together at every corner (at a VDDA of 0.35 V, m = 0.81 and k = 0.37 at ss, 0.79 and 0.41 at
 * tt, 0.78 and 0.46 at ff). Same device type and channel length as the cells' pull-downs, so it
 * follows their corner. Its gate follows VDD, so margining is specified at 1.2 V and 27 C. The
