@@ -39,21 +39,23 @@ xdiv_mid WLTAP BLTAP VSS rppd w=2u l=26.40u b=0
 xdiv_bottom BLTAP DIV_FOOT VSS rppd w=2u l=8.50u b=0  $ k = 0.30
 
 * corner tracking
-* An NMOS across the middle segment, its gate at a fixed 0.4 of ENABLE (VDD in the mode), narrows
-* the gap between the taps by its own conductance. Its gate-source voltage is about 0.35 V while
-* the cells decide, near its threshold, so it conducts far more at fast NMOS than at typical and
-* less at slow NMOS: it lowers the skew where the faster access devices raise it. At this width it
-* draws the taps together at every corner (at a VDDA of 0.35 V, m = 0.82 and k = 0.34 at ss,
-* 0.79 and 0.40 at tt, 0.76 and 0.47 at ff). Same device type and channel length as
-* the cells' pull-downs, so it follows their corner. Its gate follows VDD, so margining is
-* specified at 1.2 V and 27 C. The bias string runs from ENABLE and draws nothing with the mode off.
-xdiv_track_top ENABLE DIV_TRACK_GATE VSS rppd w=1u l=91.3u b=0  $ with the bottom 40 kohm, 30 uA
-xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=60.8u b=0  $ gate at 0.4 ENABLE
-xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=90u l=0.13u as=27p ad=27p ps=180.6u pd=180.6u  $ sets the tt share against ff
+* An NMOS across the middle segment, its gate at a fixed 0.6 of ENABLE (VDD in the mode), narrows
+* the gap between the taps by its own conductance. Its gate-source voltage is about 0.6 V while
+* the cells decide, above its threshold, so it conducts more at fast NMOS than at typical and less
+* at slow NMOS, by less than a device near its threshold would: it lowers the skew where the
+* faster access devices raise it and leaves enough at ff for cells with a slow tapped access
+* device, while the taps at ss stay further apart than at tt. At this width it draws the taps
+* together at every corner (at a VDDA of 0.35 V, m = 0.81 and k = 0.37 at ss, 0.79 and 0.41 at
+* tt, 0.78 and 0.46 at ff). Same device type and channel length as the cells' pull-downs, so it
+* follows their corner. Its gate follows VDD, so margining is specified at 1.2 V and 27 C. The
+* bias string runs from ENABLE and draws nothing with the mode off.
+xdiv_track_top ENABLE DIV_TRACK_GATE VSS rppd w=1u l=60.84u b=0  $ string 40 kohm, 30 uA
+xdiv_track_bottom DIV_TRACK_GATE VSS VSS rppd w=1u l=91.26u b=0  $ gate at 0.6 ENABLE
+xdiv_track WLTAP DIV_TRACK_GATE BLTAP VSS sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ sets the tt share against ff and ss
 
 * enable stack
-* Two short narrow devices in series keep the divider's off current near 6 nA at ff, 125 C,
-* with the tracking device's junctions, against 10 nA.
+* Two short narrow devices in series keep the divider's off current near 4 nA at ff, 125 C,
+* against 10 nA; one device alone lets through about 16 nA.
 * Longer channels leak more here because of the halo implant. The stack is 5.9 um of the 14.4 um
 * of the bottom segment, so k falls a little at fast NMOS, against the tracking device, which is
 * sized with it.

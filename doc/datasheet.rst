@@ -161,54 +161,48 @@ The skew acts through both access devices of a cell, in weak inversion while the
 the one on the high bitline pulls its node up and the one on the tapped bitline pulls its node
 down. Unloaded, the wordline tap is at m = 0.85 and the bitline tap at k = 0.30 of VDDA. The
 cells decide at a lower VDDA at fast NMOS, so from taps that are fixed fractions of VDDA the skew
-would grow from ss to ff. An NMOS across the divider between the two taps, with its gate at 0.4
-of VDD, conducts far more at fast NMOS than at typical and less at slow NMOS, and draws the taps
-together, most where the access devices are faster. The tracking device's gate follows VDD, so
-the production test margins at 1.2 V and 27 C, where the figures below hold: at other supplies or
-temperatures the flagged share moves. At a VDDA of 0.35 V the taps measure m = 0.79 to 0.80 and
-k = 0.40 to 0.41 at tt, m = 0.76 and k = 0.47 at ff and m = 0.82 to 0.83 and k = 0.34 at ss
-(polarity 0, ``make margining-corners`` on 08b910f).
+would grow from ss to ff. An NMOS across the divider between the two taps, 4 um wide with its
+gate at 0.6 of VDD, conducts more at fast NMOS than at typical and less at slow NMOS, and draws
+the taps together, most where the access devices are faster. It works above its threshold, so
+that it takes back the growth of the skew at ff without taking away what a cell with a slow
+tapped access device needs there, while the taps at ss stay further apart than at tt. The tracking
+device's gate follows VDD, so the production test margins at 1.2 V and 27 C, where the figures
+below hold: at other supplies or temperatures the flagged share moves. At a VDDA of 0.35 V the
+taps measure m = 0.79 to 0.80 and k = 0.40 to 0.42 at tt, m = 0.77 and k = 0.45 at ff, m = 0.78 and k = 0.43 to 0.44 at fs, m = 0.80 and k = 0.39 at sf and m = 0.81 and k = 0.37 at ss (polarity 0, ``make margining-corners`` on d2eac36).
 
 Each access device's threshold mismatch, 23 mV sigma, scales its share of the skew by about two
 at one sigma, so a cell whose tapped access device is slow gets less of the skew. Two such cells
-that flip at 125 C, kept as cases (``tests/cases/margining_cell_tt_r3c11.txt`` at tt and
-``margining_cell_ff_r4c10.txt`` at ff), are not flagged: margining fails the rows
-margining_case_tt_flagged and margining_case_ff_flagged (``make margining-cases`` on 08b910f).
+that flip at 125 C are kept as cases (``tests/cases/margining_cell_tt_r3c11.txt`` at tt and
+``margining_cell_ff_r4c10.txt`` at ff). Cell (4, 10) at ff, its tapped access device 18 mV slow,
+is flagged; cell (3, 11) at tt, 44 mV slow, is not, so margining fails the row
+margining_case_tt_flagged (``make margining-cases`` on d2eac36).
 
 =======  ===================  ==========================  ============================================
 Corner   Cells flagged        Flipped cells flagged       Source
 =======  ===================  ==========================  ============================================
-tt       13.28 to 18.75%      all, 3 to 8 a die           samples 1 to 8, ``make margining-corners``
-tt       10.55 to 19.53%      all, 1 to 8 a die           samples 50001 to 50004, ``make margining-dice``
-ss       8.98 and 12.89%      8 of 8 and 5 of 5           samples 1 and 2, ``make margining-corners``
-ff       7.81 and 12.11%      10 of 10 and 13 of 13       samples 1 and 2, ``make margining-corners``
-sf       13.67 and 16.41%     6 of 6 and 6 of 6           samples 1 and 2, ``make margining-corners``
-fs       12.89 and 16.02%     8 of 8 and 8 of 8           samples 1 and 2, ``make margining-corners``
-tt       20.31 and 14.84%     7 of 7 and 8 of 8           samples 210001 and 210002, ``make margining-draw``
+tt       12.89 to 18.75%      all, 3 to 8 a die           samples 1 to 8, ``make margining-corners``
+tt       9.77 to 16.80%       all, 1 to 8 a die           samples 50001 to 50004, ``make margining-dice``
+ss       6.25 and 9.38%       8 of 8 and 5 of 5           samples 1 and 2, ``make margining-corners``
+ff       12.89 and 15.62%     10 of 10 and 13 of 13       samples 1 and 2, ``make margining-corners``
+sf       9.38 and 13.28%      6 of 6 and 6 of 6           samples 1 and 2, ``make margining-corners``
+fs       15.23 and 16.80%     8 of 8 and 8 of 8           samples 1 and 2, ``make margining-corners``
+tt       18.36 and 13.67%     7 of 7 and 8 of 8           samples 210001 and 210002, ``make margining-draw``
 =======  ===================  ==========================  ============================================
 
-The runs are on 08b910f, the last row on 92b9e5c, with the same margin block. The flipped cells
-are those that differ from the enrollment at 1.08 or 1.32 V and -40 or 125 C. At 256 cells the
-flagged share of a die spreads by about 2.3% of the cells for the binomial draw alone (at a share
-of 16%), and from die to die at tt it runs from 10.55 to 20.31%: the set point sits near 15% at
-tt, about two spreads under the limit.
-
-Margining flags over 20% of the cells on some tt dice: sample 210001 flags 20.31% (52 cells, where
-20% allows 51), so the row margining_flagged_draw is not met. The set point can come down by about
-1% of the cells at most: tt sample 1, which CI runs, has a flip, cell (6, 7), that the divider
-flags only up to k = 0.32, and every divider tried that flagged fewer cells on that die left it
-unflagged (doc/failures.rst). The two single-cell cases are the other exception to the limits
-(margining_case_tt_flagged and margining_case_ff_flagged, unmet).
+The runs are on d2eac36. The flipped cells are those that differ from the enrollment at 1.08 or
+1.32 V and -40 or 125 C. At 256 cells the flagged share of a die spreads by about 2.3% of the
+cells for the binomial draw alone (at a share of 16%), and from die to die at tt it runs from
+9.77 to 18.75% on the fourteen tt dice above, 14.70% on average with a spread of 2.59%: the set
+point sits near 15% at tt, about two spreads under the limit.
 
 While VDDA is below about 0.77 V the divider string is 6.3 kohm, so that the read current of the
 cells that have already decided moves the bitline tap by under 2% of the skew at a VDDA of
-0.45 V. Above that a limit segment comes in series. With the mode on the divider draws 128.9 and
-130.5 uA from VDDA at 1.32 V, unloaded, and the tracking device's bias 30.2 uA from VDD, which puts
-its gate at 0.474 V (reproducibility bench, CI of a20ef81). With the mode off the divider draws
-3.0 to 6.3 nA at the fs and ff corners (1.32 V, 125 C) and under 0.4 nA at the others (powerup
-bench, CI of a20ef81); at ff the 90 um tracking device, whose drain and source sit at VDDA with
-the mode off, came with 6.2 nA where the 30 um one gave 4.5 nA (divider bench, CI of a20ef81 and
-of f0ee337). After a skewed power-up the order is:
+0.45 V. Above that a limit segment comes in series. With the mode on the divider draws 130.4 uA
+from VDDA at 1.32 V, unloaded, and the tracking device's bias 30.2 uA from VDD, which puts its
+gate at 0.710 V (the reproducibility bench's unloaded divider deck at tt, sample 1, on d2eac36,
+run by a script outside the project). With the mode off the margin block alone draws 3.8 nA at
+ff, 1.9 nA at fs and under 0.05 nA at tt, ss and sf (1.32 V, 125 C; divider bench on d2eac36).
+After a skewed power-up the order is:
 
 1. WL_ALL low once MID is high,
 2. then MARGIN_EN low, which turns the divider and the taps off,
@@ -355,13 +349,13 @@ crossings are ``make crossings`` (``doc/runs/crossings.txt``).
    * - margining coverage of flipped cells
      - at least 90%
      - 100% on every die run: two at tt in CI, twelve more at tt and two at each other corner;
-       not met on the two single-cell cases (0 of 1 each)
+       not met on the tt single-cell case (0 of 1); the ff case is flagged
      - all five, margined at 1.2 V and 27 C
      - 2; 14 at tt
      - transistors; CI at tt, ``make margining-corners``, ``-dice``, ``-draw`` and ``-cases``
    * - cells flagged by margining
      - at most 20%
-     - not met: over 20% on some tt dice, 10.55 to 20.31% at tt; 7.81 (ff) to 16.41% (sf) elsewhere
+     - 9.77 to 18.75% at tt; 6.25 (ss) to 16.80% (fs) elsewhere
      - all five, margined at 1.2 V and 27 C
      - 2; 14 at tt
      - transistors; CI at tt, ``make margining-corners``, ``-dice`` and ``-draw``
@@ -473,6 +467,4 @@ supply and temperature corner, within the specification's 10%. The clear leaves 
 to 10 mV below ground against the aim of ground. The model agrees with the transistors on at
 least 97% of bits at every corner except on one sample at ff, 96.09%. The run budgets and CI's
 time are above their aims (README, Run budgets). The column periphery is not drawn. Margining fails
-margining_case_tt_flagged and margining_case_ff_flagged: the two single-cell cases flip at 125 C
-and are not flagged, and it flags over 20% of the cells on some tt dice, 20.31% on sample 210001
-(Margining). Each item is listed in ``signoff/pending`` with its best figure.
+margining_case_tt_flagged: the tt single-cell case flips at 125 C and is not flagged (Margining). Each item is listed in ``signoff/pending`` with its best figure.

@@ -364,19 +364,20 @@ A second reviewer then checked the amended plan against the measured figures (P1
      - Margining flagged 30 to 45% at fs and ff: the tapped access device's pull followed the NMOS
        corner.
      - high
-     - An NMOS across the divider, gated at 0.4 VDD, tracks that corner.
+     - An NMOS across the divider, gated from VDD, tracks that corner.
      - ``make margining-corners``; tt rows in CI
    * - M9
      - Margining flagged up to 23% on other tt dice, and missed flips whose tapped access device
        is slow.
      - high
-     - m = 0.85, k = 0.30, 90 um tracking; the two such cases stay unmet.
+     - m = 0.85, k = 0.30 with tracking; the tt case stays unmet (M10).
      - ``make margining-corners``, ``-dice``, ``-cases``
    * - M10
-     - Margining flagged 20.31% on tt sample 210001.
+     - Margining flagged 20.31% on tt sample 210001 and missed ff cell (4, 10): tracking near
+       threshold.
      - medium
-     - Unchanged: a lower set point leaves a flip of tt sample 1 unflagged; listed unmet.
-     - ``make margining-draw``; three attempts in doc/failures.rst
+     - A 4 um tracking device gated at 0.6 VDD.
+     - ``make margining-draw``, ``-cases``, ``-corners``, ``-dice``
    * - P1
      - At the per-run budgets the locked benches alone take about 150 core-minutes, leaving
        little for the faults, the model and the flow.

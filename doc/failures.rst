@@ -298,7 +298,8 @@ flips flagged at ss or tt. With the skew passing through access devices in weak 
 own mismatch scales it cell by cell, no divider tried meets both limits on those two cells, and
 margining_case_tt_flagged and margining_case_ff_flagged were listed as unmet in signoff/pending
 (``make margining-cases`` on 08b910f: both cells flip at 1.08 and 1.32 V at 125 C and keep their
-value in both skewed power-ups). The tracking devices tried later (below) did not change that.
+value in both skewed power-ups). Cell (4, 10) is flagged since the tracking device was moved above
+its threshold (below); cell (3, 11) is still unflagged.
 
 Margining over 20% of the cells on some tt dice
 -----------------------------------------------
@@ -336,15 +337,11 @@ the same script:
 
 No divider tried flags all of sample 1's flips at a lower share than the one of then, so with
 that tracking device the set point could not come down by the two points or more that room under
-20% would take, and margining_flagged_draw was listed as unmet. The next entry tries the
-tracking device instead.
+20% would take, and margining_flagged_draw was listed as unmet. The next entry lowers it by
+changing the tracking device.
 
 Corner tracking near its threshold: too little skew at ff, too much at tt
 -------------------------------------------------------------------------
-
-Not fixed: the divider keeps the 90 um tracking device, since the variant that mended both cases
-(6 below) stopped a function power-up at ss. margining_case_ff_flagged and margining_flagged_draw
-stay listed as unmet in signoff/pending.
 
 With the 90 um tracking device gated at 0.4 of ENABLE, cell (4, 10) of the ff case
 (``tests/cases/margining_cell_ff_r4c10.txt``, its tapped access device 18 mV slow) flipped at
@@ -379,7 +376,7 @@ the divider string stays at m = 0.85 unless k is named:
    resistor caps at ff: tt samples 1 and 210001 29 and 41 cells and ss sample 1 7.81%, every flip
    flagged, cell (4, 10) flagged, but ff samples 1 and 2 24.22 and 25.00%: at a VDDA of 0.30 V
    the tap sat at 0.44 of VDDA at ff.
-6. Gate at 0.6 of ENABLE, 4 um, k = 0.30 (d2eac36): 33 cells on tt sample 1 and 47 on
+6. Gate at 0.6 of ENABLE, 4 um, k = 0.30, now in the circuit: 33 cells on tt sample 1 and 47 on
    210001 (18.36%), 6.25 and 9.38% at ss, 12.89 and 15.62% at ff, 15.23 and 16.80% at fs and
    13.28% at sf sample 2, every flip flagged, and cell (4, 10) moved by polarity 0. Unloaded, at
    a VDDA of 0.35 V, the taps sit at m = 0.81 and k = 0.37 at ss, 0.79 and 0.41 at tt and 0.78
@@ -392,11 +389,9 @@ margining-dice`` 9.77 to 16.80% on tt samples 50001 to 50004 and ``make marginin
 margining-cases`` flags cell (4, 10) and not cell (3, 11). Over the fourteen tt dice the share is
 14.70% on average with a spread of 2.59% (the 90 um device gave 15.61% over 31 other tt dice), so
 the set point still sits about two spreads under 20%; those 31 dice were not run on this device.
-But the clean-clone CI of b100a72 failed: the function bench's power-up at ss sample 1 stopped
-with 'Timestep too small' at 2.112 us, trouble with node "clear". The same deck with only the
-tracking device and its bias string set back to the 90 um device at 0.4 of ENABLE runs to its
-end, so the stop comes with this device; its cause was not found (the waveform was not read).
-The function row held before, so the variant was taken out again and the 90 um device kept.
+Its first clean-clone CI (b100a72) stopped the function bench's power-up at ss sample 1 with
+'timestep too small': a time-step failure of that bench, not of the divider ("Function power-up
+stopped in a late regeneration at ss" below), since mended in the bench.
 
 Read power above its limit after the cell grew
 ----------------------------------------------
@@ -665,6 +660,21 @@ stops were refused as set in the past, and the last resume started a new run tha
 vector, so all twelve function and function_margin runs gave no value. The function power-up
 runs at 1e-18 C throughout again, as before the phases, and benches/powerup_run.inc says that a
 deck that includes it writes from 0 s; a unit test holds both.
+
+Function power-up stopped in a late regeneration at ss
+------------------------------------------------------
+
+With the function power-up written from 3590 ns and run plainly at 1e-18 C, the truncation error
+factor stayed at ngspice's 7 where every other power-up takes 2 from 330 ns (entry above). At ss
+sample 1 cell (15, 15) regenerated last, at 2.11 us with VDDA at 0.78 V, the steps grew to 2.3 ns
+into it, and the run stopped there with 'timestep too small' (trouble named at node clear) once
+the divider had the 4 um tracking device. The same deck with the 90 um device followed the same
+regeneration, its split and VDDA within 4 and 0.5 mV of the stopped run's, in other steps, and ran
+through; with margining off that device only loads the divider taps. The function power-up now
+includes benches/powerup_run.inc like the others, written from 0 with every node saved, and keeps
+every node over its last nanosecond for the clocked run. The stopped deck with the phased run in
+place of 'run', run by hand, ran through with either device in 224 CPU seconds, against 218 for
+the plain run with the 90 um device, and gave the same 256 start-up values with both.
 
 Clocked function runs that stop at the sense edge
 -------------------------------------------------

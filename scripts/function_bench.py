@@ -40,19 +40,15 @@ PATTERN = [(3, 0xA5C3), (12, 0x5A3C)]
 
 BENCHES = ("function", "function_margin")
 
-# The power-up is the start-up bench's power-up of the top cell. Only its last 10 ns are written,
-# since every node there seeds the clocked run. ngspice tests a 'stop when' condition only at
-# written points, so the phased run of benches/powerup_run.inc cannot switch in this run, which
-# takes 1e-18 C throughout: with the output from 3590n, its first stop came at 3.59 us and the
-# whole power-up ran at the supply ramp's 0.1 fC.
-STATE_START = "3590n"
-POWER_UP_CONTROL = """.control
-run
-set filetype=ascii
-write state.raw
-.endc
-.end
-"""
+# The power-up is the start-up bench's power-up of the top cell, with the phased run of
+# benches/powerup_run.inc. ngspice tests its stops only at written points, so the run is written
+# from 0 with every node saved, and state.raw holds every node at its last nanosecond, which seeds
+# the clocked run. A plain run at 1e-18 C with the default truncation error factor of 7 took
+# 2.3 ns steps into a near-tie cell's regeneration at ss and stopped there (doc/failures.rst).
+POWER_UP_END = startup_bench.nanoseconds(startup_bench.STOP, "power-up stop")
+POWER_UP_CONTROL = (".control\nsave all\n.include powerup_run.inc\n"
+                    + startup_bench.STATE.format(start=f"{POWER_UP_END - 1:g}", stop=f"{POWER_UP_END:g}")
+                    + ".endc\n.end\n")
 
 
 def edge_time(edge):
@@ -232,8 +228,8 @@ def run(bench, folder, header, netlist):
     circuit = f"{header}\n{parameters}{netlist}\n" + "".join(read(path) + "\n" for path in PARENTS)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    power_up = (f"keyram {bench} power-up\n{circuit}{startup_bench.stimulus(macro=True, start=STATE_START)}\n"
-                f"{POWER_UP_CONTROL}")
+    control = startup_bench.inline(POWER_UP_CONTROL, startup_bench.RUN, "power-up control")
+    power_up = f"keyram {bench} power-up\n{circuit}{startup_bench.stimulus(macro=True)}\n{control}"
     path = ngspice(folder, power_up, "power_up")
     state = read_raw(read(os.path.join(path, "state.raw")), "state.raw")
     startup = startup_values(state, vdd)

@@ -307,13 +307,10 @@ def inline(text, path, source, content=None):
     return text
 
 
-def stimulus(maximum_step=MAXIMUM_STEP, macro=False, start="0", stop=STOP):
-    """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell.
-
-    Output starts at START, which changes nothing in the simulation itself.
-    """
+def stimulus(maximum_step=MAXIMUM_STEP, macro=False, stop=STOP):
+    """The shared start-up stimulus with its step controls inlined; the macro variant runs the top cell."""
     text = inline(read(STIMULUS), CONTROLS, STIMULUS)
-    text, count = re.subn(rf"^\.tran\s+1n\s+\{{stop\}}\s+0\s+{MAXIMUM_STEP}\s*$", f".tran 1n {stop} {start} {maximum_step}", text,
+    text, count = re.subn(rf"^\.tran\s+1n\s+\{{stop\}}\s+0\s+{MAXIMUM_STEP}\s*$", f".tran 1n {stop} 0 {maximum_step}", text,
                           flags=re.MULTILINE)
     if count != 1:
         raise BenchError(f"{STIMULUS}: expected one line '.tran 1n {{stop}} 0 {MAXIMUM_STEP}'")

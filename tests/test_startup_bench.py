@@ -311,11 +311,16 @@ class Inline(unittest.TestCase):
 
     def test_phased_run_reaches_the_power_ups_written_from_zero(self):
         """The start-up power-ups inline the phased run in place of 'run', once, and the powerup
-        deck includes it; the function power-up, written only from its last 10 ns, where ngspice
-        would test the stops, runs plainly."""
+        deck includes it; the function power-up includes it too, saves every node and keeps the
+        last nanosecond of its 3.6 us."""
         import function_bench
-        self.assertNotIn("stop when", function_bench.POWER_UP_CONTROL)
-        self.assertIn("\nrun\n", function_bench.POWER_UP_CONTROL)
+        control = bench.inline(function_bench.POWER_UP_CONTROL, bench.RUN, "power-up control")
+        self.assertEqual(control.count("\nrun\n"), 1)
+        self.assertEqual(re.findall(r"^option .*trtol=(\S+)$", control, flags=re.MULTILINE), ["2"])
+        self.assertLess(control.index("save all"), control.index("\nrun\n"))
+        self.assertIn("let lin-tstart = 3599n\nlet lin-tstop = 3600n\n", control)
+        self.assertLess(control.index("\nrun\n"), control.index("linearize"))
+        self.assertRegex(bench.stimulus(macro=True), r"\n\.tran 1n 3600n 0 5n\n")
         deck = bench.PowerUp("enrollment", "* header").deck("* cells\n")
         self.assertRegex(deck, r"\n\.tran 1n \S+ 0 5n\n")
         control = deck[deck.index(".control"):]

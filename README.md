@@ -49,7 +49,10 @@ both configurations), at the sign-off's fixed mismatch samples: keyram_array SIG
 keyram SIGNOFF OPEN, with every row met except the own row sense_offset, which is listed in
 signoff/pending. The margining rows, the mode-off divider current and the supply's fall during
 the ramp (0.15 mV at most, against 0.19) changed with the divider's taps and its 90 um tracking
-device; every other row equals the clean-clone run of f0ee337. Every bench
+device; every other row equals the clean-clone run of f0ee337. The margin block has since
+changed its tracking device (4 um, gate at 0.6 of VDD, d2eac36): the margining rows, taps, sag,
+vdda_release and divider currents below are those of the 90 um device, and the present block's
+are in the margining paragraph below and the datasheet's Margining section. Every bench
 of the macro simulates the extracted array (capacitance only) with every other block as a
 schematic with junction areas. The model rows compare the real-number model with transistor
 power-ups of the same seeds.
@@ -124,20 +127,18 @@ Figures printed beside the locked ones:
 Transistor FHD counts the flips that supply and temperature cause in a noiseless transient; device
 noise is absent from ngspice transients, and its share comes with the model.
 
-Margining on more dice, outside CI, on 08b910f (enrollment and margining at 1.2 V and 27 C on each
+Margining on more dice, outside CI, on d2eac36 (enrollment and margining at 1.2 V and 27 C on each
 die's process; the rows of `signoff/keyram_margining.toml`): `make margining-corners`
-(doc/runs/margining_corners.txt, sixteen runs, 202 core-minutes) flagged 13.28 to 18.75% of the
-cells on tt samples 1 to 8, 8.98 and 12.89% at ss, 7.81 and 12.11% at ff, 13.67 and 16.41% at sf
-and 12.89 and 16.02% at fs, and `make margining-dice` (doc/runs/margining_dice.txt) 10.55 to
-19.53% on tt samples 50001 to 50004; every flipped cell was flagged on all twenty dice (1 to 13
-flips a die), so the corner and dice rows are met. At a VDDA of 0.35 V the polarity-0 power-ups
-measure m = 0.79 to 0.80 and k = 0.40 to 0.41 at tt, 0.76 and 0.47 at ff, 0.77 to 0.78 and 0.43 to
-0.44 at fs, 0.81 and 0.37 at sf and 0.82 to 0.83 and 0.34 at ss. `make margining-cases`
-(doc/runs/margining_cases.txt): the two single-cell cases flip at both 125 C corners and are not
-flagged, so margining fails margining_case_tt_flagged and margining_case_ff_flagged. `make
-margining-draw` on 92b9e5c (doc/runs/margining_draw.txt, the same margin block) flagged 20.31% of
-the cells on tt sample 210001 and 14.84% on 210002, with 7 of 7 and 8 of 8 flips flagged, so
-margining fails margining_flagged_draw. CI does not run these rows (signoff/pending).
+(doc/runs/margining_corners.txt, sixteen runs, 346 core-minutes) flagged 12.89 to 18.75% of the
+cells on tt samples 1 to 8, 6.25 and 9.38% at ss, 12.89 and 15.62% at ff, 9.38 and 13.28% at sf
+and 15.23 and 16.80% at fs,
+and `make margining-dice` (doc/runs/margining_dice.txt) 9.77 to 16.80% on tt samples 50001 to 50004;
+`make margining-draw` (doc/runs/margining_draw.txt) flagged 18.36 and 13.67% on tt samples
+210001 and 210002 of another draw. Every flipped cell was flagged on all twenty-two dice (1 to 13
+flips a die), so the corner, dice and draw rows are met. At a VDDA of 0.35 V the polarity-0
+power-ups measure m = 0.79 to 0.80 and k = 0.40 to 0.42 at tt, m = 0.77 and k = 0.45 at ff, m = 0.78 and k = 0.43 to 0.44 at fs, m = 0.80 and k = 0.39 at sf and m = 0.81 and k = 0.37 at ss. `make margining-cases` (doc/runs/margining_cases.txt): both
+single-cell cases flip at both 125 C corners; the ff case is flagged and the tt case is not, so
+margining fails margining_case_tt_flagged. CI does not run these rows (signoff/pending).
 
 Recorded outside CI: `make margin-search` (doc/runs/margin_search.txt, four rounds with the
 zero-skew share and the taps), `make sweep` on 689dd2c, before the divider's tracking device and present taps, and not rerun on them
@@ -176,8 +177,8 @@ Every item below is listed in `signoff/pending`, which CI prints.
 - The noiseless drift at 125 C is 2.73 and 2.34% (7 and 6 flips) on the CI seeds and up to 2.34%
   on the sweep, against the 2% design budget per supply and temperature corner; the
   specification's 10% is met, and margining flagged every cell that flips on the twenty-two dice
-  of `make margining-corners`, `make margining-dice` and `make margining-draw`, but not the two
-  single-cell cases.
+  of `make margining-corners`, `make margining-dice` and `make margining-draw`, but not the tt
+  single-cell case.
 - The clear leaves the cell nodes 6 to 10 mV below ground at tt, ss and sf, and Q and QB up to
   1.8 mV apart, against the aim of ground and about 1 mV.
 - Outside the locked rows, the model's agreement is under 97% on one of the 20 runs of `make
@@ -195,21 +196,16 @@ Every item below is listed in `signoff/pending`, which CI prints.
   input pair's drains and a latch pair of four times the area were tried and missed too
   (doc/failures.rst). The split at SAE is set for 100 mV plus six of the measured sigmas at every
   corner instead.
-- Margining fails margining_case_tt_flagged and margining_case_ff_flagged: two cells that flip at
-  125 C (`tests/cases/margining_cell_tt_r3c11.txt` and `margining_cell_ff_r4c10.txt`) are not
-  flagged. The skew passes through the access devices in weak inversion, and the tapped access
-  device of each is slow (44 and 18 mV), which takes most of its skew away. The dividers tried
-  that flag them flag over 20% on some die or miss flips on another (doc/failures.rst).
-- Margining flags over 20% of the cells on some tt dice: 20.31% (52 cells, where 20% allows 51) on
-  tt sample 210001 (`make margining-draw`, row margining_flagged_draw). The set point sits near
-  15% at tt, about two die-to-die spreads under the limit, and can come down by about 1% of the
-  cells at most before tt sample 1, which CI runs, loses a flip; three attempts are recorded in
-  doc/failures.rst.
+- Margining fails margining_case_tt_flagged: cell (3, 11) of a tt die, which flips at 125 C
+  (`tests/cases/margining_cell_tt_r3c11.txt`), is not flagged. The skew passes through the access
+  devices in weak inversion, and the cell's tapped access device is 44 mV slow, which takes most
+  of its skew away. The dividers tried that flag it flag 37% or more of the cells at tt
+  (doc/failures.rst).
 - CI runs margining at tt only, on the locked rows' two samples. The rows of
   `signoff/keyram_margining.toml` (two samples at ss, ff, sf and fs, eight at tt, two on the draw
-  of `make margining-draw` and the two cases) take runs of 11 to 15 core-minutes, beyond CI's
-  200, and run in `make margining-corners`, `make margining-dice`, `make margining-draw` and
-  `make margining-cases` (above).
+  of `make margining-draw` and the two cases) take runs of 18 to 26 core-minutes on this
+  machine, beyond CI's 200, and run in `make margining-corners`, `make margining-dice`, `make
+  margining-draw` and `make margining-cases` (above).
 - Run budgets (below): a powerup deck run, the remanence power-up and a whole-macro function run
   at ss and sf take more CPU time than their budgets, and CI's time and total are over their aims.
 
@@ -232,7 +228,7 @@ figures below without a commit come from the clean-clone CI run of 3025bf2.
 | one whole-macro function run | 6 core-minutes | 5.2 to 5.8 at ff, fs and tt, 6.3 at sf and 6.5 to 6.6 at ss (2.0 to 2.9 the power-up, 3.2 to 3.7 the clocked part, against 4.6 to 5.3 with the full bitline swing); function_margin 5.7 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 2.5 (two runs in 301 s, `signoff sim signoff/keyram.toml power --corner tt --samples 2` on 3025bf2) |
-| one margining run (seven power-ups, outside CI) | | 11.1 to 12.9 at tt, ff and fs, 13.7 at sf and 15.2 to 15.4 at ss, whose power-ups run to 3.0 us (`make margining-corners` on 08b910f, six runs at a time with the cases beside them) |
+| one margining run (seven power-ups, outside CI) | | 18.4 to 19.2 at ff and fs, 18.9 to 24.2 at tt, 22.5 to 22.8 at sf and 26.1 at ss, whose power-ups run to 3.0 us (`make margining-corners` on d2eac36, two runs at a time, with `make margining-dice` beside it for its second half) |
 | one model run (three DC decks, two `.noise` runs, one power-up, Icarus) | 6 core-minutes | 2.1 over the five corners (20 runs, 2,534 s, `make model-corners` on db172dc) |
 | one sense_offset run | | 0.55 (30 runs in 985 s, `make sense-offset` on 07e5eb8) |
 | .ci/run on a clean clone | 30 minutes on 8 cores, 200 core-minutes | 27.4 minutes and 164 core-minutes (1,641 s; 9,753 s user and 59 s system CPU), of which the spec check took 24.3 minutes and the faults 2.1 |
@@ -270,8 +266,9 @@ core-minutes (417550f) and 28.1 minutes and 178 core-minutes (77104b2). The powe
 charge tolerance by phase (benches/powerup_run.inc, doc/runs/powerup_phases.txt): 0.1 fC through
 the supply ramp and the PWR_EN edge, while the clear holds or has just set every cell, 1e-18 C
 through the clear release and from 330 ns on, with a truncation error factor of 2 while the cells
-decide; and the start-up benches stop at 2.2 us. The function bench's power-up, written only from
-3590 ns, and the remanence power-up run at 1e-18 C through their PWR_EN edge (doc/failures.rst).
+decide; and the start-up benches stop at 2.2 us. The function bench's power-up takes the same
+phases, written from 0 with every node saved, and the remanence power-up runs at 1e-18 C through
+its PWR_EN edge (doc/failures.rst).
 On a 2-core machine the same CPU time alone would take about 82 minutes. The per-run misses and
 the attempts on them are listed in `signoff/pending` and doc/failures.rst.
 
@@ -305,7 +302,7 @@ time at sf), `make crossings` (each block's shortest bench at the crossing corne
 `build/flow`), `make margining-corners` (the margining rows at ss, ff, sf and fs on the two
 sign-off samples and at tt on eight), `make margining-dice` (the margining bench at tt on four
 samples of another draw), `make margining-draw` (the margining bench at tt on the two samples of
-a draw with a die over 20%), `make margining-cases` (the two single-cell margining cases), `make
+a draw whose first die flagged over 20% with an earlier tracking device), `make margining-cases` (the two single-cell margining cases), `make
 sense-offset` (the sense amplifier's offset on six samples at the five
 corners), `make sense-offset-shares` (its offset sigma with mismatch on one device group at a
 time), `make plots` (the datasheet's plots) and `make layout-png`.
