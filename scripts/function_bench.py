@@ -45,10 +45,8 @@ BENCHES = ("function", "function_margin")
 # from 0 with every node saved, and state.raw holds every node at its last nanosecond, which seeds
 # the clocked run. A plain run at 1e-18 C with the default truncation error factor of 7 took
 # 2.3 ns steps into a near-tie cell's regeneration at ss and stopped there (doc/failures.rst).
-POWER_UP_END = startup_bench.nanoseconds(startup_bench.STOP, "power-up stop")
 POWER_UP_CONTROL = (".control\nsave all\n.include powerup_run.inc\n"
-                    + startup_bench.STATE.format(start=f"{POWER_UP_END - 1:g}", stop=f"{POWER_UP_END:g}")
-                    + ".endc\n.end\n")
+                    + startup_bench.state_snapshot(startup_bench.STOP, "power-up stop") + ".endc\n.end\n")
 
 
 def edge_time(edge):

@@ -380,6 +380,12 @@ def remanence_stimulus(clear=True, maximum_step=MAXIMUM_STEP, stop=STOP):
     return text + "\n".join(options) + "\n"
 
 
+def state_snapshot(stop, source):
+    """Control lines that write every saved node over the last nanosecond before STOP to state.raw."""
+    end = nanoseconds(stop, source)
+    return STATE.format(start=f"{end - 1:g}", stop=f"{end:g}")
+
+
 def remanence_stop():
     """End of the remanence power-up, as long after its PWR_EN edge as the other power-ups end after theirs."""
     shared = enable_edge(read(STIMULUS), STIMULUS)
@@ -618,9 +624,8 @@ class PowerUp:
             extra = IMPRINT.format(array=array) + extra
         keep = snapshot = ""
         if self.keep_state:
-            end = nanoseconds(self.stop, self.name)
             keep = "save all\n"
-            snapshot = STATE.format(start=f"{end - 1:g}", stop=f"{end:g}")
+            snapshot = state_snapshot(self.stop, self.name)
         control = inline(CONTROL.format(array=array, supply=supply, release=release + extra, taps=taps,
                                         keep=keep, state=snapshot), RUN, "power-up control", run)
         return (f"keyram start-up {self.name}\n{self.header}\n{cells}\n"
