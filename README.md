@@ -225,7 +225,7 @@ figures below without a commit come from the clean-clone CI run of 3025bf2.
 |---|---|---|
 | one array power-up | 1.5 core-minutes | 1.32 (uniqueness, two power-ups a sample: 2.66 and 2.63); the enrollment of the reproducibility bench 1.55 and 1.57, which also saves every node for the remanence power-up; the remanence power-up 1.93 and 2.06; the reproducibility bench's ten power-ups and divider run 15.3 and 15.4 |
 | one powerup deck run (3.6 us, the core with the control block) | 1.5 core-minutes | 2.2 (ss and sf, eight samples each, 2,135 s, `make powerup-completion` on 689dd2c); 2.6 at tt and ss on 5abe23e |
-| one whole-macro function run | 6 core-minutes | 5.2 to 5.8 at ff, fs and tt, 6.3 at sf and 6.5 to 6.6 at ss (2.0 to 2.9 the power-up, 3.2 to 3.7 the clocked part, against 4.6 to 5.3 with the full bitline swing); function_margin 5.7 |
+| one whole-macro function run | 6 core-minutes | 5.2 to 5.8 at ff, fs and tt, 6.3 at sf and 6.5 to 6.6 at ss (2.0 to 2.9 the power-up, 3.2 to 3.7 the clocked part, against 4.6 to 5.3 with the full bitline swing); function_margin 5.7; in the clean-clone CI of 254734a, with the phased power-up written from 0, 6.4 at ff, 6.7 at fs, 7.3 to 7.6 at tt, 7.9 to 8.1 at sf and 8.6 to 8.7 at ss (2.4 to 4.0 the power-up, 4.0 to 4.8 the clocked part, which the phased power-up does not touch), function_margin 7.5 to 7.6 |
 | one access run | 1 core-minute | 0.57 (nine runs at tt, ff and fs in 305 s, 81adfb1) |
 | one read power run | 3 core-minutes | 2.5 (two runs in 301 s, `signoff sim signoff/keyram.toml power --corner tt --samples 2` on 3025bf2) |
 | one margining run (seven power-ups, outside CI) | | 18.4 to 19.2 at ff and fs, 18.9 to 24.2 at tt, 22.5 to 22.8 at sf and 26.1 at ss, whose power-ups run to 3.0 us (`make margining-corners` on d2eac36, two runs at a time, with `make margining-dice` beside it for its second half) |
@@ -257,7 +257,10 @@ ramp_stability, remanence_bits and the margining rows) equal, in 58.8 minutes an
 and 119 s system CPU) on a machine where every simulation took about twice the CPU time (the
 reproducibility bench's enrollment 4.02 and 4.09 core-minutes against 1.55 and 1.57; the margining
 bench's enrollment deck alone on the idle machine 3.33); on two cores at that speed CI would pass
-its 120-minute limit (budget_ci).
+its 120-minute limit (budget_ci). A clean-clone run of 254734a (the 4 um tracking device, and the
+function power-up on the phased run) gave SIGNOFF PASS on keyram_array and SIGNOFF OPEN on keyram
+with only sense_offset open, in 31.0 minutes and 203.4 core-minutes (1,860 s; 12,129 s user and
+77 s system CPU).
 
 The function runs are cheaper than before the replica column, because the bitlines now swing by
 about 0.5 V in a read rather than the full supply, and the clocked part spends fewer time points
